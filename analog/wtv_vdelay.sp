@@ -1,0 +1,96 @@
+* ----------------------------------------------------------------------------
+* wtv_vdelay.sp   steered current-starved vernier delay element
+* ----------------------------------------------------------------------------
+
+.subckt wtv_vdelay launch istv c0 c1 c2 c3 c4 dout vdda vss
+
+* launch complement for the dummy branch
+xmlbn     launchb launch  vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmlbp     launchb launch  vdda vdda sg13_lv_pmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
+
+* starved inverter and steering pair
+* istv is never switched off. With launch low it flows from vdda through
+* xmdummy while xmpre holds x at vdda. With launch high it moves to xmsteer
+* and discharges x. Both steering gates swing to vdda, so the common source
+* stays put and no charge is shared at the launch edge.
+* xmpre 0.8 um returns x to 90 % within 3.5 ns at code 31 at slow. The
+* steering pair at 1.2 um keeps the common source at 0.4 V or more until
+* the trip at slow, and adds under 2 fF to x.
+xmpre     x       launch  vdda vdda sg13_lv_pmos w=0.8e-6 l=0.13e-6 ng=1 ad=0.272e-12 as=0.272e-12 pd=2.28e-6 ps=2.28e-6 m=1
+xmsteer   x       launch  istv vss  sg13_lv_nmos w=1.2e-6 l=0.13e-6 ng=1 ad=0.408e-12 as=0.408e-12 pd=3.08e-6 ps=3.08e-6 m=1
+xmdummy   vdda    launchb istv vss  sg13_lv_nmos w=1.2e-6 l=0.13e-6 ng=1 ad=0.408e-12 as=0.408e-12 pd=3.08e-6 ps=3.08e-6 m=1
+
+* code complements
+xmc0n     c0b     c0      vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc0p     c0b     c0      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc1n     c1b     c1      vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc1p     c1b     c1      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc2n     c2b     c2      vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc2p     c2b     c2      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc3n     c3b     c3      vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc3p     c3b     c3      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc4n     c4b     c4      vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc4p     c4b     c4      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+
+* top-plate switches, copies of the bit 0 gate
+* x trips below mid-rail, where the NMOS carries the switch, so the gate is
+* NMOS-heavy: 7.8 kOhm at slow and 0.52 V against 10.3 fF (81 ps). The
+* 0.3 um PMOS only has to pass the precharge near vdda. Off, a unit leaves
+* about 1.3 fF on x, and the whole fixed load is 54 fF (5.5 units).
+xmt0n     x       c0      top0 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=1
+xmt0p     x       c0b     top0 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmt1n     x       c1      top1 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=2
+xmt1p     x       c1b     top1 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=2
+xmt2n     x       c2      top2 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=4
+xmt2p     x       c2b     top2 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=4
+xmt3n     x       c3      top3 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=8
+xmt3p     x       c3b     top3 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=8
+xmt4n     x       c4      top4 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=16
+xmt4p     x       c4b     top4 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=16
+
+* top-plate keepers
+* A disengaged top plate is held at vdda instead of floating. It then
+* joins x with no charge step when its bit is set, and the operating point
+* has no floating node (it failed at ss and 0 C without them).
+xmk0p     top0    c0      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmk1p     top1    c1      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=2
+xmk2p     top2    c2      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=4
+xmk3p     top3    c3      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=8
+xmk4p     top4    c4      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=16
+
+* MIM units
+* 2.06 um square (6.7 fF) makes the switched unit 9.8 fF with its gate,
+* keeper and strap. x falls about 0.64 V to the trip, so 9.8 fF at 20 uA
+* gives the 312.5 ps step.
+xcu0      top0    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=1
+xcu1      top1    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=2
+xcu2      top2    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=4
+xcu3      top3    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=8
+xcu4      top4    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=16
+
+* estimated wire
+* Top-plate strap about 4 um of Metal3 a unit at 0.1 fF/um. Timing node
+* bus about 40 um along the switch row at 0.12 fF/um.
+cwt0      top0    vss     0.4e-15
+cwt1      top1    vss     0.8e-15
+cwt2      top2    vss     1.6e-15
+cwt3      top3    vss     3.2e-15
+cwt4      top4    vss     6.4e-15
+cwx       x       vss     5e-15
+
+* restoring stages
+* The first stage is NMOS-heavy to trip near 0.45 vdda, where the switches
+* are strong. Five stages give a 0.07 ns edge at code 31 at slow, so the
+* one-shot delay does not move with the code.
+xmr1n     y1      x       vss  vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
+xmr1p     y1      x       vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmr2n     y2      y1      vss  vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=0.17e-12  as=0.17e-12  pd=1.68e-6 ps=1.68e-6 m=1
+xmr2p     y2      y1      vdda vdda sg13_lv_pmos w=1e-6   l=0.13e-6 ng=1 ad=0.34e-12  as=0.34e-12  pd=2.68e-6 ps=2.68e-6 m=1
+xmr3n     y3      y2      vss  vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=0.17e-12  as=0.17e-12  pd=1.68e-6 ps=1.68e-6 m=1
+xmr3p     y3      y2      vdda vdda sg13_lv_pmos w=1e-6   l=0.13e-6 ng=1 ad=0.34e-12  as=0.34e-12  pd=2.68e-6 ps=2.68e-6 m=1
+xmr4n     y4      y3      vss  vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=0.17e-12  as=0.17e-12  pd=1.68e-6 ps=1.68e-6 m=1
+xmr4p     y4      y3      vdda vdda sg13_lv_pmos w=1e-6   l=0.13e-6 ng=1 ad=0.34e-12  as=0.34e-12  pd=2.68e-6 ps=2.68e-6 m=1
+xmr5n     dout    y4      vss  vss  sg13_lv_nmos w=1e-6   l=0.13e-6 ng=1 ad=0.34e-12  as=0.34e-12  pd=2.68e-6 ps=2.68e-6 m=1
+xmr5p     dout    y4      vdda vdda sg13_lv_pmos w=2e-6   l=0.13e-6 ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
+
+.ends wtv_vdelay

@@ -1,0 +1,116 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   review of the plan, findings and their cover
+.. ---------------------------------------------------------------------------
+
+=====================================
+wimtransmitvernier design review
+=====================================
+
+1. Scope
+========
+
+The plan (blocks, ports, budgets and benches) was reviewed against the
+specification before design work started, by working concrete cases by hand
+at the worst corner. No simulation was run in that review. A second reading
+of the plan added cases 11 and 12, which were then run on the logic
+testbench. Every finding below changed the plan, and each is covered by a
+bench, a test or a recorded run of this project.
+
+2. Findings
+===========
+
+The table lists each failing case, its severity, the fix and the bench, test
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Whole-channel decks with the logic as kit transistors (about 850 MOS)
+       cost about 90 min a corner for the model bench, beyond the CI budget.
+     - Breaks CI
+     - The logic runs as RTL through d_cosim; the launch flop and every
+       analog block stay transistors. Short runs, counter started two counts
+       before each target.
+     - ``bench/channel.sp``, ``bench/latency.sp``; CPU times in
+       ``doc/runtime.rst``
+   * - 2
+     - A 10.4 fF MIM plus its switch makes the slow span 33 % long, beyond
+       the trim's +21 %.
+     - Breaks span_trimmed, fires
+     - The switched unit (MIM, gate, wire) is 10.4 fF; switches are copies of
+       the bit-0 gate.
+     - ``trim`` bench, span_pre_err_lsb and trim_code at every corner
+   * - 3
+     - A misfire window opened at the run's own latency passes a launch one
+       flop late and a stuck bit 4.
+     - Main-function rows cannot fail
+     - Loads (2, 0), (2, 31), (3, 0), (3, 10), (4, 21); code-0 latency under
+       12 ns; coarse step 10 ns within 0.1 ns; vernier line step 0.75 to 1.25
+       LSB with every pulse within 0.5 LSB; a missing pulse is a misfire.
+     - ``tcl/misfire.tcl`` with ``tests/misfire.test``; faults
+       ``fire_one_edge_late`` and ``bit4_switch_tied_off`` on fires_typical
+   * - 4
+     - A write during a firing moves the bank under a running ramp.
+     - Breaks the main function
+     - Code hold register that follows the register only while fire and
+       launch are low.
+     - ``bench/wtv_logic_tb.sv`` case "write during a firing"
+   * - 5
+     - Reset leaves the code unknown and a sampled match still fires.
+     - Breaks rtl_reset, main function
+     - rst_n clears every flop and the launch flop; fire is gated by armed.
+     - ``bench/wtv_logic_tb.sv`` reset test (reset_x) and case "reset between
+       match and launch"
+   * - 6
+     - A slow restoring edge at code 31 makes the one-shot delay depend on
+       the code.
+     - Breaks model
+     - Extra restoring stages, edge under 0.2 ns at code 31 at slow.
+     - ``trim`` bench, edge0_ns and edge31_ns
+   * - 7
+     - The one-shot latch wakes set and the output clamp lets go too early.
+     - Breaks powerup_quiet
+     - A vdda power-on reset near 0.95 V with hysteresis holds the latch,
+       Ct and the vddh clamp.
+     - ``powerup`` bench, both supply orders, latch forced set by .ic
+   * - 8
+     - Fixed capacitance on the timing node was under-budgeted and the
+       launch margin was thin.
+     - Degrades margin
+     - Fixed capacitance under 8 Cu, t0 at most 3 ns, launch held 30 ns.
+     - ``trim`` bench, t0_ns and launch_margin_ns
+   * - 9
+     - A 5-bit binary search never tries code 0 and hides a clamp.
+     - Breaks span_trimmed reporting
+     - Clamp codes evaluated and their error reported.
+     - ``tests/trim.test`` on synthetic span tables below, inside and above
+       the range
+   * - 10
+     - At slow the steering node leaves no room for a plain cascode.
+     - Breaks the delay element
+     - High-swing cascode in ``wtv_bias``.
+     - ``trim`` bench drift runs (row drift)
+   * - 11
+     - After reset the shared counter stands at 0. A write of coarse 0 arms
+       the channel while the stopped count already matches, so it fires at
+       load time and misses its pass.
+     - Breaks the main function
+     - A match starts a firing only in the first clock period of a new
+       count. The shared counter is stopped at 255, so that starting it
+       enters count 0.
+     - ``bench/wtv_logic_tb.sv`` cases "stopped counter" and "counter
+       started from 255"
+   * - 12
+     - A write on the edge where the counter enters the loaded count fires
+       one period later with the previous vernier code.
+     - Breaks the main function
+     - While fire and launch are low the code hold register loads straight
+       from the write data on the write edge.
+     - ``bench/wtv_logic_tb.sv`` case "write one clock before the match"

@@ -1,0 +1,85 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst   design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=====================================
+wimtransmitvernier design failures
+=====================================
+
+Each entry is a first design or bench that did not work when it was
+simulated, with its cause and the fix that is now in the sources.
+
+1. One-shot width short, then long
+==================================
+
+The leg switches and the charge switch of ``wtv_oneshot`` were PMOS devices
+with their sources near Ct. They starved, the summing node rose and the
+mirror left saturation, so the widths came out at 33 ns for w = 0 and over
+480 ns for w = 7. Switching the mirror off between pulses also kicked the
+shared gate (ios) down by 66 mV, which recovered slowly. The switches now sit
+at the PMOS sources, with a matched switch in the reference branch. Between
+pulses the current is steered to ground, and during a pulse a transmission
+gate passes it to Ct.
+
+2. One-shot charge switch starving at ss and 0 C
+================================================
+
+An NMOS-only charge switch lost its gate drive once Ct passed about 0.45 V,
+and the w = 0 pulse came out 37 % long. The PMOS half of the transmission
+gate was added.
+
+3. Power-on reset latched released
+==================================
+
+A detector that compares an NMOS gate held at a fraction of vdda against a
+PMOS load at full vdda is inverted below threshold, because the PMOS
+threshold is larger than the NMOS one. With hysteresis feedback it latched
+in the released state at about 0.2 V of vdda on hot corners. A divider of
+seven PMOS diodes lagged at cold, and with the bulks on the wrong terminal
+its junctions were forward biased. The detector is now vdda less one PMOS
+diode into a long NMOS sink, followed by a PMOS-skewed inverter, so the reset
+is asserted by default at low vdda.
+
+4. Output glitch with vdda up first
+===================================
+
+The level shifter's output buffer was driven from the node that only the
+weak cross-coupled PMOS holds during the vddh ramp. The output reached 0.67 V
+at a vddh of about 0.8 V. The buffer is now driven from the node that the
+input NMOS holds low.
+
+5. Control-block measures read as figures
+=========================================
+
+A ``meas`` inside a deck's control block prints its own "name = value" line,
+which the sign-off reads as a figure, and ``{vddh}`` inside the control block
+resolves to the node vector ``v(vddh)`` rather than the parameter. The edge
+and power-up decks take their crossings by vector index with linear
+interpolation, take the level from ``vecmax(v(vddh))``, and stop with an
+error when a crossing is missing.
+
+6. Two Icarus images in one ngspice process
+===========================================
+
+The first channel deck ran the register writes and counter in one d_cosim
+instance and ``wtv_logic`` in another. The Icarus library behind d_cosim
+holds one simulation a process, so the second instance saw no ports. The
+stimulus and the logic now share one image (``bench/wtv_channel_cosim.sv``).
+
+7. Delays inside the cosim image
+================================
+
+Delays written in the Verilog (``#0.3`` on the outputs, ``#2`` for the
+counter) made ngspice stop with a time reversal in the Icarus shim, because
+ngspice steps back in time after a rejected step and Icarus cannot. The
+counter now moves on a strobe source 2 ns after each clock edge, and the
+clock-to-output delay is the d_cosim model's own delay parameter.
+
+8. Trapezoidal integration at the default tolerance
+===================================================
+
+The code-0 latency of the whole channel read 4.82 ns with the default
+trapezoidal integration at reltol 1e-3, and 5.10 ns with gear at 1e-3, with
+trapezoidal at 1e-4 and with gear at 1e-4, where halving the maximum step
+moved it by under 1 ps. Every bench now runs gear at reltol 1e-4 (the
+``[spice]`` options of ``signoff/channel.toml``).
