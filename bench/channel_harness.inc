@@ -50,3 +50,8 @@ xchannel  clk rst_n fire code0 code1 code2 code3 code4
 * 2.5 pF gate of the external pulser
 cgate     out    0  2.5p
 
+* latch as the power-on reset leaves it
+* An operating point cannot settle the one-shot latch, because a set latch
+* charges Ct until its own trip resets it. The powerup bench shows the
+* reset itself, with the latch forced set.
+.ic v(xchannel.xoneshot.q)=0

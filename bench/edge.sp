@@ -1,3 +1,5 @@
+* wtv edge: level shifter and driver into the 2.5 pF pulser gate
+
 * ----------------------------------------------------------------------------
 * edge.sp   output edge of level shifter and driver
 * ----------------------------------------------------------------------------
@@ -17,7 +19,6 @@ xlshv   pulse porb  drive vdda vddh vss wtv_lshv
 xdrv    drive out   vddh  vss  wtv_driver
 cgate   out   vss   2.5p
 
-.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

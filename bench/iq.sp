@@ -42,6 +42,9 @@ xchannel  clk rst_n fire code0 code1 code2 code3 code4
 * 2.5 pF gate of the external pulser
 cgate     out      0  2.5p
 
+* latch as the power-on reset leaves it
+.ic v(xchannel.xoneshot.q)=0
+
 .control
 set num_threads=1
 tran 10p 400n 0 50p

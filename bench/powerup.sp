@@ -1,3 +1,5 @@
+* wtv powerup: analog chain through both supply orders
+
 * ----------------------------------------------------------------------------
 * powerup.sp   analog chain through power-up in both supply orders
 * ----------------------------------------------------------------------------
@@ -63,7 +65,6 @@ cgateb  outb   0     2.5p
 * latch woken set
 .ic v(xosa.q)={vdd} v(xosa.qb)=0 v(xosb.q)={vdd} v(xosb.qb)=0
 
-.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# spice.test   header conditions and ngspice sessions
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl rawfile.tcl]
+source [file join $root tcl waveform.tcl]
+set cases [file join $root tests cases]
+
+set header [join {
+    "* tt sample 3"
+    ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch"
+    ".option seed=3 "
+    ".temp 85"
+    ".param vdd=1.14"
+    ".param vddh=3.0"
+} \n]
+
+# ----------------------------------------------------------------------------
+# Header conditions
+# ----------------------------------------------------------------------------
+test spice-1.1 {values read from the header} -body {
+    list [spice::header_value $header temp] [spice::header_value $header vdd] \
+        [spice::header_value $header vddh]
+} -result {85 1.14 3.0}
+
+test spice-1.2 {conditions replaced, process and seed kept} -body {
+    spice::conditions $header 27 1.2 3.3
+} -result [join {
+    "* tt sample 3"
+    ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch"
+    ".option seed=3 "
+    ".temp 27"
+    ".param vdd=1.2"
+    ".param vddh=3.3"
+} \n]
+
+test spice-1.3 {header with no vddh fails} -body {
+    spice::conditions [string map {".param vddh=3.0" ""} $header] 27 1.2 3.3
+} -returnCodes error -result {spice header: 0 lines set vddh, exactly 1 expected}
+
+test spice-1.4 {header setting vdd twice fails} -body {
+    spice::header_value "$header\n.param vdd=1.26" vdd
+} -returnCodes error -result {spice header: 2 lines set vdd, exactly 1 expected}
+
+# ----------------------------------------------------------------------------
+# Sessions
+# ----------------------------------------------------------------------------
+set work $cases
+
+test spice-2.1 {two transients in one session, source altered between} -body {
+    set session [spice::open [file join $work rc.sp] $work]
+    set raw [spice::transient $session 4e-9 5e-12 [file join $work one.raw] {v(a) v(b)}]
+    set plot [rawfile::read $raw]
+    set first [waveform::cross [rawfile::vector $plot time] [rawfile::vector $plot b] 0.5]
+    spice::command $session "alter r1 2k"
+    set raw [spice::transient $session 6e-9 5e-12 [file join $work two.raw] {v(a) v(b)}]
+    set plot [rawfile::read $raw]
+    set second [waveform::cross [rawfile::vector $plot time] [rawfile::vector $plot b] 0.5]
+    spice::close $session
+    # RC of 1 ns and 2 ns: the 50 % point is ln 2 RC after the step.
+    list [expr {abs($first - 1.0005e-9 - log(2) * 1e-9) < 5e-12}] \
+         [expr {abs($second - 1.0005e-9 - log(2) * 2e-9) < 5e-12}]
+} -result {1 1}
+
+test spice-2.2 {an ngspice error fails the command} -body {
+    set session [spice::open [file join $work rc.sp] $work]
+    catch {spice::command $session "alter rnone 2k"} message
+    spice::close $session
+    set message
+} -match regexp -result {^ngspice: rc.sp: .*(Error|rror).*}
+
+test spice-2.3 {a missing simulator fails} -body {
+    spice::open [file join $work rc.sp] $work -program nokit-ngspice
+} -returnCodes error -match glob -result {ngspice: *}
+
+test spice-2.4 {a missing deck fails} -body {
+    spice::open [file join $work none.sp] $work
+} -returnCodes error -match glob -result {ngspice: cannot read deck *none.sp}
+
+test spice-2.5 {an unknown subcircuit fails at start} -body {
+    spice::open [file join $work unknown_cell.sp] $work
+} -returnCodes error -match glob -result {ngspice: unknown_cell.sp: Error: unknown subckt*}
+
+cleanupTests
