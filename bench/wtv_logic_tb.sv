@@ -86,6 +86,14 @@ module wtv_logic_tb;
     we = 1'b0;
   endtask
 
+  // Counter runs on for a number of periods
+  task automatic count_up(input int periods);
+    repeat (periods) begin
+      tick;
+      count++;
+    end
+  endtask
+
   task automatic reset_channel;
     rst_n = 1'b0;
     tick;
@@ -128,10 +136,7 @@ module wtv_logic_tb;
     count++;
     tick;
     count++;
-    repeat (8) begin
-      tick;
-      count++;
-    end
+    count_up(8);
     expect_firing(start + 2, 5'd5, "count 10 code 5");
 
     // Stopped counter already at the loaded count: no firing until it moves
@@ -144,10 +149,7 @@ module wtv_logic_tb;
     tick;
     start = edges;
     count = 8'd0;
-    repeat (8) begin
-      tick;
-      count++;
-    end
+    count_up(8);
     expect_firing(start + 1, 5'd10, "counter started from 255");
 
     // Write on the edge where the counter enters the loaded count
@@ -163,10 +165,7 @@ module wtv_logic_tb;
     start = edges;
     we = 1'b0;
     count = 8'd10;
-    repeat (8) begin
-      tick;
-      count++;
-    end
+    count_up(8);
     expect_firing(start + 1, 5'd31, "write one clock before the match");
 
     // Writes at the launch edge and one period later leave the firing alone
@@ -185,10 +184,7 @@ module wtv_logic_tb;
     tick;
     we = 1'b0;
     count++;
-    repeat (6) begin
-      tick;
-      count++;
-    end
+    count_up(6);
     expect_firing(start + 1, 5'd31, "write during a firing");
     check(code == 5'd3, "write during a firing: new code after launch");
 
@@ -204,10 +200,7 @@ module wtv_logic_tb;
     rst_n = 1'b0;
     #3.0;
     rst_n = 1'b1;
-    repeat (6) begin
-      tick;
-      count++;
-    end
+    count_up(6);
     check(launches == 0, "reset between match and launch: no launch");
 
     $display("failures = %0d", failures);

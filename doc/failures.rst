@@ -83,3 +83,45 @@ trapezoidal integration at reltol 1e-3, and 5.10 ns with gear at 1e-3, with
 trapezoidal at 1e-4 and with gear at 1e-4, where halving the maximum step
 moved it by under 1 ps. Every bench now runs gear at reltol 1e-4 (the
 ``[spice]`` options of ``signoff/channel.toml``).
+
+9. Bank switch too weak at slow mid-rail
+========================================
+
+The first top-plate gate of ``wtv_vdelay`` (NMOS 0.3 um, PMOS 0.6 um) measured
+44.6 kOhm at ss, 85 C and 0.57 V, about 460 ps against a unit, because both
+devices sit near threshold with body effect there. The gate is now
+NMOS-heavy (1.3 um against 0.3 um), and the first restoring stage trips near
+0.45 vdda, where the gate gives 81 ps at slow.
+
+10. Span short at the first cut
+===============================
+
+With a 2.2 um MIM and the small gate, the span at tt was 8.51 ns, 12 % short.
+After the switches and keepers were resized the MIM was re-centred to
+2.06 um, which gives 0.5 % short at tt.
+
+11. Slow restoring edge
+=======================
+
+Three restoring stages gave 0.17 to 0.18 ns at code 31 at slow, and widening
+the second stage did not help because the chain was gain-limited. Five
+stages give 0.06 to 0.07 ns.
+
+12. Floating top plates
+=======================
+
+The operating point failed ("timestep too small") at ss, 0 C and code 0,
+because disengaged top plates had only off-switch leakage to set them. A PMOS
+keeper a bit now holds each disengaged plate at vdda, which also removes the
+charge step when a bit is engaged.
+
+13. Output high before launch
+=============================
+
+The trim bench stopped at fast, and at tt and slow at some drift points,
+because the output was already high at the operating point. A set one-shot
+latch charges Ct until its own trip resets it, so the operating point has no
+consistent solution and ngspice left the latch half set. In the chip the
+power-on reset always leaves the latch reset. The trim, channel, latency and
+iq decks now start the latch reset with ``.ic``, and the powerup bench keeps
+showing the reset itself with the latch forced set.

@@ -41,11 +41,74 @@ the capacitors, so the trim leaves the vernier linearity alone.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/channel.toml`
+on the schematic netlists (transistors with junction areas and estimated wire
+loads), with the logic as RTL through d_cosim. No layout is drawn yet, so no
+figure is from an extracted layout, and the model does not exist yet. The
+corners are tt (27 C, 1.2 V, 3.3 V), slow (ss, 85 C, 1.14 V, 3.0 V, wcs
+passives) and fast (ff, 0 C, 1.26 V, 3.6 V, bcs passives). Trim figures
+span 20 mismatch samples a corner; drift spans four runs a corner at 0 and
+85 C with 1.14 and 1.26 V.
 
-## 3. Use
+| figure (bench) | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| misfires (channel) | 0 | 0 | 0 | 0 | met |
+| span error after trim, LSB (trim) | 0.5 | 0.28 | 0.20 | 0.22 | met on the schematic |
+| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.14 | 0.15 | 0.14 | met on the schematic |
+| monotonic (trim) | 1 | 1 | 1 | 1 | met on the schematic |
+| span drift, % (trim) | -10 to 10 | -5.8 to 6.9 | -4.4 to 6.1 | -6.2 to 7.1 | met on the schematic |
+| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 1.35 | 3.48 | 3.00 | met |
+| trim code (trim) | below 31 | 13 to 19 | 18 to 25 | 9 to 15 | met |
+| output rise 10-90 %, ns (edge) | 3 | 1.14 | 1.67 | 0.84 | met |
+| output fall 90-10 %, ns (edge) | 3 | 0.89 | 1.19 | 0.73 | met |
+| analog core idle current at code 31, uA (iq) | 150 | 44.3 | | | met |
+| output peak during power-up, V (powerup) | 0.3 | 0.0075 | 0.0081 | 0.0068 | met |
+| first launch after power-up fires (powerup) | 1 | 1 | 1 | 1 | met |
+| code-0 latency sigma, ps (latency, 20 samples) | stretch 50 | 47.6 | | | met (stretch) |
+| logic testbench failures, reset unknown bits (rtl) | 0, 0 | 0, 0 | | | met |
+| model against transistors, LSB (model) | 0.25 | | | | not built, pending |
+| stock flow violations and slack (flow) | 0, 0 ns | | | | not built, pending |
 
-Two commands do all the work on a fresh machine with the tools of section 4:
+The same run gave these datasheet figures, with no row of their own.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| T0, clock edge to output at code 0, ns (channel) | 5.10 | 6.38 | 4.47 |
+| code-0 latency over 20 samples, ns (latency) | 5.02 to 5.20 | | |
+| delay element and chain at code 0, launch to output, ns (trim) | 4.73 to 4.85 | 5.79 to 5.92 | 4.30 to 4.42 |
+| restoring edge at code 31, 10-90 %, ns (trim) | 0.050 | 0.064 | 0.041 |
+| launch high after the trip at code 31, trim 16, ns (trim) | 17.4 | 17.0 | 17.5 |
+| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.80 to 1.28 | 2.05 to 2.50 | -0.75 to -0.35 |
+
+The wrap step is taken at each run's own temperature and supply with the trim
+from 27 C and 1.2 V held, so it carries the drift of the span.
+
+The open items are listed in `signoff/pending` and printed by CI. Run times
+against the budgets are in `doc/benches.rst`.
+
+## 3. Ports
+
+The macro has the following ports.
+
+| port | direction | supply | function |
+|---|---|---|---|
+| vdda | supply | 1.2 V | analog core, launch flop, level-shifter input |
+| vddd | supply | 1.2 V | logic |
+| vddh | supply | 3.3 V | level-shifter output side, driver |
+| vss | supply | 0 V | common ground |
+| iref | in | vdda | 10 uA reference current, sourced by the bench into the macro |
+| clk | in | vddd | 100 MHz counter clock |
+| rst_n | in | vddd | asynchronous reset of every flop, register to 0 |
+| we | in | vddd | write enable, d loads on the rising clock edge |
+| d[12:0] | in | vddd | [12:5] coarse count (binary), [4:0] vernier code |
+| gray[7:0] | in | vddd | shared Gray-code count, valid 2 ns after the clock edge |
+| trim[4:0] | in | vdda | span trim, static |
+| width[2:0] | in | vdda | one-shot width W = 400 ns / (8 - width), static |
+| out | out | vddh | pulse into the 2.5 pF pulser gate |
+
+## 4. Use
+
+Two commands do all the work on a fresh machine with the tools of section 5:
 
 | command | what it does |
 |---|---|
@@ -54,7 +117,7 @@ Two commands do all the work on a fresh machine with the tools of section 4:
 
 `.ci/run` installs the Debian packages it needs and calls `make test`.
 
-## 4. Required tools
+## 5. Required tools
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -63,7 +126,7 @@ open items, `signoff/pending`, which CI prints. The other tools are ngspice 45
 with XSPICE d_cosim and the Icarus shim (`ivlng`), Icarus Verilog 13, Tcl 8.6
 with tcltest, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-## 5. Layout of the sources
+## 6. Layout of the sources
 
 The sources are arranged as follows.
 
@@ -76,3 +139,22 @@ The sources are arranged as follows.
 | `tests/` | tcltest files, `cases/` (own inputs), `faults/` (planted-bug patches) |
 | `signoff/` | `channel.toml`, the locked `channel.limits.toml`, `pending` |
 | `doc/` | design review, design failures, bench notes and run times |
+
+## 7. Departures from the plan
+
+The blocks follow the plan of the architecture, with these departures.
+
+| block | plan | as built | reason |
+|---|---|---|---|
+| `wtv_bias` | cascode bias from a separate leg of about 5 uA | cascode gates one 15 kOhm rppd drop (about 0.15 V) above the mirror gate, in the iref path | no extra current and two devices fewer; istv holds within 1 % down to 0.25 V |
+| `wtv_vdelay` | switched unit 10.4 fF (MIM about 2.2 um square) | MIM 2.06 um square, switched unit 9.8 fF | the timing node falls about 0.64 V to the trip of the first restoring stage, not 0.6 V |
+| `wtv_vdelay` | Ron x Cu at most 100 ps at slow mid-rail | 81 ps at the slow trip voltage (0.52 V), 157 ps at vdda/2 | meeting it at vdda/2 takes about 2.5 um switches and pushes the fixed load past 8 units; listed in `signoff/pending` |
+| `wtv_vdelay` | extra restoring stages | five stages, the first tripping near 0.45 vdda | three stages stayed at 0.17 ns at slow, gain-limited |
+| `wtv_vdelay` | disengaged top plates left floating | PMOS keeper a bit holds them at vdda | the operating point failed at ss and 0 C, and a bit now joins the node with no charge step |
+| `wtv_oneshot` | Ct 0.67 pF | 0.62 pF (20.3 um square) | the trip sits slightly above 0.6 V |
+| `wtv_oneshot` | one-shot reference 2 uA of idle current | 12.4 uA at width 0 (2 uA reference, 8 uA steered to ground between pulses, 2.4 uA power-on reset) | steering the charging current keeps the mirror gate still; the whole core stays far under 150 uA |
+| `wtv_logic` | a match fires whenever armed and equal | a match fires only in the first clock period of a new count | a stopped counter that already shows the loaded count would fire at load time (design review case 11) |
+| `wtv_logic` | code hold follows the register while fire and launch are low | it loads the write data directly on the write edge in that state | a write one period before its match fired with the previous code (design review case 12) |
+
+The shared counter must be stopped at 255 between passes, so that starting it
+enters count 0. A stopped counter never fires a channel.
