@@ -172,4 +172,5 @@ The whole ``signoff run signoff/channel.toml`` took 12,307 s of CPU time
 channel and trim benches are over their budgets: the chain holds 127 MOS
 devices (and the launch flop 32 more in the channel deck), against the 60 to
 80 that the budget assumed, and a trim run needs 44 to 46 transients. The
-whole ``.ci/run`` adds about a minute for the build and the tcltest suite.
+whole ``.ci/run`` on a clean clone, with an empty home folder, took 1,707 s
+(28 min 27 s) on eight cores and ended SIGNOFF OPEN with the same figures.
