@@ -107,17 +107,28 @@ vddh      vddh    0       {vddh}
 iref      vdda    iref    10u
 rref      vdda    iref    10meg
 
-* trim and code, static
-vtrim0    trim0   0       0
-vtrim1    trim1   0       0
-vtrim2    trim2   0       0
-vtrim3    trim3   0       0
-vtrim4    trim4   0       0
-vcode0    c0      0       0
-vcode1    c1      0       0
-vcode2    c2      0       0
-vcode3    c3      0       0
-vcode4    c4      0       0
+* trim and code, static, through the output resistance of the driving cells
+* (1 kOhm for the trim register, 2 kOhm for the logic, as in the channel deck)
+vtrim0    trim0_s 0       0
+rtrim0    trim0_s trim0   1k
+vtrim1    trim1_s 0       0
+rtrim1    trim1_s trim1   1k
+vtrim2    trim2_s 0       0
+rtrim2    trim2_s trim2   1k
+vtrim3    trim3_s 0       0
+rtrim3    trim3_s trim3   1k
+vtrim4    trim4_s 0       0
+rtrim4    trim4_s trim4   1k
+vcode0    c0_s    0       0
+rcode0    c0_s    c0      2k
+vcode1    c1_s    0       0
+rcode1    c1_s    c1      2k
+vcode2    c2_s    0       0
+rcode2    c2_s    c2      2k
+vcode3    c3_s    0       0
+rcode3    c3_s    c3      2k
+vcode4    c4_s    0       0
+rcode4    c4_s    c4      2k
 
 * launch through the flop's output resistance
 vlaunch   lsource 0       pwl(0 0 {tlaunch} 0 {tlaunch+tedge} {vdd} {tlaunch+twidth} {vdd} {tlaunch+twidth+tedge} 0)

@@ -12,7 +12,11 @@ wimtransmitvernier testbenches
 Every bench runs on the transistors of the five leaf blocks (schematic view,
 with junction areas and the estimated wire loads stated in the sources).
 Signals enter through a source impedance with real edges, and each block
-drives its next stage. The integration method is gear at reltol 1e-4 for
+drives its next stage. Static code and trim pins are fed through 2 kOhm and
+1 kOhm, the output resistance of the logic and of the trim register. In the
+trim bench this moved the span by about 3 ps and the DNL by 0.013 LSB
+against ideal sources (tt, seed 1), through the gate coupling of the bank
+switches. The integration method is gear at reltol 1e-4 for
 every bench (``[spice]`` of ``signoff/channel.toml``).
 
 The benches and their circuits are listed below.
@@ -60,7 +64,13 @@ The benches and their circuits are listed below.
 ============
 
 Each transient sets its maximum step. The table gives the step used and how
-far the figures moved when it was halved, at tt unless stated.
+far the figures moved when it was halved, at tt unless stated, on the
+schematics. The channel, latency and iq figures come from ``signoff sim
+signoff/channel.toml BENCH --corner tt`` on the committed deck and on a copy
+with the step changed; the trim figures from ``bench/trim.tcl --max-step 10``
+against the default on the same header and netlist, seed 1; the edge and
+power-up figures from ``signoff sim`` of the same decks with the step
+changed, during their design.
 
 .. list-table::
    :header-rows: 1

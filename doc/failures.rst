@@ -7,7 +7,10 @@ wimtransmitvernier design failures
 =====================================
 
 Each entry is a first design or bench that did not work when it was
-simulated, with its cause and the fix that is now in the sources.
+simulated, with its cause and the fix that is now in the sources. The
+figures come from block-level ngspice runs of the schematics made while the
+blocks were sized, except entries 5 to 8, 13 and 14, which come from
+``signoff sim signoff/channel.toml`` runs of the committed decks.
 
 1. One-shot width short, then long
 ==================================
@@ -125,3 +128,11 @@ consistent solution and ngspice left the latch half set. In the chip the
 power-on reset always leaves the latch reset. The trim, channel, latency and
 iq decks now start the latch reset with ``.ic``, and the powerup bench keeps
 showing the reset itself with the latch forced set.
+
+14. Trim bench with one cell
+============================
+
+The first trim bench entry of ``signoff/channel.toml`` named only
+``wtv_bias`` in its ``cell`` key, so the netlist handed to the command held
+no other block and every run stopped on an unknown subcircuit. The key now
+lists the five leaf blocks of the chain.

@@ -142,7 +142,10 @@ The sources are arranged as follows.
 
 ## 7. Departures from the plan
 
-The blocks follow the plan of the architecture, with these departures.
+The blocks follow the plan of the architecture, with these departures. The
+figures in this table come from block-level ngspice runs of the schematics made
+while the blocks were sized (tt, slow and fast, no mismatch unless stated),
+not from a committed bench.
 
 | block | plan | as built | reason |
 |---|---|---|---|
