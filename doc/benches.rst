@@ -16,7 +16,8 @@ drives its next stage. Static code and trim pins are fed through 2 kOhm and
 1 kOhm, the output resistance of the logic and of the trim register. In the
 trim bench this moved the span by about 3 ps and the DNL by 0.013 LSB
 against ideal sources (tt, seed 1), through the gate coupling of the bank
-switches. The integration method is gear at reltol 1e-4 for
+switches, and the worst DNL of the 60 samples rose from 0.145 to 0.173 LSB
+(slow, sample 20). The integration method is gear at reltol 1e-4 for
 every bench (``[spice]`` of ``signoff/channel.toml``).
 
 The benches and their circuits are listed below.
@@ -184,3 +185,5 @@ devices (and the launch flop 32 more in the channel deck), against the 60 to
 80 that the budget assumed, and a trim run needs 44 to 46 transients. The
 whole ``.ci/run`` on a clean clone, with an empty home folder, took 1,707 s
 (28 min 27 s) on eight cores and ended SIGNOFF OPEN with the same figures.
+After the static pins of the trim bench got their source resistance it took
+1,635 s (27 min 15 s).

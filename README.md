@@ -42,7 +42,8 @@ the capacitors, so the trim leaves the vernier linearity alone.
 ## 2. Results
 
 Every figure below comes from one run of `signoff run signoff/channel.toml`
-on the schematic netlists (transistors with junction areas and estimated wire
+(the `.ci/run` of a clean clone at the commit that fed the trim bench's static
+pins through a source resistance) on the schematic netlists (transistors with junction areas and estimated wire
 loads), with the logic as RTL through d_cosim. No layout is drawn yet, so no
 figure is from an extracted layout, and the model does not exist yet. The
 corners are tt (27 C, 1.2 V, 3.3 V), slow (ss, 85 C, 1.14 V, 3.0 V, wcs
@@ -53,12 +54,12 @@ span 20 mismatch samples a corner; drift spans four runs a corner at 0 and
 | figure (bench) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | misfires (channel) | 0 | 0 | 0 | 0 | met |
-| span error after trim, LSB (trim) | 0.5 | 0.28 | 0.20 | 0.22 | met on the schematic |
-| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.14 | 0.15 | 0.14 | met on the schematic |
+| span error after trim, LSB (trim) | 0.5 | 0.27 | 0.19 | 0.20 | met on the schematic |
+| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.17 | 0.17 | 0.17 | met on the schematic |
 | monotonic (trim) | 1 | 1 | 1 | 1 | met on the schematic |
-| span drift, % (trim) | -10 to 10 | -5.8 to 6.9 | -4.4 to 6.1 | -6.2 to 7.1 | met on the schematic |
-| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 1.35 | 3.48 | 3.00 | met |
-| trim code (trim) | below 31 | 13 to 19 | 18 to 25 | 9 to 15 | met |
+| span drift, % (trim) | -10 to 10 | -5.8 to 7.0 | -4.4 to 6.1 | -6.2 to 7.1 | met on the schematic |
+| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 1.33 | 3.46 | 3.03 | met |
+| trim code (trim) | below 31 | 13 to 19 | 17 to 25 | 9 to 15 | met |
 | output rise 10-90 %, ns (edge) | 3 | 1.14 | 1.67 | 0.84 | met |
 | output fall 90-10 %, ns (edge) | 3 | 0.89 | 1.19 | 0.73 | met |
 | analog core idle current at code 31, uA (iq) | 150 | 44.3 | | | met |
@@ -75,10 +76,10 @@ The same run gave these datasheet figures, with no row of their own.
 |---|---|---|---|
 | T0, clock edge to output at code 0, ns (channel) | 5.10 | 6.38 | 4.47 |
 | code-0 latency over 20 samples, ns (latency) | 5.02 to 5.20 | | |
-| delay element and chain at code 0, launch to output, ns (trim) | 4.73 to 4.85 | 5.79 to 5.92 | 4.30 to 4.42 |
-| restoring edge at code 31, 10-90 %, ns (trim) | 0.050 | 0.064 | 0.041 |
+| delay element and chain at code 0, launch to output, ns (trim) | 4.73 to 4.86 | 5.78 to 5.91 | 4.30 to 4.41 |
+| restoring edge at code 31, 10-90 %, ns (trim) | 0.051 | 0.064 | 0.041 |
 | launch high after the trip at code 31, trim 16, ns (trim) | 17.4 | 17.0 | 17.5 |
-| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.80 to 1.28 | 2.05 to 2.50 | -0.75 to -0.35 |
+| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.73 to 1.19 | 2.04 to 2.44 | -0.73 to -0.32 |
 
 The wrap step is taken at each run's own temperature and supply with the trim
 from 27 C and 1.2 V held, so it carries the drift of the span.
