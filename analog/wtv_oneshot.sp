@@ -79,17 +79,30 @@ xon     pulse qb    vss   vss   sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.3
 * Power-on reset
 * ----------------------------------------------------------------------------
 
-* sense sits one PMOS diode below vdda, the long sink holds it at 0 V below release
-xpd     sense sense vdda  vdda  sg13_lv_pmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xpk     sense vdda  vss   vss   sg13_lv_nmos w=0.15u l=20u   ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u m=1
+* Release is Vsg of xpd plus Vgs of xpn, at currents set by the rhigh
+* load. Both run in moderate inversion (about 1 uA per square), where Vgs
+* falls with temperature at about half its weak-inversion rate, so the
+* release spreads mainly with process.
 
-* extra sink while in reset gives the hysteresis
-xph     sense por   vss   vss   sg13_lv_nmos w=0.15u l=20u   ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u m=1
+* diode, 3 / 4 um, about 0.9 uA at release
+xpd     sense sense vdda  vdda  sg13_lv_pmos w=3u   l=4u    ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
 
-* detector, por high while vdda is low
-xpp     por   sense vdda  vdda  sg13_lv_pmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xpn     por   sense vss   vss   sg13_lv_nmos w=0.3u l=2u    ng=1 ad=0.1p  as=0.1p  pd=1.28u ps=1.28u m=1
+* load, 320 kOhm plus 225 kOhm; the reset draws 1.5 to 1.8 uA at 1.2 V
+xpr1    sense ptap  vss   rhigh w=0.5u l=108u b=0 m=1
+xpr2    ptap  vss   vss   rhigh w=0.5u l=76u  b=0 m=1
+
+* shorts xpr2 while in reset, so the load is stronger until release and
+* the reset reasserts 60 to 100 mV lower
+xps     ptap  por   vss   vss   sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+
+* detector, xpp mirrors xpd at 1 / 3, por high until xpn sinks more
+xpp     por   sense vdda  vdda  sg13_lv_pmos w=1u   l=4u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xpn     por   sense vss   vss   sg13_lv_nmos w=0.6u l=2u    ng=1 ad=0.2p  as=0.2p  pd=1.88u ps=1.88u m=1
 xbp     porb  por   vdda  vdda  sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 xbn     porb  por   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+
+* estimated wire loads, Metal1 at about 0.1 fF/um
+cw_sense sense vss   3f
+cw_por   por   vss   2f
 
 .ends wtv_oneshot

@@ -7,22 +7,28 @@
 * Two copies of the chain run side by side. Copy a ramps vddh first, copy b
 * ramps vdda first. Each one-shot latch is forced set at t = 0 by .ic.
 
-.param ramp = 1u
-.param tlaunch = 2.7u
+.param ramp    = 1u
+.param tsecond = {0.3u + ramp}
+.param tlaunch = {0.7u + 2*ramp}
+
+* maximum step, 2 ns for a 1 us ramp
+.csparam maxstep = {2n*ramp/1u}
+.csparam tstop   = {tlaunch + 0.1u}
+.csparam tlaunch = {tlaunch}
 
 * ----------------------------------------------------------------------------
 * Supplies and reference, copy a: vddh first
 * ----------------------------------------------------------------------------
 vddha   vddha  0     pwl(0 0 0.1u 0 {0.1u+ramp} {vddh})
-vddaa   vddaa  0     pwl(0 0 1.3u 0 {1.3u+ramp} {vdd})
-irefa   vddaa  irefa pwl(0 0 1.3u 0 {1.3u+ramp} 10u)
+vddaa   vddaa  0     pwl(0 0 {tsecond} 0 {tsecond+ramp} {vdd})
+irefa   vddaa  irefa pwl(0 0 {tsecond} 0 {tsecond+ramp} 10u)
 rrefa   vddaa  irefa 10meg
 
 * ----------------------------------------------------------------------------
 * Supplies and reference, copy b: vdda first
 * ----------------------------------------------------------------------------
 vddab   vddab  0     pwl(0 0 0.1u 0 {0.1u+ramp} {vdd})
-vddhb   vddhb  0     pwl(0 0 1.3u 0 {1.3u+ramp} {vddh})
+vddhb   vddhb  0     pwl(0 0 {tsecond} 0 {tsecond+ramp} {vddh})
 irefb   vddab  irefb pwl(0 0 0.1u 0 {0.1u+ramp} 10u)
 rrefb   vddab  irefb 10meg
 
@@ -68,13 +74,19 @@ cgateb  outb   0     2.5p
 
 .control
 set num_threads=1
-let maxstep = 2n
+
+* a slower ramp is set by the caller's powerup_ramp, for example 100u
+if $?powerup_ramp
+  alterparam ramp = $powerup_ramp
+  reset
+end
+
 save outa outb vddha vddhb pulsea pulseb porba porbb
-tran $&maxstep 2.8u 0 $&maxstep
+tran $&maxstep $&tstop 0 $&maxstep
 
 * peak before the launch, worst of both orders
-let quiet  = time lt 2.69u
-let active = time gt 2.7u
+let quiet  = time lt tlaunch - 10n
+let active = time gt tlaunch
 let peaka  = vecmax(v(outa)*quiet)
 let peakb  = vecmax(v(outb)*quiet)
 let outmax = peaka
