@@ -4,9 +4,13 @@
 
 .subckt wtv_bias iref istv ios trim0 trim1 trim2 trim3 trim4 vdda vss
 
-* Mirror unit is 0.5/6 um (3 um2, gm/Id about 12 at 0.278 uA). The trim 15
-* to 16 step then has a sigma of 0.2 unit, so trim stays monotonic beyond
-* 3 sigma. Cascode unit is 0.5/0.5 um at the same current.
+* Mirror unit is 0.5/6 um (3 um2) at 0.333 uA. The trim 15 to 16 step then
+* has a sigma of 0.2 unit, so trim stays monotonic beyond 3 sigma. Cascode
+* unit is 0.5/0.5 um at the same current. The one-shot leg uses the same
+* units, so every mirror device is one drawn unit.
+* istv = 10 uA (56 + trim) / 30: 18.7 uA at trim 0, 24.0 uA at trim 16 and
+* 29.0 uA at trim 31. 24 uA carries the drawn switched unit (MIM, switch,
+* keeper and its wire) over the 0.64 V swing in one 312.5 ps step.
 
 * cascode bias
 * iref drops 0.15 V in rbias, so the cascode gates sit one drop above the
@@ -14,9 +18,9 @@
 * 1 % down to 0.25 V with no extra bias branch. The iref pin sits near 0.5 V.
 xrbias    iref   vbn   vss    rppd w=0.5e-6 l=28.8e-6 b=0 m=1
 
-* reference, 36 units
-xmref     nref   vbn   vss vss sg13_lv_nmos w=0.5e-6 l=6e-6   ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 m=36
-xmrefc    vbn    iref  nref vss sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 m=36
+* reference, 30 units
+xmref     nref   vbn   vss vss sg13_lv_nmos w=0.5e-6 l=6e-6   ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 m=30
+xmrefc    vbn    iref  nref vss sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 m=30
 
 * base, 56 units
 xmbase    nout   vbn   vss vss sg13_lv_nmos w=0.5e-6 l=6e-6   ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 m=56
@@ -38,8 +42,8 @@ xmsw4     nout   trim4 nleg4 vss sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-
 * output cascode, 72 units at mid trim
 xmcas     istv   iref  nout vss sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 m=72
 
-* one-shot leg, 7.2 units (2.0 uA)
-xmos      nos    vbn   vss vss sg13_lv_nmos w=0.6e-6 l=6e-6   ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=6
-xmosc     ios    iref  nos vss sg13_lv_nmos w=0.6e-6 l=0.5e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=6
+* one-shot leg, 6 units (2.0 uA)
+xmos      nos    vbn   vss vss sg13_lv_nmos w=0.5e-6 l=6e-6   ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 m=6
+xmosc     ios    iref  nos vss sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 m=6
 
 .ends wtv_bias

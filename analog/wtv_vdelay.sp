@@ -32,51 +32,44 @@ xmc3p     c3b     c3      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.10
 xmc4n     c4b     c4      vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
 xmc4p     c4b     c4      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
 
-* top-plate switches, copies of the bit 0 gate
+* plate switches, copies of the bit 0 gate
 * x trips below mid-rail, where the NMOS carries the switch, so the gate is
-* NMOS-heavy: 7.8 kOhm at slow and 0.52 V against 10.3 fF (81 ps). The
-* 0.3 um PMOS only has to pass the precharge near vdda. Off, a unit leaves
-* about 1.3 fF on x, and the whole fixed load is 54 fF (5.5 units).
-xmt0n     x       c0      top0 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=1
-xmt0p     x       c0b     top0 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
-xmt1n     x       c1      top1 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=2
-xmt1p     x       c1b     top1 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=2
-xmt2n     x       c2      top2 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=4
-xmt2p     x       c2b     top2 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=4
-xmt3n     x       c3      top3 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=8
-xmt3p     x       c3b     top3 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=8
-xmt4n     x       c4      top4 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=16
-xmt4p     x       c4b     top4 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=16
+* NMOS-heavy. A plate lags x by Ron Cu, 72 ps at slow at the 0.49 V trip
+* on the drawn core. The 0.3 um PMOS only has to pass the precharge near
+* vdda. Each unit has its own switch and keeper, drawn straight below its
+* MIM.
+xmt0n     x       c0      plate0 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=1
+xmt0p     x       c0b     plate0 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmt1n     x       c1      plate1 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=2
+xmt1p     x       c1b     plate1 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=2
+xmt2n     x       c2      plate2 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=4
+xmt2p     x       c2b     plate2 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=4
+xmt3n     x       c3      plate3 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=8
+xmt3p     x       c3b     plate3 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=8
+xmt4n     x       c4      plate4 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=16
+xmt4p     x       c4b     plate4 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=16
 
-* top-plate keepers
-* A disengaged top plate is held at vdda instead of floating. It then
+* plate keepers
+* A disengaged plate is held at vdda instead of floating. It then
 * joins x with no charge step when its bit is set, and the operating point
 * has no floating node (it failed at ss and 0 C without them).
-xmk0p     top0    c0      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
-xmk1p     top1    c1      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=2
-xmk2p     top2    c2      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=4
-xmk3p     top3    c3      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=8
-xmk4p     top4    c4      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=16
+xmk0p     plate0  c0      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmk1p     plate1  c1      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=2
+xmk2p     plate2  c2      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=4
+xmk3p     plate3  c3      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=8
+xmk4p     plate4  c4      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=16
 
 * MIM units
-* 2.06 um square (6.7 fF) makes the switched unit 9.8 fF with its gate,
-* keeper and strap. x falls about 0.64 V to the trip, so 9.8 fF at 20 uA
-* gives the 312.5 ps step.
-xcu0      top0    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=1
-xcu1      top1    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=2
-xcu2      top2    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=4
-xcu3      top3    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=8
-xcu4      top4    vss     cap_cmim w=2.06e-6 l=2.06e-6 m=16
-
-* estimated wire
-* Top-plate strap about 4 um of Metal3 a unit at 0.1 fF/um. Timing node
-* bus about 40 um along the switch row at 0.12 fF/um.
-cwt0      top0    vss     0.4e-15
-cwt1      top1    vss     0.8e-15
-cwt2      top2    vss     1.6e-15
-cwt3      top3    vss     3.2e-15
-cwt4      top4    vss     6.4e-15
-cwx       x       vss     5e-15
+* 2.06 um square (6.7 fF). With its switch, keeper and about 3.1 fF of
+* drawn wire the unit carries 24 uA over the 0.64 V swing in about 300 ps,
+* 4 % short at trim 16, which the trim takes up. The switched plate is the
+* Metal5 bottom plate and every top plate is on vss TopMetal1, so the top
+* plate (first pin) is vss.
+xcu0      vss     plate0  cap_cmim w=2.06e-6 l=2.06e-6 m=1
+xcu1      vss     plate1  cap_cmim w=2.06e-6 l=2.06e-6 m=2
+xcu2      vss     plate2  cap_cmim w=2.06e-6 l=2.06e-6 m=4
+xcu3      vss     plate3  cap_cmim w=2.06e-6 l=2.06e-6 m=8
+xcu4      vss     plate4  cap_cmim w=2.06e-6 l=2.06e-6 m=16
 
 * restoring stages
 * The first stage is NMOS-heavy to trip near 0.45 vdda, where the switches

@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------------
+# capacitance.tcl   wire capacitance of nets in an extracted netlist
+# ----------------------------------------------------------------------------
+# Usage: tclsh tcl/capacitance.tcl NETLIST NET:WEIGHT [NET:WEIGHT ...]
+#
+# Prints, for each net, its wire capacitance to every other net and that
+# total divided by the weight, in fF. Devices are not counted; the
+# capacitance that a bank switch or a MIM unit adds is the same in every
+# unit and comes from its own model.
+
+namespace eval capacitance {
+    namespace export wires net
+}
+
+# Wire capacitors of a netlist as a list of {a b farads}
+proc capacitance::wires {text} {
+    set result {}
+    set number 0
+    set inside 0
+    foreach line [split $text \n] {
+        incr number
+        set trimmed [string trim $line]
+        if {[regexp -nocase {^\.subckt\s} $trimmed]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends} $trimmed]} {
+            set inside 0
+        }
+        if {![regexp -nocase {^C} $trimmed]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $trimmed]
+        if {[llength $words] != 4} {
+            error "capacitance: line $number, '$line': a capacitor needs two nodes and a value"
+        }
+        lassign $words name a b value
+        set farads [Value $value]
+        if {$farads eq ""} {
+            error "capacitance: line $number, '$line': '$value' is not a capacitance"
+        }
+        if {!$inside} {
+            error "capacitance: line $number, '$line': capacitor outside a .subckt"
+        }
+        lappend result [list $a $b $farads]
+    }
+    if {[llength $result] == 0} {
+        error "capacitance: the netlist holds no capacitor"
+    }
+    return $result
+}
+
+# SPICE number with an optional scale suffix, "" when it is none
+proc capacitance::Value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum])f?$} $text -> mantissa suffix]
+            && [string is double -strict $mantissa]} {
+        return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+    }
+    return ""
+}
+
+# Total wire capacitance of one net and its largest coupling to another
+# net (the supplies and ground aside), in farads: {total to_ground other coupling}
+proc capacitance::net {wires name {grounds {vss vdda 0}}} {
+    set total 0.0
+    set toGround 0.0
+    set others [dict create]
+    set found 0
+    foreach wire $wires {
+        lassign $wire a b farads
+        if {$a eq $b} continue
+        if {$a eq $name} {
+            set other $b
+        } elseif {$b eq $name} {
+            set other $a
+        } else {
+            continue
+        }
+        set found 1
+        set total [expr {$total + $farads}]
+        if {$other in $grounds} {
+            set toGround [expr {$toGround + $farads}]
+        } else {
+            set before [expr {[dict exists $others $other] ? [dict get $others $other] : 0.0}]
+            dict set others $other [expr {$before + $farads}]
+        }
+    }
+    if {!$found} {
+        error "capacitance: net $name has no wire capacitor"
+    }
+    set largest {}
+    set coupling 0.0
+    dict for {other farads} $others {
+        if {$farads > $coupling} {
+            set largest $other
+            set coupling $farads
+        }
+    }
+    return [list $total $toGround $largest $coupling]
+}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh capacitance.tcl NETLIST NET:WEIGHT \[NET:WEIGHT ...\]"
+        exit 2
+    }
+    if {[catch {
+        set channel [open [lindex $argv 0] r]
+        set wires [capacitance::wires [read $channel]]
+        close $channel
+        puts [format "%-10s %6s %10s %10s %10s  %s" net weight total_fF per_unit_fF ground_fF "largest coupling"]
+        foreach entry [lrange $argv 1 end] {
+            if {![regexp {^([^:]+):([0-9]+)$} $entry -> name weight] || $weight < 1} {
+                error "'$entry' is not NET:WEIGHT"
+            }
+            lassign [capacitance::net $wires $name] total toGround other coupling
+            puts [format "%-10s %6d %10.3f %10.3f %10.3f  %s %.3f fF" $name $weight \
+                [expr {$total * 1e15}] [expr {$total * 1e15 / $weight}] \
+                [expr {$toGround * 1e15}] [expr {$other eq "" ? "none" : $other}] [expr {$coupling * 1e15}]]
+        }
+    } message]} {
+        puts stderr "capacitance.tcl: $message"
+        exit 1
+    }
+}
