@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/channel.toml
 COSIM   := build/cosim
 
-.PHONY: all cosim run tcltest signoff test clean
+.PHONY: all cosim run layout extracted plot tcltest signoff test clean
 
 all: cosim
 
@@ -23,18 +23,75 @@ $(COSIM)/wtv_latency.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -s wtv_channel_cosim -DLATENCY -o $@ $^
 
+# Core layout, written by Magic under build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := build/layout
+
+layout: $(LAYOUT)/wtv_bias.gds $(LAYOUT)/wtv_vdelay.gds
+
+$(LAYOUT)/%.gds: layout/%.tcl
+	@mkdir -p $(LAYOUT)/$*
+	cd $(LAYOUT)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	test -s $@
+
+# Picture of the core for the datasheet, committed as doc/core_layout.png
+PYTHON_EXE ?= python3
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py doc/core_layout.png $(LAYOUT)/wtv_bias.gds $(LAYOUT)/wtv_vdelay.gds
+
+# Core extracted by Magic through signoff, then parallel units merged. The
+# configuration's merged netlist is set empty, so that Magic's own is written.
+MERGED := build/merged
+
+extracted: $(MERGED)/wtv_bias.spice $(MERGED)/wtv_vdelay.spice
+
+$(MERGED)/%.spice: $(LAYOUT)/%.gds analog/%.sp tcl/merge.tcl
+	@mkdir -p $(MERGED)
+	$(SIGNOFF) extract signoff/core.toml $* -D merged=
+	tclsh tcl/merge.tcl build/extracted/$*.spice $@
+
 # Channel at tt, with its firing times
-run: cosim
+run: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	@grep -h '^channel:' build/signoff/channel.sim.channel/spec/channel/tt/*.log
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run, whichever fails first
+signoff: cosim extracted
+	@status=0; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 test: cosim tcltest signoff
 
 clean:
 	rm -rf build spec
+
+# Shortest benches at the crossings of the specification's ranges, outside
+# CI. Each bench runs once at each crossing (por over 20 samples); a missed
+# row is recorded and the run goes on.
+.PHONY: crossings
+
+CROSSINGS        := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := edge powerup por iq trim latency
+CROSSING_OUT     := build/crossings
+
+crossings: cosim extracted
+	@rm -rf $(CROSSING_OUT) && mkdir -p $(CROSSING_OUT)
+	@for bench in $(CROSSING_BENCHES); do \
+	  for crossing in $(CROSSINGS); do \
+	    samples=; if [ $$bench = por ]; then samples="--samples 20"; fi; \
+	    echo "$$bench at $$crossing"; \
+	    /usr/bin/time -a -o $(CROSSING_OUT)/cpu.txt -f "$$bench $$crossing %U %S" \
+	      $(SIGNOFF) sim -j 2 --out $(CROSSING_OUT)/$$bench.$$crossing \
+	      bench/crossings.toml $$bench --corner $$crossing $$samples \
+	      > $(CROSSING_OUT)/$$bench.$$crossing.txt 2>&1 \
+	      || echo "$$bench $$crossing exit $$?" >> $(CROSSING_OUT)/failed.txt; \
+	    grep -e "^$$bench " -e "^row " $(CROSSING_OUT)/$$bench.$$crossing.txt \
+	      | tee -a $(CROSSING_OUT)/figures.txt; \
+	  done; \
+	done

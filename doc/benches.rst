@@ -9,8 +9,11 @@ wimtransmitvernier testbenches
 1. Benches
 ==========
 
-Every bench runs on the transistors of the five leaf blocks (schematic view,
-with junction areas and the estimated wire loads stated in the sources).
+Every bench runs on the transistors of the five leaf blocks. The drawn core
+(``wtv_bias`` and ``wtv_vdelay``) is simulated from its extraction with
+parallel units merged (``build/merged/``, written by ``make extracted``),
+the other three blocks from their schematics, with junction areas and the
+estimated wire loads stated in the sources.
 Signals enter through a source impedance with real edges, and each block
 drives its next stage. Static code and trim pins are fed through 2 kOhm and
 1 kOhm, the output resistance of the logic and of the trim register. In the
@@ -56,6 +59,19 @@ The benches and their circuits are listed below.
      - two copies of the analog chain, one a supply order
      - Supplies ramped over 1 us, the one-shot latch forced set by ``.ic``,
        then one launch. Prints ``out_max_v`` and ``fired``.
+   * - por
+     - ``wtv_oneshot`` loaded by ``wtv_lshv`` and ``wtv_driver``, ios from a
+       mirror of the bias unit
+     - vdda ramped up over 100 us, held 10 us and ramped down over 100 us.
+       Prints ``release_v`` and ``reassert_v`` (porb at half of vdda).
+   * - vernier
+     - ``wtv_bias`` and ``wtv_vdelay`` alone, ``wtv_oneshot`` as the load of
+       dout (``signoff/core.toml``)
+     - 32 transients at trim 16 in one control loop, launch through
+       2 kOhm. Prints ``dnl_lsb``, ``t0_ns``, ``span_ns``, ``monotonic``
+       and, at code 31, the lag of the bit-0 and bit-4 plates behind the
+       timing node where the first restoring stage trips (``lag_bit0_ps``,
+       ``lag_bit4_ps``, ``trip_v``), which is Ron x Cu.
    * - rtl
      - ``wtv_logic`` in Icarus
      - Self-checking testbench ``bench/wtv_logic_tb.sv``. Prints
@@ -101,7 +117,17 @@ changed, during their design.
    * - powerup
      - 2 ns in the ramps
      - ``out_max_v`` 7.49 against 7.53 mV and ``fired`` 1 in both
-       (2 to 1 ns).
+       (2 to 1 ns). The crossings run ramps over 100 us with a 200 ns step.
+   * - por
+     - 100 ns
+     - ``release_v`` and ``reassert_v`` moved 0.08 mV at most (100 to
+       50 ns).
+   * - vernier
+     - 20 ps
+     - On the schematic at tt, before the core was drawn, ``dnl_lsb``
+       0.03244 at 10 ps against 0.03258 at 20 ps (0.05 ps of a step) and
+       ``span_ns`` 9.6353 against 9.6350 ns; ``t0_ns`` moved 1.5 ps, which
+       no row uses.
 
 The trim bench repeats its shortest transient in a fresh ngspice process and
 stops with an error if the delay differs by more than 1 fs, so every

@@ -13,7 +13,10 @@ The plan (blocks, ports, budgets and benches) was reviewed against the
 specification before design work started, by working concrete cases by hand
 at the worst corner. No simulation was run in that review. A second reading
 of the plan added cases 11 and 12, which were then run on the logic
-testbench. Every finding below changed the plan, and each is covered by a
+testbench. A review of the revised plan for the drawn core, the model and
+the budgets added cases 13 to 17, of which 13, 14 and 17 belong to the
+drawn core and the reset and are listed here, with the reset's window as
+case 18. Every finding below changed the plan, and each is covered by a
 bench, a test or a recorded run of this project.
 
 2. Findings
@@ -39,7 +42,7 @@ or run that covers it.
        analog block stay transistors. Short runs, counter started two counts
        before each target.
      - ``bench/channel.sp``, ``bench/latency.sp``; CPU times in
-       ``doc/runtime.rst``
+       ``doc/benches.rst``
    * - 2
      - A 10.4 fF MIM plus its switch makes the slow span 33 % long, beyond
        the trim's +21 %.
@@ -114,3 +117,48 @@ or run that covers it.
      - While fire and launch are low the code hold register loads straight
        from the write data on the write edge.
      - ``bench/wtv_logic_tb.sv`` case "write one clock before the match"
+   * - 13
+     - The drawn core simulated device by device (about 430 to 600 MOS with
+       dummies, against 127 in the chain's schematic) makes a trim sample
+       four times longer, beyond the CI time.
+     - Breaks CI
+     - The core is signed off on its own extracted netlist, in which
+       ``tcl/merge.tcl`` merges MOS units of one model, size and terminals
+       into m and drops dummies whose terminals sit on one net. Every
+       capacitor and MIM unit stays as drawn.
+     - ``tests/merge.test`` (pair merged, dummy dropped, capacitor kept,
+       garbled line refused); signoff's pex check holds the merged netlist
+       to the schematic and to Magic's capacitance; trim sample and whole
+       ``.ci/run`` times in ``doc/benches.rst``
+   * - 14
+     - Escape tracks of the inner MIM units on TopMetal1 put about 4 fF of
+       wire on bit 0 alone, so the code 15 to 16 step is 0.63 of the
+       end-point step (DNL -0.37 LSB before mismatch).
+     - Breaks dnl, dnl_stretch
+     - The switched node is on the bottom plates and every top plate sits
+       on one vss sheet, so each unit carries the same local connection.
+     - ``vernier`` bench of ``signoff/core.toml`` on the extracted core
+       (dnl_core); switched capacitance a unit by bit in
+       ``doc/layout.rst``
+   * - 17
+     - No bench measured the power-on reset's release voltage. A release at
+       1.10 V of vdda passed CI, and a sample released above 1.14 V would
+       never leave reset.
+     - A die that never leaves reset passes CI
+     - A bench for the reset alone ramps vdda slowly up (100 us) and down,
+       and prints release_v and reassert_v.
+     - ``por`` bench, rows por_release and por_reassert, 20 samples at 0
+       and 85 C at every corner; the crossings in ``doc/crossings.rst``
+   * - 18
+     - The first reset released between 0.54 and 1.10 V of vdda, a spread
+       of two with process and temperature, so no sizing met both the
+       upper bound at ss and 0 C and a release above the latch-hold
+       voltage at ff and 85 C.
+     - Breaks por_release
+     - The reset releases when vdda exceeds the gate voltages of a PMOS
+       diode and an NMOS detector in moderate inversion on an rhigh load,
+       so it spreads mainly with process. It releases below 1.04 V and
+       reasserts above 0.4 V, well above the 0.17 V at which the one-shot
+       latch holds its state and the vddh clamp keeps the output low.
+     - ``por`` bench, rows por_release and por_reassert at every corner,
+       0 and 85 C, 20 samples; ``doc/crossings.rst``

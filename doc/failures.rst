@@ -10,7 +10,9 @@ Each entry is a first design or bench that did not work when it was
 simulated, with its cause and the fix that is now in the sources. The
 figures come from block-level ngspice runs of the schematics made while the
 blocks were sized, except entries 5 to 8, 13 and 14, which come from
-``signoff sim signoff/channel.toml`` runs of the committed decks.
+``signoff sim signoff/channel.toml`` runs of the committed decks, and
+entries 15 to 22, which come from Magic's extraction of the drawn core
+(``signoff extract``) and from the kit's DRC deck run by signoff.
 
 1. One-shot width short, then long
 ==================================
@@ -136,3 +138,80 @@ The first trim bench entry of ``signoff/channel.toml`` named only
 ``wtv_bias`` in its ``cell`` key, so the netlist handed to the command held
 no other block and every run stopped on an unknown subcircuit. The key now
 lists the five leaf blocks of the chain.
+
+15. Power-on reset that never released
+======================================
+
+A stack of PMOS diodes against a long NMOS sink (0.15/20 um) gated by vdda
+out-pulled the 1/8 um detector mirror at every vdda, so porb never rose. The
+detector is now current mode: a PMOS diode and an NMOS detector on an rhigh
+load, released when vdda exceeds their two gate voltages.
+
+16. Power-on reset spread with temperature and process
+======================================================
+
+With a 2/4 um diode in weak inversion the release moved from 0.42 to 0.85 V,
+and the reset reasserted at 0.36 V at ff and 85 C. Sized for a zero
+temperature coefficient in both devices it released at 0.72 to 1.07 V, over
+1.04 V at ss, because the two zero-coefficient voltages add up. The diode
+(3/4 um) and detector (0.6/2 um) now run in moderate inversion, where the
+release stays between 0.59 and 0.89 V at every corner and temperature.
+
+17. Power-on reset bench stopped at the switching point
+=======================================================
+
+About two por runs in a hundred stopped with "timestep too small" where porb
+switched, at points that moved with the step. A shunt resistor, a larger
+itl4 and a supply without series resistance did not cure it. The deck now
+sets ``.option trtol=1``, which keeps the step short through the switch, and
+160 runs gave no failure at the same CPU cost.
+
+18. Stale cell on a second layout run
+=====================================
+
+The first bias script saved its .mag in the run folder, so the next run drew
+over the old cell: duplicate trim labels (LVS reported open ports) and an rppd
+without EXTBlock. Both scripts now write only the GDS.
+
+19. Metal minimum area at via landings
+======================================
+
+Via landings of 0.2 by 0.3 um and stacked 0.29 um pads failed the minimum
+area of Metal1 to Metal4 (0.144 um2), and line ends failed the via end caps.
+Landings are now 0.29 by 0.5 um or larger and line ends run 0.05 um past
+their last via.
+
+20. Switched wire of the first delay element layout
+===================================================
+
+The first floor plan put the 31 units in the middle row of three, with a
+19 um Metal4 strap from each island past the dummy row down to its switch and
+a Metal2 track a bit. Magic extracted 4.5 fF of wire a unit against the 1 fF
+allowed, so at 20 uA the step ran about 40 % long, beyond the trim, and
+neighbouring bits coupled 0.35 to 0.42 fF. vss Metal5 shields 0.24 um from
+the islands had made it 5.7 fF, and a TopMetal1 sheet over the islands' rims
+added 0.22 fF. The switches and keepers now sit under their own islands,
+reached by one via stack, units of one bit are bridged in Metal5, the two
+halves of a bit are joined by a Metal2 link of equal length a unit, and every
+column has its own TopMetal1 strip. That gives 3.06 fF a unit, equal across
+the bits within 0.013 fF, and at most 0.13 fF between two bits. Since the
+kit's minimum MIM (2 um) cannot give back the remaining 2 fF, the starving
+current was raised from 20 to 24 uA at trim 16 (``wtv_bias`` reference from
+36 to 30 units).
+
+21. Code line beside the timing node
+====================================
+
+The c4b line ran 150 um beside the x bus and put 7 fF of code line on the
+timing node. The tap was moved 0.35 um away and the code lines 2.5 um lower,
+which leaves 3.2 fF.
+
+22. Trim span at the crossings on the schematic
+===============================================
+
+After the starving current was raised for the drawn core, the trim bench at
+the crossings still ran the delay element's schematic, which carries no wire
+estimate any more. The span came out 8 LSB short, and the trim clamped at
+code 0 at two crossings (span error 1.40 and 1.91 LSB). The crossings
+configuration now simulates the drawn core from its extraction, as the
+channel configuration does.

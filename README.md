@@ -113,9 +113,14 @@ Two commands do all the work on a fresh machine with the tools of section 5:
 
 | command | what it does |
 |---|---|
-| `make run` | builds the logic for d_cosim and fires the whole channel at tt, printing the firing time of each load on the count scale and the misfire count |
-| `make test` | what CI runs: builds everything from source, runs the tcltest suite (`tests/all.tcl`) and `signoff run signoff/channel.toml` whole |
+| `make run` | builds the logic for d_cosim and the drawn core, and fires the whole channel at tt, printing the firing time of each load on the count scale and the misfire count |
+| `make test` | what CI runs: builds everything from source (logic, core layout, its extraction with parallel units merged), runs the tcltest suite (`tests/all.tcl`), then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, whole |
 
+Other targets are `make layout` (the core's GDS under `build/layout/`),
+`make extracted` (Magic's extraction through `signoff extract`, then
+`tcl/merge.tcl`, under `build/merged/`), `make plot` (redraws
+`doc/core_layout.png`) and `make crossings` (the shortest benches at the
+crossings of the specification's ranges, outside CI, `doc/crossings.rst`).
 `.ci/run` installs the Debian packages it needs and calls `make test`.
 
 ## 5. Required tools
@@ -124,8 +129,10 @@ The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
 open items, `signoff/pending`, which CI prints. The other tools are ngspice 45
-with XSPICE d_cosim and the Icarus shim (`ivlng`), Icarus Verilog 13, Tcl 8.6
-with tcltest, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`.
+with XSPICE d_cosim and the Icarus shim (`ivlng`), Icarus Verilog 13, Magic
+8.3 with the kit's device generators, Netgen and KLayout (which signoff runs
+for LVS and DRC), Tcl 8.6 with tcltest, GNU make, and the IHP SG13G2 kit under
+`$PDK_ROOT`. `make plot` also needs KLayout's Python module (`$PYTHON_EXE`).
 
 ## 6. Layout of the sources
 
@@ -134,31 +141,35 @@ The sources are arranged as follows.
 | folder | contents |
 |---|---|
 | `analog/` | one block a file (`wtv_bias`, `wtv_vdelay`, `wtv_oneshot`, `wtv_lshv`, `wtv_driver`) and the top `wtv_channel.sp` |
+| `layout/` | Magic Tcl scripts of the drawn core (`wtv_bias.tcl`, `wtv_vdelay.tcl`) and the picture generator `plot.py` |
 | `rtl/` | `wtv_logic.sv` |
-| `bench/` | ngspice decks, the d_cosim image sources, the trim and logic command benches |
-| `tcl/` | raw-file reader, crossings, linearity, trim search, misfire checks |
+| `bench/` | ngspice decks, the d_cosim image sources, the trim and logic command benches, the crossings configuration |
+| `tcl/` | raw-file reader, crossings, linearity, trim search, misfire checks, netlist merge, wire capacitance |
 | `tests/` | tcltest files, `cases/` (own inputs), `faults/` (planted-bug patches) |
-| `signoff/` | `channel.toml`, the locked `channel.limits.toml`, `pending` |
-| `doc/` | design review, design failures, bench notes and run times |
+| `signoff/` | `channel.toml` and `core.toml`, the locked `channel.limits.toml` and `core.limits.toml`, `pending` |
+| `doc/` | design review, design failures, bench notes and run times, core layout, crossings |
 
-## 7. Departures from the plan
+## 7. Design choices
 
-The blocks follow the plan of the architecture, with these departures. The
-figures in this table come from block-level ngspice runs of the schematics made
-while the blocks were sized (tt, slow and fast, no mismatch unless stated),
-not from a committed bench.
+The as-built choices that a reader of the block list would not guess are
+given below with their reasons. The figures come from block-level ngspice
+runs of the schematics made while the blocks were sized (tt, slow and fast,
+no mismatch unless stated), not from a committed bench.
 
-| block | plan | as built | reason |
-|---|---|---|---|
-| `wtv_bias` | cascode bias from a separate leg of about 5 uA | cascode gates one 15 kOhm rppd drop (about 0.15 V) above the mirror gate, in the iref path | no extra current and two devices fewer; istv holds within 1 % down to 0.25 V |
-| `wtv_vdelay` | switched unit 10.4 fF (MIM about 2.2 um square) | MIM 2.06 um square, switched unit 9.8 fF | the timing node falls about 0.64 V to the trip of the first restoring stage, not 0.6 V |
-| `wtv_vdelay` | Ron x Cu at most 100 ps at slow mid-rail | 81 ps at the slow trip voltage (0.52 V), 157 ps at vdda/2 | meeting it at vdda/2 takes about 2.5 um switches and pushes the fixed load past 8 units; listed in `signoff/pending` |
-| `wtv_vdelay` | extra restoring stages | five stages, the first tripping near 0.45 vdda | three stages stayed at 0.17 ns at slow, gain-limited |
-| `wtv_vdelay` | disengaged top plates left floating | PMOS keeper a bit holds them at vdda | the operating point failed at ss and 0 C, and a bit now joins the node with no charge step |
-| `wtv_oneshot` | Ct 0.67 pF | 0.62 pF (20.3 um square) | the trip sits slightly above 0.6 V |
-| `wtv_oneshot` | one-shot reference 2 uA of idle current | 12.4 uA at width 0 (2 uA reference, 8 uA steered to ground between pulses, 2.4 uA power-on reset) | steering the charging current keeps the mirror gate still; the whole core stays far under 150 uA |
-| `wtv_logic` | a match fires whenever armed and equal | a match fires only in the first clock period of a new count | a stopped counter that already shows the loaded count would fire at load time (design review case 11) |
-| `wtv_logic` | code hold follows the register while fire and launch are low | it loads the write data directly on the write edge in that state | a write one period before its match fired with the previous code (design review case 12) |
+| block | choice | reason |
+|---|---|---|
+| `wtv_bias` | istv = 10 uA (56 + trim) / 30, 24 uA at trim 16 | the drawn switched unit carries about 3.1 fF of wire against the 1 fF first allowed for it; 24 uA carries it over the timing node's swing in one step, and the trim keeps its reach of -22 % to +21 % |
+| `wtv_bias` | the one-shot leg is six mirror units (2.0 uA) | every mirror device is then one drawn unit in one common-centroid array |
+| `wtv_bias` | the cascode gates sit one 15 kOhm rppd drop (about 0.15 V) above the mirror gate, in the iref path | the high-swing cascode then needs no bias branch of its own and two devices fewer; istv holds within 1 % down to 0.25 V on the steering node |
+| `wtv_vdelay` | the switched node is on the MIM bottom plates (Metal5 islands), every top plate on vss, each unit's switch and keeper drawn under its own island | each unit then carries the same wire (3.06 fF, equal across the bits within 0.013 fF) and no switched wire runs on TopMetal1 |
+| `wtv_vdelay` | MIM unit 2.06 um square | with its switch, keeper and wire the unit gives a span of 9.28 ns at trim 16 at tt on the extracted core, 4 % short, well inside the trim's reach at every corner |
+| `wtv_vdelay` | NMOS-heavy bank switch (1.3 um against 0.3 um) | Ron x Cu, taken as the lag of a plate behind the timing node where the first restoring stage trips, is 72 ps at slow (0.49 V) on the extracted core; above the trip the lag no longer moves the edge |
+| `wtv_vdelay` | five restoring stages, the first tripping near 0.45 vdda | three stages gave a 0.17 ns edge at code 31 at slow; five give 0.07 ns, so the one-shot delay does not move with the code |
+| `wtv_vdelay` | a PMOS keeper a bit holds a disengaged plate at vdda | a floating plate failed the operating point at ss and 0 C, and a held plate joins the node with no charge step |
+| `wtv_oneshot` | Ct 0.62 pF (20.3 um square) | the trip sits slightly above 0.6 V |
+| `wtv_oneshot` | the charging current is steered to ground between pulses | the mirror gate never moves, so the first pulse after a long idle is as wide as the next |
+| `wtv_logic` | a match fires only in the first clock period of a new count | a stopped counter that already shows the loaded count would otherwise fire at load time |
+| `wtv_logic` | the code hold register loads the write data on the write edge while fire and launch are low | a write one period before its match would otherwise fire with the previous code |
 
 The shared counter must be stopped at 255 between passes, so that starting it
 enters count 0. A stopped counter never fires a channel.
