@@ -142,74 +142,79 @@ Trapezoidal integration at the default reltol of 1e-3 put the code-0 latency
 3. Run time
 ===========
 
-The CPU time of one run of each bench is given below against the budget of
-the architecture (design review finding 1). Each figure is the user time of
-``signoff sim signoff/channel.toml BENCH --corner C`` with ngspice on one
-thread, taken while two to five other simulations shared the eight cores, so
-the figures are somewhat above those of an idle machine (a trim run at tt
-alone took 91 s). The trim runs were timed as the command itself, on the
-header and netlist of sample 1 of each corner.
+The CPU time of one run of each bench is given below against its budget,
+with the run that measured it. Every bench that uses the core ran on the
+extracted core with parallel units merged. Runs under load took longer than
+alone: the first cut's trim run took 91 s alone and 154 to 167 s with the
+machine full.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 14 14 14 30
+   :widths: 12 22 12 22 32
 
    * - Bench
-     - tt (s)
-     - slow (s)
-     - fast (s)
+     - CPU time a run (s)
      - Budget (s)
-     - Runs in one sign-off run
+     - Runs in one CI run
+     - Measured by
    * - channel
-     - 200
-     - 254
-     - 255
+     - 189 at tt
      - 120
-     - 3, and 2 more at tt for the planted faults
+     - 3, and 1 more at tt for a planted fault
+     - ``signoff sim signoff/channel.toml channel --corner tt`` beside a
+       5-core por run
    * - latency
-     - 30
-     -
-     -
+     - 29 to 37
      - 15
      - 20 samples at tt
+     - ``make crossings``
    * - trim
-     - 154
-     - 161
-     - 167
-     - 120
+     - 138 to 165 (mean 154)
+     - 160
      - 60 samples and 12 drift runs
+     - the CI run below, ngspice CPU of each of its 72 runs
    * - edge
-     - 5
-     - 6
-     - 5
+     - 4.5 to 5.1
      - 60
      - 3
+     - ``make crossings``
    * - iq
-     - 53
-     -
-     -
+     - 38 to 46
      - 60
      - 1
+     - ``make crossings``
    * - powerup
-     - 25
-     - 23
-     - 26
+     - 22.5 to 26.2 (100 us ramp)
      - 60
      - 3
+     - ``make crossings``; the CI ramp of 1 us runs as many steps
+   * - por
+     - 5.2
+     - none
+     - 120 (20 samples, 0 and 85 C, three corners)
+     - ``signoff sim signoff/channel.toml por --corner tt,slow,fast``,
+       618 CPU s for 120 runs
+   * - vernier
+     - 90
+     - part of the core's 300
+     - 3, in ``signoff/core.toml``
+     - ``signoff sim signoff/core.toml vernier --corner tt``
    * - rtl
      - 2
      -
-     -
-     -
      - 1
+     - first cut
 
-The whole ``signoff run signoff/channel.toml`` took 12,307 s of CPU time
-(205 CPU minutes) and 29 min 4 s on eight cores, against a budget of about
-180 CPU minutes and 23 min. The trim bench takes over 90 % of it. The
-channel and trim benches are over their budgets: the chain holds 127 MOS
-devices (and the launch flop 32 more in the channel deck), against the 60 to
-80 that the budget assumed, and a trim run needs 44 to 46 transients. The
-whole ``.ci/run`` on a clean clone, with an empty home folder, took 1,707 s
-(28 min 27 s) on eight cores and ended SIGNOFF OPEN with the same figures.
-After the static pins of the trim bench got their source resistance it took
-1,635 s (27 min 15 s).
+The trim bench holds 46 transients a run. Its worst run (165 s, under a
+full load) is 3 % over the budget of 160 s, and its mean is under it, so the
+inner codes still run to the output rather than stopping at dout.
+
+The whole ``.ci/run`` of a clean clone with an empty home folder, at the
+commit that made the channel and crossings run the drawn core from its
+extraction, took 2,058 s (34 min 18 s) on eight cores against a budget of
+40 min and ended SIGNOFF PASS for ``signoff/core.toml`` and SIGNOFF OPEN for
+``signoff/channel.toml``. In it the channel's spec check took 1,699 s and
+its two planted faults 244 s, and the core configuration (DRC, LVS,
+extraction, the vernier bench at three corners and its layout fault) about
+two minutes, 305 CPU s when it was run alone. The por rows then ran at tt
+only. Giving them every corner adds 80 runs, about 420 CPU s.

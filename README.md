@@ -41,48 +41,75 @@ the capacitors, so the trim leaves the vernier linearity alone.
 
 ## 2. Results
 
-Every figure below comes from one run of `signoff run signoff/channel.toml`
-(the `.ci/run` of a clean clone at the commit that fed the trim bench's static
-pins through a source resistance) on the schematic netlists (transistors with junction areas and estimated wire
-loads), with the logic as RTL through d_cosim. No layout is drawn yet, so no
-figure is from an extracted layout, and the model does not exist yet. The
-corners are tt (27 C, 1.2 V, 3.3 V), slow (ss, 85 C, 1.14 V, 3.0 V, wcs
-passives) and fast (ff, 0 C, 1.26 V, 3.6 V, bcs passives). Trim figures
-span 20 mismatch samples a corner; drift spans four runs a corner at 0 and
-85 C with 1.14 and 1.26 V.
+Every figure below comes from one `.ci/run` of a clean clone at the commit
+that made the channel and crossings run the drawn core from its extraction
+(2,058 s on 8 cores), which ran `signoff run signoff/core.toml` and
+`signoff run signoff/channel.toml`, unless the row names another run. The
+column "from" says what was simulated. "Extracted core" means `wtv_bias` and
+`wtv_vdelay` from Magic's extraction with parallel units merged
+(`build/merged/`), with the one-shot, level shifter and driver from their
+schematics (transistors with junction areas and estimated wire loads) and
+the logic as RTL through d_cosim. No figure comes from the model, which
+does not exist yet. The corners are tt (27 C, 1.2 V, 3.3 V), slow (ss,
+85 C, 1.14 V, 3.0 V, wcs passives) and fast (ff, 0 C, 1.26 V, 3.6 V, bcs
+passives). Trim figures span 20 mismatch samples a corner, and drift spans
+four runs a corner at 0 and 85 C with 1.14 and 1.26 V.
 
-| figure (bench) | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| misfires (channel) | 0 | 0 | 0 | 0 | met |
-| span error after trim, LSB (trim) | 0.5 | 0.27 | 0.19 | 0.20 | met on the schematic |
-| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.17 | 0.17 | 0.17 | met on the schematic |
-| monotonic (trim) | 1 | 1 | 1 | 1 | met on the schematic |
-| span drift, % (trim) | -10 to 10 | -5.8 to 7.0 | -4.4 to 6.1 | -6.2 to 7.1 | met on the schematic |
-| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 1.33 | 3.46 | 3.03 | met |
-| trim code (trim) | below 31 | 13 to 19 | 17 to 25 | 9 to 15 | met |
-| output rise 10-90 %, ns (edge) | 3 | 1.14 | 1.67 | 0.84 | met |
-| output fall 90-10 %, ns (edge) | 3 | 0.89 | 1.19 | 0.73 | met |
-| analog core idle current at code 31, uA (iq) | 150 | 44.3 | | | met |
-| output peak during power-up, V (powerup) | 0.3 | 0.0075 | 0.0081 | 0.0068 | met |
-| first launch after power-up fires (powerup) | 1 | 1 | 1 | 1 | met |
-| code-0 latency sigma, ps (latency, 20 samples) | stretch 50 | 47.6 | | | met (stretch) |
-| logic testbench failures, reset unknown bits (rtl) | 0, 0 | 0, 0 | | | met |
-| model against transistors, LSB (model) | 0.25 | | | | not built, pending |
-| stock flow violations and slack (flow) | 0, 0 ns | | | | not built, pending |
+| figure (bench) | limit | tt | slow | fast | from | status |
+|---|---|---|---|---|---|---|
+| misfires (channel) | 0 | 0 | 0 | 0 | extracted core, parallel units merged | met |
+| span error after trim, LSB (trim) | 0.5 | 0.20 | 0.19 | 0.22 | extracted core, parallel units merged | met |
+| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.099 | 0.093 | 0.108 | extracted core, parallel units merged | met |
+| monotonic (trim) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
+| span drift, % (trim) | -10 to 10 | -5.8 to 6.9 | -4.7 to 6.2 | -6.1 to 6.9 | extracted core, parallel units merged | met |
+| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 2.03 | 1.70 | 3.53 | extracted core, parallel units merged | met |
+| trim code (trim) | below 31 | 11 to 16 | 15 to 20 | 8 to 12 | extracted core, parallel units merged | met |
+| core DNL at trim 16, LSB (vernier, `core.toml`) | 0.5 | 0.048 | 0.048 | 0.048 | extracted core, parallel units merged, no mismatch | met |
+| core DRC errors, LVS (`core.toml`) | 0, match | 0, match | | | drawn core | met |
+| output rise 10-90 %, ns (edge) | 3 | 1.14 | 1.67 | 0.84 | schematic | met |
+| output fall 90-10 %, ns (edge) | 3 | 0.89 | 1.19 | 0.73 | schematic | met |
+| analog core idle current at code 31, uA (iq) | 150 | 47.7 | | | extracted core, parallel units merged | met |
+| output peak during power-up, V (powerup) | 0.3 | 0.0075 | 0.0081 | 0.0068 | extracted core, parallel units merged | met |
+| first launch after power-up fires (powerup) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
+| power-on reset release, V (por, 20 samples at 0 and 85 C) | 1.04, own row | 0.681 to 0.801 | 0.777 to 0.888 | 0.591 to 0.722 | schematic | met |
+| power-on reset reassert, V (por, 20 samples at 0 and 85 C) | above 0.4, own row | 0.607 to 0.736 | 0.701 to 0.824 | 0.523 to 0.655 | schematic | met |
+| code-0 latency sigma, ps (latency, 20 samples) | stretch 50 | 69.6 | | | extracted core, parallel units merged | missed (stretch) |
+| logic testbench failures, reset unknown bits (rtl) | 0, 0 | 0, 0 | | | RTL | met |
+| model against transistors, LSB (model) | 0.25 | | | | | not built, pending |
+| stock flow violations and slack (flow) | 0, 0 ns | | | | | not built, pending |
 
-The same run gave these datasheet figures, with no row of their own.
+The power-on reset figures come from `signoff sim signoff/channel.toml por
+--corner tt,slow,fast` on the commit that gave its rows every corner, since
+the run above judged them at tt alone. The code-0 latency sigma rose from
+47.6 ps on the first cut's schematic to 69.6 ps. The part of the code-0
+delay that the starving current sets grew with the drawn fixed load on the
+timing node (42 fF of wire), and the reference of the mirror shrank from 36
+to 30 units. The stretch row gates nothing and is listed in
+`signoff/pending`.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| T0, clock edge to output at code 0, ns (channel) | 5.10 | 6.38 | 4.47 |
-| code-0 latency over 20 samples, ns (latency) | 5.02 to 5.20 | | |
-| delay element and chain at code 0, launch to output, ns (trim) | 4.73 to 4.86 | 5.78 to 5.91 | 4.30 to 4.41 |
-| restoring edge at code 31, 10-90 %, ns (trim) | 0.051 | 0.064 | 0.041 |
-| launch high after the trip at code 31, trim 16, ns (trim) | 17.4 | 17.0 | 17.5 |
-| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.73 to 1.19 | 2.04 to 2.44 | -0.73 to -0.32 |
+The same runs gave these datasheet figures, with no row of their own.
+
+| figure | tt | slow | fast | from |
+|---|---|---|---|---|
+| T0, clock edge to output at code 0, ns (channel) | 5.67 | 6.94 | 5.10 | extracted core, parallel units merged |
+| code-0 latency over 20 samples, ns (latency) | 5.53 to 5.78 | | | extracted core, parallel units merged |
+| delay element and chain at code 0, launch to output, ns (trim) | 5.44 to 5.58 | 6.38 to 6.58 | 5.12 to 5.26 | extracted core, parallel units merged |
+| restoring edge at code 31, 10-90 %, ns (trim) | 0.050 | 0.063 | 0.040 | extracted core, parallel units merged |
+| launch high after the trip at code 31, trim 16, ns (trim) | 17.2 | 16.9 | 17.2 | extracted core, parallel units merged |
+| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.81 to 1.20 | 2.02 to 2.41 | -0.68 to -0.23 | extracted core, parallel units merged |
+| core span at trim 16, ns (vernier) | 9.275 | 9.427 | 9.204 | extracted core, parallel units merged |
+| Ron x Cu, lag of a plate behind the timing node at the trip, ps (vernier) | 41 | 72 | 22 | extracted core, parallel units merged |
+| core area, um2 (`core.toml`) | `wtv_bias` 3519.5, `wtv_vdelay` 4650.9 | | | drawn core |
 
 The wrap step is taken at each run's own temperature and supply with the trim
-from 27 C and 1.2 V held, so it carries the drift of the span.
+from 27 C and 1.2 V held, so it carries the drift of the span. At fast it is
+negative: code 31 of a count fires up to 0.21 ns after code 0 of the next
+count. This lies inside the drift limit and is a property of the channel,
+not a missed row. The lag of a plate is taken at code 31 where the first
+restoring stage trips (0.52, 0.49 and 0.55 V), and is the larger of bits 0
+and 4. The layout, its switched capacitance a unit by bit and its
+extraction are described in `doc/layout.rst`, and the crossings of the
+specification's ranges in `doc/crossings.rst`.
 
 The open items are listed in `signoff/pending` and printed by CI. Run times
 against the budgets are in `doc/benches.rst`.
@@ -167,6 +194,7 @@ no mismatch unless stated), not from a committed bench.
 | `wtv_vdelay` | five restoring stages, the first tripping near 0.45 vdda | three stages gave a 0.17 ns edge at code 31 at slow; five give 0.07 ns, so the one-shot delay does not move with the code |
 | `wtv_vdelay` | a PMOS keeper a bit holds a disengaged plate at vdda | a floating plate failed the operating point at ss and 0 C, and a held plate joins the node with no charge step |
 | `wtv_oneshot` | Ct 0.62 pF (20.3 um square) | the trip sits slightly above 0.6 V |
+| `wtv_oneshot` | the power-on reset releases once vdda exceeds the gate voltages of a PMOS diode and an NMOS detector, both in moderate inversion on an rhigh load, with 60 to 100 mV of hysteresis | the release then moves mainly with process, 0.59 to 0.92 V over the corners, temperatures and crossings, below the 1.04 V bound and far above the 0.17 V at which the latch and the vddh clamp hold their state; the reset draws 1.5 to 1.8 uA |
 | `wtv_oneshot` | the charging current is steered to ground between pulses | the mirror gate never moves, so the first pulse after a long idle is as wide as the next |
 | `wtv_logic` | a match fires only in the first clock period of a new count | a stopped counter that already shows the loaded count would otherwise fire at load time |
 | `wtv_logic` | the code hold register loads the write data on the write edge while fire and launch are low | a write one period before its match would otherwise fire with the previous code |
