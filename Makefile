@@ -81,6 +81,7 @@ CROSSING_BENCHES := edge powerup por iq trim latency
 CROSSING_OUT     := build/crossings
 
 crossings: cosim extracted
+	@test -x /usr/bin/time || { echo "crossings: GNU time (Debian package time) is needed"; exit 1; }
 	@rm -rf $(CROSSING_OUT) && mkdir -p $(CROSSING_OUT)
 	@for bench in $(CROSSING_BENCHES); do \
 	  for crossing in $(CROSSINGS); do \

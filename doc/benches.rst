@@ -205,16 +205,28 @@ machine full.
      - 1
      - first cut
 
+Before the rest was built on it, one trim run was timed on the first drawn
+core (the first delay element floor plan, with parallel units merged):
+``signoff sim signoff/channel.toml trim --corner tt --samples 0`` gave four
+drift runs of 134 to 145 s of ngspice CPU each, beside three helpers'
+simulations, against 154 to 167 s for the first cut's schematic. The merge
+keeps the device count near the schematic's (16 MOS in ``wtv_bias`` and 40
+in ``wtv_vdelay`` against 388 and 118 drawn), so the 99 MIM units and the
+wire capacitors cost little.
+
 The trim bench holds 46 transients a run. Its worst run (165 s, under a
 full load) is 3 % over the budget of 160 s, and its mean is under it, so the
 inner codes still run to the output rather than stopping at dout.
 
-The whole ``.ci/run`` of a clean clone with an empty home folder, at the
-commit that made the channel and crossings run the drawn core from its
-extraction, took 2,058 s (34 min 18 s) on eight cores against a budget of
-40 min and ended SIGNOFF PASS for ``signoff/core.toml`` and SIGNOFF OPEN for
-``signoff/channel.toml``. In it the channel's spec check took 1,699 s and
-its two planted faults 244 s, and the core configuration (DRC, LVS,
-extraction, the vernier bench at three corners and its layout fault) about
-two minutes, 305 CPU s when it was run alone. The por rows then ran at tt
-only. Giving them every corner adds 80 runs, about 420 CPU s.
+The whole ``.ci/run`` of a clean clone with an empty home folder and a copy
+of the shared folder beside it, at the commit that gave the power-on reset
+rows every corner, took 2,081 s (34 min 41 s) on eight cores against a
+budget of 40 min. It ended SIGNOFF PASS for ``signoff/core.toml`` and
+SIGNOFF OPEN for ``signoff/channel.toml``, with only the model and flow
+items open. In it the channel's spec check took 1,748 s and its two planted
+faults 231 s, and the core configuration (DRC, LVS, extraction, the vernier
+bench at three corners and its layout fault) about two minutes; run alone
+before its layout fault was added, the core configuration took 305 CPU s.
+The run before it, at the commit that made the channel and crossings run
+the drawn core from its extraction, took 2,058 s with the por rows at tt
+alone.

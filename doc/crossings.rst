@@ -57,11 +57,13 @@ never runs it.
 ``make crossings`` runs each of the shortest benches once at each crossing
 with ``signoff sim bench/crossings.toml BENCH --corner CROSSING`` and writes
 what they print to ``build/crossings/``, with the CPU time of each run in
-``cpu.txt``. The configuration lists the five leaf blocks as schematics and
-holds rows with the limits that ``signoff/channel.toml`` applies to the same
-figures. As in the channel configuration, the drawn core (``wtv_bias`` and
-``wtv_vdelay``) is simulated from its extraction with parallel units
-merged. The benches run as in CI, with these differences:
+``cpu.txt`` (GNU time, ``/usr/bin/time``). The configuration lists the
+five leaf blocks and holds rows with the limits that
+``signoff/channel.toml`` applies to the same figures. As in the channel
+configuration, the drawn core (``wtv_bias`` and ``wtv_vdelay``) is
+simulated from its extraction with parallel units merged, and the other
+three blocks from their schematics. The benches run as in CI, with these
+differences:
 
 - powerup ramps its supplies over 100 us instead of 1 us. The deck's
   ``ramp`` parameter is set through the ngspice variable ``powerup_ramp``,

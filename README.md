@@ -42,9 +42,10 @@ the capacitors, so the trim leaves the vernier linearity alone.
 ## 2. Results
 
 Every figure below comes from one `.ci/run` of a clean clone at the commit
-that made the channel and crossings run the drawn core from its extraction
-(2,058 s on 8 cores), which ran `signoff run signoff/core.toml` and
-`signoff run signoff/channel.toml`, unless the row names another run. The
+that gave the power-on reset rows every corner (2,081 s on 8 cores), which
+ran `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run
+signoff/channel.toml` (SIGNOFF OPEN, with only the model and flow items
+open), unless the text names another run. The
 column "from" says what was simulated. "Extracted core" means `wtv_bias` and
 `wtv_vdelay` from Magic's extraction with parallel units merged
 (`build/merged/`), with the one-shot, level shifter and driver from their
@@ -78,9 +79,7 @@ four runs a corner at 0 and 85 C with 1.14 and 1.26 V.
 | model against transistors, LSB (model) | 0.25 | | | | | not built, pending |
 | stock flow violations and slack (flow) | 0, 0 ns | | | | | not built, pending |
 
-The power-on reset figures come from `signoff sim signoff/channel.toml por
---corner tt,slow,fast` on the commit that gave its rows every corner, since
-the run above judged them at tt alone. The code-0 latency sigma rose from
+The code-0 latency sigma rose from
 47.6 ps on the first cut's schematic to 69.6 ps. The part of the code-0
 delay that the starving current sets grew with the drawn fixed load on the
 timing node (42 fF of wire), and the reference of the mirror shrank from 36
@@ -159,7 +158,8 @@ open items, `signoff/pending`, which CI prints. The other tools are ngspice 45
 with XSPICE d_cosim and the Icarus shim (`ivlng`), Icarus Verilog 13, Magic
 8.3 with the kit's device generators, Netgen and KLayout (which signoff runs
 for LVS and DRC), Tcl 8.6 with tcltest, GNU make, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `make plot` also needs KLayout's Python module (`$PYTHON_EXE`).
+`$PDK_ROOT`. `make plot` also needs KLayout's Python module (`$PYTHON_EXE`),
+and `make crossings` GNU time (`/usr/bin/time`).
 
 ## 6. Layout of the sources
 
