@@ -64,12 +64,12 @@ test merge-1.6 {a flipped unit takes its junctions along, unequal ones stay apar
 # ----------------------------------------------------------------------------
 test merge-2.1 {every MIM unit and capacitor is kept as drawn} -body {
     lsearch -all -inline -regexp [elements [mergedUnits]] {^(C|X\S+ \S+ \S+ cap_cmim)}
-} -result {{Cw0 out vss 1.25e-15} {Cw1 in out 2e-16} {X4 top0 vss cap_cmim w=2.06u l=2.06u} {X5 top1 vss cap_cmim w=2.06u l=2.06u} {X6 vss vss cap_cmim w=2.06u l=2.06u}}
+} -result {{Cw0 out vss 1.25e-15} {Cw1 in out 2e-16} {X4 vss plate0 cap_cmim w=2.06u l=2.06u} {X5 vss plate1 cap_cmim w=2.06u l=2.06u} {X6 vss vss cap_cmim w=2.06u l=2.06u}}
 
 test merge-2.2 {the subcircuit line and the resistors stay} -body {
     set lines [split [mergedUnits] \n]
     list [lindex $lines 1] [lsearch -inline $lines Rfloat*] [lsearch -inline $lines .ends*]
-} -result {{.subckt unit_core out in vss} {Rfloat0 top0 0 1e15} {.ends unit_core}}
+} -result {{.subckt unit_core out in vss} {Rfloat0 plate0 0 1e15} {.ends unit_core}}
 
 # ----------------------------------------------------------------------------
 # Refused inputs
