@@ -88,12 +88,12 @@ xon     pulse qb    vss   vss   sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.3
 xpd     sense sense vdda  vdda  sg13_lv_pmos w=3u   l=4u    ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
 
 * load, 320 kOhm plus 225 kOhm; the reset draws 1.5 to 1.8 uA at 1.2 V
-xpr1    sense ptap  vss   rhigh w=0.5u l=108u b=0 m=1
-xpr2    ptap  vss   vss   rhigh w=0.5u l=76u  b=0 m=1
+xpr1    sense rmid  vss   rhigh w=0.5u l=108u b=0 m=1
+xpr2    rmid  vss   vss   rhigh w=0.5u l=76u  b=0 m=1
 
 * shorts xpr2 while in reset, so the load is stronger until release and
 * the reset reasserts 60 to 100 mV lower
-xps     ptap  por   vss   vss   sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xps     rmid  por   vss   vss   sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 
 * detector, xpp mirrors xpd at 1 / 3, por high until xpn sinks more
 xpp     por   sense vdda  vdda  sg13_lv_pmos w=1u   l=4u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1

@@ -215,3 +215,19 @@ estimate any more. The span came out 8 LSB short, and the trim clamped at
 code 0 at two crossings (span error 1.40 and 1.91 LSB). The crossings
 configuration now simulates the drawn core from its extraction, as the
 channel configuration does.
+
+23. Trim wires over the cascode bias resistor
+=============================================
+
+In the first bias floor plan the Metal4 drops of the trim legs crossed the
+body of the rppd that sets the cascode gates, and Magic extracted their
+coupling onto its body node, which lies between iref and vbn. The resistor
+was moved above the switch rows, so that no wire crosses it.
+
+24. Gate contacts left as small islands
+=======================================
+
+With the reference cut to 30 units, the end columns of the cascode array
+hold dummies where reference units stood. The Metal1 gate bands then stop
+short of those dummies and left two gate contacts as islands of 0.09 um2,
+under the Metal1 minimum area. A 0.46 by 0.26 um pad was added to each.

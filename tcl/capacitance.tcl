@@ -8,6 +8,8 @@
 # capacitance that a bank switch or a MIM unit adds is the same in every
 # unit and comes from its own model.
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval capacitance {
     namespace export wires net
 }
@@ -33,7 +35,7 @@ proc capacitance::wires {text} {
             error "capacitance: line $number, '$line': a capacitor needs two nodes and a value"
         }
         lassign $words name a b value
-        set farads [Value $value]
+        set farads [spice::number $value]
         if {$farads eq ""} {
             error "capacitance: line $number, '$line': '$value' is not a capacitance"
         }
@@ -46,19 +48,6 @@ proc capacitance::wires {text} {
         error "capacitance: the netlist holds no capacitor"
     }
     return $result
-}
-
-# SPICE number with an optional scale suffix, "" when it is none
-proc capacitance::Value {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {[string is double -strict $text]} {
-        return [expr {double($text)}]
-    }
-    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum])f?$} $text -> mantissa suffix]
-            && [string is double -strict $mantissa]} {
-        return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
-    }
-    return ""
 }
 
 # Total wire capacitance of one net and its largest coupling to another

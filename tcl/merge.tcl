@@ -9,6 +9,8 @@
 # schematic's groups do. Capacitors and MIM units are kept as drawn, so every
 # MIM unit keeps a mismatch draw of its own.
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval merge {
     namespace export netlist
     variable mosModel {^sg13_(lv|hv)_(nmos|pmos)$}
@@ -24,7 +26,7 @@ proc merge::Parse {line number} {
             if {[llength $words] != 4 || [string first = [lindex $words 3]] >= 0} {
                 error "merge: line $number, '$line': a wire element needs two nodes and a value"
             }
-            if {![regexp {^[-+0-9.eE]+[a-zA-Z]*$} [lindex $words 3]]} {
+            if {[spice::number [lindex $words 3]] eq ""} {
                 error "merge: line $number, '$line': value '[lindex $words 3]' is not a number"
             }
             return [dict create name $name nodes [lrange $words 1 2] model {} \

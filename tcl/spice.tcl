@@ -3,7 +3,22 @@
 # ----------------------------------------------------------------------------
 
 namespace eval spice {
-    namespace export conditions header_value spiceinit open command transient cpu close
+    namespace export number conditions header_value spiceinit open command transient cpu close
+}
+
+# SPICE number with an optional scale (f p n u m k meg g t) and an optional
+# farad or ohm unit, as a double; "" when it is none
+proc spice::number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?(f|ohm)?$} \
+            $text -> mantissa scale unit]} {
+        return ""
+    }
+    set value [expr {double($mantissa)}]
+    if {$scale ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $scale]]}]
+    }
+    return $value
 }
 
 # Value of .temp or of a .param in a header

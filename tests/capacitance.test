@@ -43,11 +43,6 @@ test capacitance-1.3 {the largest coupling is found whichever comes first} -body
     list $forward $backward
 } -result {c c}
 
-test capacitance-1.4 {a suffix and an exponent give the same value} -body {
-    list [near [capacitance::Value 0.5f] 5e-16] [near [capacitance::Value 5e-16] 5e-16] \
-        [near [capacitance::Value 2.5pF] 2.5e-12 1e-18]
-} -result {1 1 1}
-
 test capacitance-1.5 {the command prints the capacitance a unit} -body {
     set path [makeFile $netlist capacitance_core.spice]
     set output [exec [info nameofexecutable] [file join $root tcl capacitance.tcl] $path plate1:2]

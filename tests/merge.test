@@ -115,4 +115,8 @@ test merge-3.7 {the command writes the merged netlist} -body {
         [llength [lsearch -all -regexp [split $text \n] {sg13_lv_nmos}]]
 } -result {1 2}
 
+test merge-3.8 {a wire value that is no number is refused} -body {
+    merge::netlist "* t, extracted by Magic\n.subckt t a b\nCw0 a b 1.5q\n.ends t\n"
+} -returnCodes error -match glob -result {*'1.5q' is not a number*}
+
 cleanupTests

@@ -20,6 +20,27 @@ set header [join {
 } \n]
 
 # ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+proc near {value expected} {
+    expr {abs($value - $expected) <= 1e-9 * abs($expected)}
+}
+
+test spice-0.1 {a scale and an exponent give the same value} -body {
+    list [near [spice::number 0.5f] 5e-16] [near [spice::number 5e-16] 5e-16] \
+        [near [spice::number 2.5pF] 2.5e-12] [near [spice::number 1meg] 1e6] \
+        [near [spice::number 1m] 1e-3] [near [spice::number 10kOhm] 1e4]
+} -result {1 1 1 1 1 1}
+
+test spice-0.2 {meg is not milli} -body {
+    expr {[spice::number 2meg] / [spice::number 2m]}
+} -result 1000000000.0
+
+test spice-0.3 {garbled numbers give nothing} -body {
+    lmap text {1.5q 1e15x e3 {} abc 1..2 --1} {spice::number $text}
+} -result {{} {} {} {} {} {} {}}
+
+# ----------------------------------------------------------------------------
 # Header conditions
 # ----------------------------------------------------------------------------
 test spice-1.1 {values read from the header} -body {

@@ -179,9 +179,13 @@ The sources are arranged as follows.
 ## 7. Design choices
 
 The as-built choices that a reader of the block list would not guess are
-given below with their reasons. The figures come from block-level ngspice
-runs of the schematics made while the blocks were sized (tt, slow and fast,
-no mismatch unless stated), not from a committed bench.
+given below with their reasons. Figures said to be on the extracted core
+come from the `.ci/run` of section 2 (the vernier and trim benches) and
+from `tcl/capacitance.tcl` on Magic's extraction (`doc/layout.rst`); the
+reset's range comes from the same run and from `make crossings`. The other
+figures come from block-level ngspice runs of the schematics made while the
+blocks were sized (tt, slow and fast, no mismatch unless stated), not from a
+committed bench.
 
 | block | choice | reason |
 |---|---|---|
