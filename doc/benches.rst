@@ -229,4 +229,6 @@ bench at three corners and its layout fault) about two minutes; run alone
 before its layout fault was added, the core configuration took 305 CPU s.
 The run before it, at the commit that made the channel and crossings run
 the drawn core from its extraction, took 2,058 s with the por rows at tt
-alone.
+alone. The run after it, at the commit that gave the merge and the
+capacitance reader one SPICE number parser, took 2,068 s and gave every
+figure of ``spec/values.csv`` unchanged.
