@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/channel.toml
 COSIM   := build/cosim
 
-.PHONY: all cosim run layout extracted plot tcltest signoff test clean
+.PHONY: all cosim run run_check plots layout extracted plot tcltest signoff test clean
 
 all: cosim
 
@@ -51,10 +51,29 @@ $(MERGED)/%.spice: $(LAYOUT)/%.gds analog/%.sp tcl/merge.tcl
 	$(SIGNOFF) extract signoff/core.toml $* -D merged=
 	tclsh tcl/merge.tcl build/extracted/$*.spice $@
 
-# Channel at tt, with its firing times
-run: cosim extracted
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
-	@grep -h '^channel:' build/signoff/channel.sim.channel/spec/channel/tt/*.log
+# Channel fired at loads of the user's own (count,code each), with the firing
+# times against the ideal scale. The arguments are checked before anything
+# is built.
+LOADS  ?= 2,0 2,31 3,0 3,10 4,21
+TRIM   ?= 16
+WIDTH  ?= 0
+CORNER ?= tt
+RUN_ARGUMENTS = -loads "$(LOADS)" -trim "$(TRIM)" -width "$(WIDTH)" -corner "$(CORNER)"
+
+run: run_check cosim extracted
+	@SIGNOFF=$(SIGNOFF) tclsh bench/run.tcl $(RUN_ARGUMENTS)
+
+run_check:
+	@tclsh bench/run.tcl -check $(RUN_ARGUMENTS)
+
+# Datasheet plots from the results of a channel sign-off run (trim logs,
+# values.csv, the edge and model benches' run folders)
+SPEC  ?= build/signoff/channel/spec
+OUT   ?= doc
+PLOTS ?= delay_dnl span_samples output_pulse oneshot_widths delay_law
+
+plots:
+	tclsh doc/plots.tcl -spec $(SPEC) -out $(OUT) $(PLOTS)
 
 tcltest:
 	tclsh tests/all.tcl
@@ -96,3 +115,16 @@ crossings: cosim extracted
 	      | tee -a $(CROSSING_OUT)/figures.txt; \
 	  done; \
 	done
+
+# Logic through the kit's stock OpenROAD flow, under build/flow
+.PHONY: flow
+
+flow:
+	tclsh flow/run.tcl
+
+# Committed tt parameters of the channel model, made by the model bench
+.PHONY: params
+
+params: cosim extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	cp build/signoff/channel.sim.model/spec/model/tt/model/wtv_params_tt.svh model/wtv_params_tt.svh

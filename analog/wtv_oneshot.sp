@@ -30,9 +30,18 @@ xmleg4  nsum  ios   sleg4 vdda  sg13_lv_pmos w=1.5u l=3u ng=1 ad=0.51p as=0.51p 
 * the current is steered to ground between pulses, so nsum never moves and
 * the mirror gate sees no step when the pulse starts
 xsctn   ct    q     nsum  vss   sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xsctp   ct    qb    nsum  vdda  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xsdump  nsum  qb    vss   vss   sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xmdis   ct    qb    vss   vss   sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xsctp   ct    qbd   nsum  vdda  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xsdump  nsum  qbd   vss   vss   sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xmdis   ct    qbd   vss   vss   sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+
+* discharge and dump gates, qb through two inverters
+* They must move only once the latch has flipped. Gated by qb itself, xmdis
+* half on held ct at the trip at 2 uA (width 6) at ff and 0 C, and the
+* pulse never ended.
+xdb1p   qbi   qb    vdda  vdda  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xdb1n   qbi   qb    vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+xdb2p   qbd   qbi   vdda  vdda  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xdb2n   qbd   qbi   vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
 
 * Ct, 0.62 pF MIM, 8 % under Ct = I W / 0.6 V because the trip sits high
 xct     ct    vss   cap_cmim w=20.3u l=20.3u m=1

@@ -25,6 +25,11 @@ set num_threads=1
 let maxstep = 10p
 tran $&maxstep 40n 0 $&maxstep
 
+* input and output for the datasheet plot, in the run's own folder
+set wr_singlescale
+set wr_vecnames
+wrdata edge_wave.txt v(pulse) v(out)
+
 * first sample past each threshold, then a linear step back; meas is not used
 * because its own "name = value" lines would be read as figures
 let vout  = v(out)

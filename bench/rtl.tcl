@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# rtl.tcl    logic testbench and reset test under Icarus
+# rtl.tcl    logic testbench around the model, reset test, Icarus
 # ---------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -12,10 +12,12 @@ if {[info exists env(SIGNOFF_DIR)]} {
 file mkdir $work
 set image [file join $work wtv_logic_tb.vvp]
 
-# Compile and run
+# Compile and run on the committed tt parameters
 if {[catch {
     exec iverilog -g2012 -o $image \
+        -I [file join $root model] {-DWTV_PARAMS="wtv_params_tt.svh"} \
         [file join $root rtl wtv_logic.sv] \
+        [file join $root model wtv_channel_model.sv] \
         [file join $root bench wtv_logic_tb.sv] 2>@ stderr
 } message]} {
     puts stderr "rtl: compile failed: $message"

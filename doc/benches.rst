@@ -72,10 +72,33 @@ The benches and their circuits are listed below.
        and, at code 31, the lag of the bit-0 and bit-4 plates behind the
        timing node where the first restoring stage trips (``lag_bit0_ps``,
        ``lag_bit4_ps``, ``trip_v``), which is Ron x Cu.
+   * - model
+     - block runs: launch flop, ``wtv_bias`` and ``wtv_vdelay`` with
+       ``wtv_oneshot`` as the load of dout; ``wtv_oneshot``, ``wtv_lshv``
+       and ``wtv_driver`` into 2.5 pF with the bias and an idle delay
+       element; then ``wtv_channel`` whole, fire held high, one clock edge
+       a run; the model in Icarus
+     - Tcl command (``bench/model.tcl``). Block runs at 32 codes at trim 16
+       and codes 0 and 31 at trim 31, bias current at 32 trims (operating
+       points), 8 widths; writes the parameter include in its run folder;
+       whole channel at 32 codes at trim 16 and codes 0 and 31 at trims 0
+       and 31 against the model on the same cases. Then the delay law over
+       256 counts and 32 codes and the 256-channel array
+       (``bench/wtv_array_tb.sv``) on the parameters just made. Prints
+       ``err_max_lsb`` with its code and trim, ``array_failures`` and
+       ``array_cpu_s``, and the parameters.
    * - rtl
-     - ``wtv_logic`` in Icarus
-     - Self-checking testbench ``bench/wtv_logic_tb.sv``. Prints
+     - ``wtv_logic`` inside the channel model, in Icarus
+     - Self-checking testbench ``bench/wtv_logic_tb.sv`` on the committed
+       tt parameters: firing times and widths within 1 ps of the model's
+       equations, the logic's own cases and the reset test. Prints
        ``failures`` and ``reset_x``.
+   * - flow
+     - ``wtv_logic`` through the kit's stock OpenROAD flow
+     - Tcl command (``flow/run.tcl``). Routed design timed at slow and
+       fast, each in its own session on the final database and parasitics
+       with a 5 % derate. Prints ``violations``, ``setup_slack_ns`` and
+       ``hold_slack_ns``.
 
 2. Time step
 ============

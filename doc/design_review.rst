@@ -14,9 +14,9 @@ specification before design work started, by working concrete cases by hand
 at the worst corner. No simulation was run in that review. A second reading
 of the plan added cases 11 and 12, which were then run on the logic
 testbench. A review of the revised plan for the drawn core, the model and
-the budgets added cases 13 to 17, of which 13, 14 and 17 belong to the
-drawn core and the reset and are listed here, with the reset's window as
-case 18. Every finding below changed the plan, and each is covered by a
+the budgets added cases 13 to 17: 13 and 14 belong to the drawn core, 15
+and 16 to the model, and 17 to the reset, with the reset's window as case
+18. Every finding below changed the plan, and each is covered by a
 bench, a test or a recorded run of this project.
 
 2. Findings
@@ -140,6 +140,29 @@ or run that covers it.
      - ``vernier`` bench of ``signoff/core.toml`` on the extracted core
        (dnl_core); switched capacitance a unit by bit in
        ``doc/layout.rst``
+   * - 15
+     - A model whose output edge starts at the firing time puts its 50 %
+       point 0.5 to 1.0 ns late, and a trim gain applied to the whole
+       delay also scales the launch hand-over and the restoring stages,
+       which the starving current does not set.
+     - Breaks model
+     - The output ramp is centred on the firing time, so it crosses
+       vddh / 2 exactly there. The delay-element delay is split into a
+       fixed part a, solved from code 0 at trims 16 and 31, and the part
+       that scales with istv(16) / istv(trim).
+     - ``model`` bench, row model at every corner (32 codes at trim 16 and
+       codes 0 and 31 at trims 0 and 31 against the whole channel);
+       ``bench/wtv_logic_tb.sv`` checks each vddh / 2 crossing within 1 ps
+       of the equations
+   * - 16
+     - A bench whose figure no row names is never run, so a 256-channel run
+       kept apart from the rows would go untested in CI, and one that read
+       another bench's parameters would depend on run order.
+     - Array untested in CI
+     - The model bench runs the 256 channels itself, on the parameters it
+       has just made at its own corner, and prints array_failures, which a
+       row of the project's own holds at 0 at every corner.
+     - ``model`` bench, row array; ``bench/wtv_array_tb.sv``
    * - 17
      - No bench measured the power-on reset's release voltage. A release at
        1.10 V of vdda passed CI, and a sample released above 1.14 V would

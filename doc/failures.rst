@@ -231,3 +231,38 @@ With the reference cut to 30 units, the end columns of the cascode array
 hold dummies where reference units stood. The Metal1 gate bands then stop
 short of those dummies and left two gate contacts as islands of 0.09 um2,
 under the Metal1 minimum area. A 0.46 by 0.26 um pad was added to each.
+
+25. One-shot held at its trip at low width current
+==================================================
+
+The first model bench ran the one-shot at all eight widths. At width 6
+(2 uA) at ff and 0 C the pulse never ended. The discharge switch on Ct
+was driven by the latch's own qb node, so as Ct reached the trip qb rose
+only partly and the half-on switch sank the charging current, holding Ct
+at 0.64 V with the latch unflipped. The discharge, dump and steering
+gates now take qb through two inverters, so they move only once the latch
+has flipped.
+
+26. User stimulus that refired the previous load
+================================================
+
+A stimulus for `make run` copied from the channel bench moved the counter
+to two counts before the target and then wrote the register. Where that
+count equalled the previous load's count, the new count matched the old
+register, so the old load fired again and the new one was lost (loads 7,0
+5,0 7,0 in Icarus). The user-run stimulus writes the register while the
+counter holds still, and then moves the counter. The channel bench's five
+fixed loads never meet this order.
+
+27. Trim law on the bias current alone
+======================================
+
+The first model took g(trim) as the ratio of the bias currents at the
+operating point and solved a from code 0 at trims 16 and 31. It agreed with
+the whole channel within 0.005 LSB at trim 16, but missed it by 0.26 LSB at
+trim 0, code 31, at slow (0.18 LSB at tt), because the delay element's span
+moves about 0.5 % less with the trim than the bias current does. The model
+bench now also runs the delay element at code 31 at trim 31, and the
+starving current of the law is the bias current plus the offset (0.57 uA at
+tt, 0.84 uA at slow) that gives the span ratio of trims 31 and 16. The
+largest error fell to 0.09 LSB at tt and 0.13 LSB at slow.

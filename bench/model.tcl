@@ -1,0 +1,626 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# model.tcl   channel model from block runs, against the whole channel
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {rawfile waveform spice model} {
+    source [file join $root tcl $library.tcl]
+}
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+set lsb          0.3125
+set middleTrim   16
+set clockAt      2.0
+set resetAt      0.5
+set maxStep      20
+set widthStep    100
+set trimCases    {{0 0} {31 0} {0 31} {31 31}}
+set lawCounts    256
+
+proc fail {message} {
+    puts stderr "model.tcl: $message"
+    exit 1
+}
+
+# A halved step for the step check scales both steps
+foreach {option value} $argv {
+    switch -- $option {
+        --max-step {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "maximum step '$value' is not a positive number of ps"
+            }
+            set widthStep [expr {$widthStep * $value / $maxStep}]
+            set maxStep $value
+        }
+        default { fail "unknown option $option" }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Run folder and inputs
+# ----------------------------------------------------------------------------
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set corner $env(SIGNOFF_CORNER)
+set netlist [file normalize $env(SIGNOFF_NETLIST)]
+set headerPath [file normalize $env(SIGNOFF_HEADER)]
+set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+foreach path [list $headerPath $netlist $cells] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+}
+set channel [open $headerPath r]
+set header [string trimright [read $channel]]
+close $channel
+
+if {[catch {cd $env(SIGNOFF_DIR)} message]} {
+    fail $message
+}
+set work [file normalize model]
+file mkdir $work
+set logChannel [open [file join $work model.log] w]
+proc log {line} {
+    puts $::logChannel $line
+    flush $::logChannel
+}
+
+if {[catch {
+    set temp [spice::header_value $header temp]
+    set vdd  [spice::header_value $header vdd]
+    set vddh [spice::header_value $header vddh]
+    spice::spiceinit $work
+} message]} {
+    fail $message
+}
+log "corner $corner: $temp C, vdd $vdd V, vddh $vddh V"
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+# Every deck carries the top level's wire estimates on the nets it shares
+# with the channel, so that each block sees the load it has there.
+set sources [format {
+.param tclock=%gn treset=%gn
+
+* supplies, reference Norton from vdda
+vdda      vdda    0       {vdd}
+vddh      vddh    0       {vddh}
+iiref     vdda    iref    10u
+riref     vdda    iref    10meg
+
+* one rising clock edge, reset released ahead of it, fire held high
+vclk      clk_s   0       pwl(0 0 {tclock} 0 {tclock+50p} {vdd})
+rclk      clk_s   clk     1k
+vreset    rst_s   0       pwl(0 0 {treset} 0 {treset+50p} {vdd})
+rreset    rst_s   rst_n   2k
+vfire     fire_s  0       {vdd}
+rfire     fire_s  fire    2k
+
+* trim and width from the die registers, code from the logic
+vtrim0    trim0_s 0       0
+rtrim0    trim0_s trim0   1k
+vtrim1    trim1_s 0       0
+rtrim1    trim1_s trim1   1k
+vtrim2    trim2_s 0       0
+rtrim2    trim2_s trim2   1k
+vtrim3    trim3_s 0       0
+rtrim3    trim3_s trim3   1k
+vtrim4    trim4_s 0       0
+rtrim4    trim4_s trim4   1k
+vwidth0   w0_s    0       0
+rwidth0   w0_s    w0      1k
+vwidth1   w1_s    0       0
+rwidth1   w1_s    w1      1k
+vwidth2   w2_s    0       0
+rwidth2   w2_s    w2      1k
+vcode0    c0_s    0       0
+rcode0    c0_s    c0      2k
+vcode1    c1_s    0       0
+rcode1    c1_s    c1      2k
+vcode2    c2_s    0       0
+rcode2    c2_s    c2      2k
+vcode3    c3_s    0       0
+rcode3    c3_s    c3      2k
+vcode4    c4_s    0       0
+rcode4    c4_s    c4      2k
+} $clockAt $resetAt]
+
+set circuits [dict create]
+
+# launch flop, bias and delay element, with the one-shot as the load of dout
+dict set circuits core {
+* istv flows from the delay element into the bias through vistv
+xlaunch   launch  clk     fire    rst_n   vdda    0       sg13g2_dfrbpq_1
+xbias     iref istv_b ios trim0 trim1 trim2 trim3 trim4 vdda 0 wtv_bias
+vistv     istv    istv_b  0
+xdelay    launch istv c0 c1 c2 c3 c4 dout vdda 0 wtv_vdelay
+xshot     dout ios w0 w1 w2 pulse porb vdda 0 wtv_oneshot
+cw_launch launch  0       3f
+cw_istv   istv    0       4f
+cw_ios    ios     0       8f
+cw_dout   dout    0       3f
+cw_pulse  pulse   0       5f
+cw_porb   porb    0       5f
+.ic v(xshot.q)=0
+}
+
+# one-shot, level shifter and driver from dout, the delay element idle
+dict set circuits chain {
+* dout as the last restoring stage gives it, a linear edge of the measured
+* 10-90 % time through the stage's output resistance
+.param tdout=4n tramp=100p
+vdout     dout_s  0       pwl(0 0 {tdout} 0 {tdout+tramp} {vdd})
+rdout     dout_s  dout    1k
+xbias     iref istv ios trim0 trim1 trim2 trim3 trim4 vdda 0 wtv_bias
+xdelay    0 istv c0 c1 c2 c3 c4 idle vdda 0 wtv_vdelay
+xshot     dout ios w0 w1 w2 pulse porb vdda 0 wtv_oneshot
+xlshv     pulse porb gate vdda vddh 0 wtv_lshv
+xdriver   gate out vddh 0 wtv_driver
+cgate     out     0       2.5p
+cw_istv   istv    0       4f
+cw_ios    ios     0       8f
+cw_dout   dout    0       3f
+cw_pulse  pulse   0       5f
+cw_porb   porb    0       5f
+cw_gate   gate    0       8f
+.ic v(xshot.q)=0
+}
+
+# whole channel
+dict set circuits channel [format {
+.include "%s"
+xchannel  clk rst_n fire c0 c1 c2 c3 c4 trim0 trim1 trim2 trim3 trim4 w0 w1 w2 iref out vdda vddh 0 wtv_channel
+cgate     out     0       2.5p
+.ic v(xchannel.xoneshot.q)=0
+} [file join $root analog wtv_channel.sp]]
+
+proc deck {name} {
+    global header netlist cells sources circuits work
+    set path [file join $work $name.sp]
+    set text "* wimtransmitvernier model bench, $name\n"
+    append text $header \n
+    append text ".include \"$netlist\"\n"
+    append text ".include \"$cells\"\n"
+    append text $sources
+    append text [dict get $circuits $name]
+    append text "\n.end\n"
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set sessions [dict create]
+set simulatorSeconds 0.0
+set runs 0
+
+proc session {name} {
+    global sessions work
+    if {![dict exists $sessions $name]} {
+        dict set sessions $name [spice::open [deck $name] $work]
+    }
+    return [dict get $sessions $name]
+}
+
+# Static inputs of a session
+proc inputs {session args} {
+    global vdd
+    set settings [dict merge {trim 16 code 0 width 0} $args]
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        foreach {name source} {trim vtrim code vcode} {
+            set level [expr {([dict get $settings $name] >> $bit) & 1 ? $vdd : 0}]
+            lappend lines "alter $source$bit dc=$level"
+        }
+    }
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set level [expr {([dict get $settings width] >> $bit) & 1 ? $vdd : 0}]
+        lappend lines "alter vwidth$bit dc=$level"
+    }
+    spice::command $session [join $lines \n]
+}
+
+# One transient; a run that ends before its edges is repeated with a later
+# stop, twice at most
+proc transient {name stop step vectors measure} {
+    global runs work
+    set session [session $name]
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        incr runs
+        set raw [file join $work [format "%s_%03d.raw" $name $runs]]
+        spice::transient $session [expr {$stop * 1e-9}] [expr {$step * 1e-12}] $raw $vectors
+        if {![catch {uplevel 1 [list apply $measure $raw]} result]} {
+            return $result
+        }
+        if {![string match "crossing:*" $result] && ![string match "edge:*" $result]} {
+            error "[file tail $raw]: $result"
+        }
+        log [format "%s: no edge before %.2f ns, rerun" [file tail $raw] $stop]
+        set stop [expr {1.5 * $stop + 5.0}]
+    }
+    error "[file tail $raw]: $result"
+}
+
+# Crossing of a level by a vector, after a time, both in ns
+proc at {plot name level edge {after -Inf}} {
+    set time [rawfile::vector $plot time]
+    set values [rawfile::vector $plot $name]
+    return [expr {1e9 * [waveform::cross $time $values $level -edge $edge \
+        -after [expr {$after * 1e-9}]]}]
+}
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+# Delay element: clock to launch, launch to dout, dout edge
+proc core {code trim stop} {
+    global vdd
+    inputs [session core] trim $trim code $code
+    return [transient core $stop $::maxStep {v(clk) v(launch) v(dout)} {{raw} {
+        global vdd
+        set plot [rawfile::read $raw]
+        set clock  [at $plot clk    [expr {$vdd / 2.0}] rise]
+        set launch [at $plot launch [expr {$vdd / 2.0}] rise]
+        set dout   [at $plot dout   [expr {$vdd / 2.0}] rise]
+        set edge [expr {1e9 * [waveform::edge [rawfile::vector $plot time] \
+            [rawfile::vector $plot dout] 0.0 $vdd]}]
+        return [dict create cq [expr {$launch - $clock}] vd [expr {$dout - $launch}] \
+            edge $edge]
+    }}]
+}
+
+if {[catch {
+    set core [dict create]
+    set longest [expr {$clockAt + 30.0}]
+    foreach code {0 31} {
+        dict set core $code [core $code $middleTrim $longest]
+    }
+    set first [dict get $core 0 vd]
+    set step [expr {([dict get $core 31 vd] - $first) / 31.0}]
+    set cq [dict get $core 0 cq]
+    for {set code 1} {$code < 31} {incr code} {
+        set stop [expr {$clockAt + $cq + $first + $step * $code + 0.6}]
+        dict set core $code [core $code $middleTrim $stop]
+    }
+    set top [core 0 31 [expr {$clockAt + $cq + $first + 0.6}]]
+    set topSpan [expr {[dict get [core 31 31 [expr {$clockAt + $cq + $first + 31 * $step + 0.6}]] vd]
+        - [dict get $top vd]}]
+
+    set tvd16 {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend tvd16 [dict get $core $code vd]
+    }
+    set cqAll [lmap code [dict keys $core] {dict get $core $code cq}]
+    set cqSpread [expr {[tcl::mathfunc::max {*}$cqAll] - [tcl::mathfunc::min {*}$cqAll]}]
+    if {$cqSpread > 0.002} {
+        error [format "launch clock to Q moves %.1f ps with the code" [expr {1000 * $cqSpread}]]
+    }
+    log "delay element at trim 16, ns: [join [lmap value $tvd16 {format %.4f $value}]]"
+    log [format "delay element at trim 31: code 0 %.4f ns, span %.4f ns" [dict get $top vd] $topSpan]
+    log [format "clock to launch: %.4f ns; dout edge %.4f ns at code 0, %.4f ns at code 31" \
+        $cq [dict get $core 0 edge] [dict get $core 31 edge]]
+} message]} {
+    fail "delay element: $message"
+}
+
+# Bias: istv at each trim, launch low
+if {[catch {
+    set session [session core]
+    set istv {}
+    for {set trim 0} {$trim < 32} {incr trim} {
+        inputs $session trim $trim
+        set output [spice::command $session "op\nprint i(vistv)"]
+        if {![regexp -line {^\s*i\(vistv\)\s*=\s*(\S+)\s*$} $output -> current]
+                || ![string is double -strict $current]} {
+            error "no bias current at trim $trim"
+        }
+        lappend istv [expr {1e6 * $current}]
+    }
+    if {[tcl::mathfunc::min {*}$istv] <= 0.0} {
+        error "bias current not positive: $istv"
+    }
+    log "bias current, uA: [join [lmap value $istv {format %.5f $value}]]"
+} message]} {
+    fail "bias: $message"
+}
+
+# One-shot, level shifter and driver at each width, driven by the code-0 dout edge
+if {[catch {
+    set session [session chain]
+    set ramp [expr {[dict get $core 0 edge] / 0.8}]
+    spice::command $session [format "alterparam tramp=%gp\nreset" [expr {1000 * $ramp}]]
+    set doutAt [expr {4.0 + $ramp / 2.0}]
+    set widths {}
+    for {set width 0} {$width < 8} {incr width} {
+        inputs $session width $width
+        set guess [expr {50.0 * 8.0 / (8 - $width)}]
+        set step [expr {$width == 0 ? $maxStep : $widthStep}]
+        set result [transient chain [expr {$doutAt + 4.0 + 1.3 * $guess}] $step \
+            {v(dout) v(out)} {{raw} {
+            global vdd vddh
+            set plot [rawfile::read $raw]
+            set time [rawfile::vector $plot time]
+            set out  [rawfile::vector $plot out]
+            set dout [at $plot dout [expr {$vdd / 2.0}] rise]
+            set rise [at $plot out [expr {$vddh / 2.0}] rise]
+            set fall [at $plot out [expr {$vddh / 2.0}] fall $rise]
+            set up   [expr {1e9 * [waveform::edge $time $out 0.0 $vddh]}]
+            set down [expr {1e9 * [waveform::edge $time $out 0.0 $vddh -edge fall \
+                -after [expr {$rise * 1e-9}]]}]
+            return [dict create chain [expr {$rise - $dout}] width [expr {$fall - $rise}] \
+                rise $up fall $down]
+        }}]
+        if {$width == 0} {
+            set chain [dict get $result chain]
+            set riseTime [dict get $result rise]
+            set fallTime [dict get $result fall]
+        }
+        lappend widths [dict get $result width]
+    }
+    log [format "dout to out: %.4f ns; out rise %.4f ns, fall %.4f ns" $chain $riseTime $fallTime]
+    log "width_ns: [join [lmap value $widths {format %.3f $value}]]"
+} message]} {
+    fail "chain: $message"
+}
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+# The timing node discharges at the bias current plus a part that no trim
+# sets (about 0.6 uA at tt), which the span at trims 16 and 31 gives. The
+# model's starving current is the bias current plus that offset, so that
+# g(trim) is the ratio that the delay element itself shows. a is the part
+# of the delay that the starving current does not set, solved from code 0
+# at trims 16 and 31.
+set calibration [model::calibrate $tvd16 [dict get $top vd] $topSpan $istv $middleTrim]
+set gain31 [dict get $calibration gain31]
+set offset [dict get $calibration offset]
+set a      [dict get $calibration a]
+set istv   [dict get $calibration istv]
+log [format "g(31) = %.5f, starving current offset %.4f uA, a = %.4f ns" $gain31 $offset $a]
+
+set paramsName "wtv_params_$corner.svh"
+set text [format {// ---------------------------------------------------------------------------
+// %s    channel model parameters, corner %s
+// ---------------------------------------------------------------------------
+// Generated by bench/model.tcl, the model bench of signoff/channel.toml, at
+// corner %s (%s C, vdd %s V, vddh %s V), from its block runs on the netlists
+// that signoff supplies: the delay element at 32 codes at trim 16 and codes 0
+// and 31 at trim 31, the bias current at 32 trims, the one-shot, level
+// shifter and driver at 8 widths, and the launch flop's clock to Q. Not
+// edited by hand. `make params` runs the bench at tt and copies its file to
+// model/wtv_params_tt.svh.
+
+// Supply, launch, chain and edges
+localparam real WTV_VDDH_V     = %s;
+localparam real WTV_T_CQ_NS    = %.4f;
+localparam real WTV_T_CHAIN_NS = %.4f;
+localparam real WTV_A_NS       = %.4f;
+localparam real WTV_RISE_NS    = %.4f;
+localparam real WTV_FALL_NS    = %.4f;
+
+// Delay element at trim 16, launch 50 %% to dout 50 %%
+%s
+
+// Starving current, the bias current plus %.4f uA that no trim sets
+%s
+
+// One-shot width, out 50 %% to 50 %%
+%s
+} $paramsName $corner $corner $temp $vdd $vddh $vddh $cq $chain $a $riseTime $fallTime \
+    [model::table wtv_tvd16_ns code $tvd16 %.4f] \
+    $offset [model::table wtv_istv_ua trim $istv %.5f] \
+    [model::table wtv_width_ns width $widths %.3f]]
+set channel [open [file join $work $paramsName] w]
+puts -nonewline $channel $text
+close $channel
+
+# ----------------------------------------------------------------------------
+# Whole channel
+# ----------------------------------------------------------------------------
+# Expected latency from the block runs, to end each run just past out
+proc expected {code trim} {
+    global a tvd16 istv middleTrim cq chain
+    set gain [expr {[lindex $istv $middleTrim] / [lindex $istv $trim]}]
+    return [expr {$cq + $a + ([lindex $tvd16 $code] - $a) * $gain + $chain}]
+}
+
+set cases {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend cases [list $code $middleTrim]
+}
+lappend cases {*}$trimCases
+
+if {[catch {
+    set session [session channel]
+    set measured [dict create]
+    foreach case $cases {
+        lassign $case code trim
+        inputs $session trim $trim code $code
+        set stop [expr {$clockAt + [expected $code $trim] + 0.8}]
+        set latency [transient channel $stop $maxStep {v(clk) v(out)} {{raw} {
+            global vdd vddh
+            set plot [rawfile::read $raw]
+            return [expr {[at $plot out [expr {$vddh / 2.0}] rise]
+                - [at $plot clk [expr {$vdd / 2.0}] rise]}]
+        }}]
+        dict set measured $case $latency
+        log [format "channel code %2d trim %2d: %.4f ns" $code $trim $latency]
+    }
+} message]} {
+    fail "channel: $message"
+}
+
+dict for {name session} $sessions {
+    catch {set simulatorSeconds [expr {$simulatorSeconds + [spice::cpu $session]}]}
+    spice::close $session
+}
+
+# ----------------------------------------------------------------------------
+# Model in Icarus
+# ----------------------------------------------------------------------------
+# CPU seconds of the finished child processes, from /proc
+proc childSeconds {} {
+    set channel [open /proc/self/stat r]
+    set fields [split [lindex [split [read $channel] )] end]]
+    close $channel
+    return [expr {([lindex $fields 14] + [lindex $fields 15]) / 100.0}]
+}
+
+proc icarus {image top sources args} {
+    global root work paramsName
+    if {[catch {
+        exec iverilog -g2012 -o $image -s $top -I $work \
+            "-DWTV_PARAMS=\"$paramsName\"" {*}$sources 2>@1
+    } message]} {
+        error "compile of $top failed: $message"
+    }
+    if {[catch {exec vvp -n $image {*}$args 2>@1} transcript]} {
+        error "$top failed: $transcript"
+    }
+    if {[regexp -line {^.*ERROR.*$} $transcript line]} {
+        error "$top: $line"
+    }
+    return $transcript
+}
+
+set logic [file join $root rtl wtv_logic.sv]
+set model [file join $root model wtv_channel_model.sv]
+
+if {[catch {
+    set caseFile [file join $work cases.txt]
+    set channel [open $caseFile w]
+    foreach case $cases {
+        lassign $case code trim
+        puts $channel "2 $code $trim 0"
+    }
+    close $channel
+    set resultFile [file join $work model_cases.txt]
+    icarus [file join $work model.vvp] wtv_model_tb \
+        [list $logic $model [file join $root bench wtv_model_tb.sv]] \
+        +cases=$caseFile +results=$resultFile
+    set modelled [model::results $resultFile]
+    if {[dict size $modelled] != [llength $cases]} {
+        error "[dict size $modelled] model results for [llength $cases] cases"
+    }
+
+    set cased [dict create]
+    foreach case $cases {
+        lassign $case code trim
+        set latency [dict get $modelled [list 2 $code $trim 0]]
+        dict set cased $case $latency
+        log [format "code %2d trim %2d: model %.4f ns, channel %.4f ns, %+.4f LSB" \
+            $code $trim $latency [dict get $measured $case] \
+            [expr {($latency - [dict get $measured $case]) / $lsb}]]
+    }
+    set agreement [model::worst $measured $cased $lsb]
+    set worst     [dict get $agreement error]
+    set worstCode [dict get $agreement code]
+    set worstTrim [dict get $agreement trim]
+} message]} {
+    fail "model: $message"
+}
+
+# Delay law over every count and code, at the trim whose model span is
+# closest to 31 LSB at this corner
+if {[catch {
+    set lawTrim {}
+    for {set trim 0} {$trim < 32} {incr trim} {
+        set span [expr {[expected 31 $trim] - [expected 0 $trim]}]
+        set miss [expr {abs($span - 31 * $lsb)}]
+        if {$lawTrim eq "" || $miss < $lawMiss} {
+            set lawTrim $trim
+            set lawMiss $miss
+        }
+    }
+    set caseFile [file join $work law_cases.txt]
+    set channel [open $caseFile w]
+    for {set count 0} {$count < $lawCounts} {incr count} {
+        for {set code 0} {$code < 32} {incr code} {
+            puts $channel "$count $code $lawTrim 0"
+        }
+    }
+    close $channel
+    set resultFile [file join $work law_results.txt]
+    icarus [file join $work model.vvp] wtv_model_tb \
+        [list $logic $model [file join $root bench wtv_model_tb.sv]] \
+        +cases=$caseFile +results=$resultFile
+    set law [model::results $resultFile]
+    if {[dict size $law] != $lawCounts * 32} {
+        error "[dict size $law] law results for [expr {$lawCounts * 32}] firings"
+    }
+    set channel [open [file join $work law.txt] w]
+    set times [dict create]
+    dict for {key latency} $law {
+        lassign $key count code
+        set time [expr {10.0 * $count + $latency}]
+        puts $channel [format "%d %d %.4f" $count $code $time]
+        dict set times [list $count $code] $time
+    }
+    close $channel
+    set wraps [model::wraps $times $lsb]
+    set wrapLow  [tcl::mathfunc::min {*}$wraps]
+    set wrapHigh [tcl::mathfunc::max {*}$wraps]
+    log [format "law at trim %d: %d firings, wrap step %.3f to %.3f LSB" \
+        $lawTrim [dict size $law] $wrapLow $wrapHigh]
+} message]} {
+    fail "law: $message"
+}
+
+# 256 channels on one counter, firing a focal law
+if {[catch {
+    set before [childSeconds]
+    set transcript [icarus [file join $work array.vvp] wtv_array_tb \
+        [list $logic $model [file join $root bench wtv_array_tb.sv]]]
+    set arraySeconds [expr {[childSeconds] - $before}]
+    set found [regexp -all -inline -line {^array_failures = (\d+)$} $transcript]
+    if {[llength $found] != 2} {
+        error "no single array_failures line"
+    }
+    set arrayFailures [lindex $found 1]
+    if {![regexp -line {^array_err_max_ps = (\S+)$} $transcript -> arrayErrorPs]
+            || ![string is double -strict $arrayErrorPs]} {
+        error "no array_err_max_ps line"
+    }
+    log "array: $arrayFailures failures, [format %.1f $arraySeconds] s of CPU"
+} message]} {
+    fail "array: $message"
+}
+
+log [format "%d transients, ngspice CPU %.1f s" $runs $simulatorSeconds]
+close $logChannel
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+set figures [list \
+    err_max_lsb     $worst \
+    err_code        $worstCode \
+    err_trim        $worstTrim \
+    t_cq_ns         $cq \
+    t_chain_ns      $chain \
+    a_ns            $a \
+    istv_offset_ua  $offset \
+    span16_ns       [expr {[lindex $tvd16 31] - [lindex $tvd16 0]}] \
+    width0_ns       [lindex $widths 0] \
+    law_trim        $lawTrim \
+    wrap_min_lsb    $wrapLow \
+    wrap_max_lsb    $wrapHigh \
+    array_failures  $arrayFailures \
+    array_err_max_ps $arrayErrorPs \
+    array_cpu_s     $arraySeconds \
+    spice_cpu_s     $simulatorSeconds]
+foreach {name value} $figures {
+    if {[string is integer -strict $value]} {
+        puts "$name = $value"
+    } else {
+        puts [format "%s = %.5f" $name $value]
+    }
+}
