@@ -78,10 +78,13 @@ plots:
 tcltest:
 	tclsh tests/all.tcl
 
-# Both configurations run, whichever fails first
+# Both configurations run, whichever fails first. The model's tt parameters
+# are made beside the core's run, for the channel's rebuilt check.
 signoff: cosim extracted
 	@status=0; \
+	$(MAKE) --no-print-directory $(MODEL)/wtv_params_tt.svh > build/params.txt 2>&1 & params=$$!; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
+	wait $$params || { cat build/params.txt; status=1; }; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
@@ -122,9 +125,19 @@ crossings: cosim extracted
 flow:
 	tclsh flow/run.tcl
 
-# Committed tt parameters of the channel model, made by the model bench
+# Tt parameters of the channel model from the model bench's block runs,
+# and their committed copy
 .PHONY: params
 
-params: cosim extracted
-	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	cp build/signoff/channel.sim.model/spec/model/tt/model/wtv_params_tt.svh model/wtv_params_tt.svh
+MODEL := build/model
+
+$(MODEL)/wtv_params_tt.svh: bench/model.tcl tcl/model.tcl $(wildcard analog/*.sp) \
+		$(MERGED)/wtv_bias.spice $(MERGED)/wtv_vdelay.spice
+	@rm -rf $(MODEL)/sim && mkdir -p $(MODEL)
+	@# The rows of the bench stay unmeasured here, so signoff's status is not
+	@# the test; the include exists only if every block run went through.
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt -D modelargs=--params-only --out $(MODEL)/sim
+	cp $(MODEL)/sim/spec/model/tt/model/wtv_params_tt.svh $@
+
+params: $(MODEL)/wtv_params_tt.svh
+	cp $< model/wtv_params_tt.svh

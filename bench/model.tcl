@@ -25,7 +25,13 @@ proc fail {message} {
     exit 1
 }
 
-# A halved step for the step check scales both steps
+# A halved step for the step check scales both steps. --params-only stops
+# once the parameter include is written.
+set paramsOnly 0
+if {[lindex $argv 0] eq "--params-only"} {
+    set paramsOnly 1
+    set argv [lrange $argv 1 end]
+}
 foreach {option value} $argv {
     switch -- $option {
         --max-step {
@@ -181,6 +187,7 @@ cgate     out     0       2.5p
 .ic v(xchannel.xoneshot.q)=0
 } [file join $root analog wtv_channel.sp]]
 
+# A deck named circuit_N is a copy of the circuit for a session of its own.
 proc deck {name} {
     global header netlist cells sources circuits work
     set path [file join $work $name.sp]
@@ -189,7 +196,7 @@ proc deck {name} {
     append text ".include \"$netlist\"\n"
     append text ".include \"$cells\"\n"
     append text $sources
-    append text [dict get $circuits $name]
+    append text [dict get $circuits [regsub {_\d+$} $name {}]]
     append text "\n.end\n"
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -227,25 +234,83 @@ proc inputs {session args} {
     spice::command $session [join $lines \n]
 }
 
-# One transient; a run that ends before its edges is repeated with a later
-# stop, twice at most
-proc transient {name stop step vectors measure} {
-    global runs work
-    set session [session $name]
-    for {set attempt 0} {$attempt < 3} {incr attempt} {
-        incr runs
-        set raw [file join $work [format "%s_%03d.raw" $name $runs]]
-        spice::transient $session [expr {$stop * 1e-9}] [expr {$step * 1e-12}] $raw $vectors
-        if {![catch {uplevel 1 [list apply $measure $raw]} result]} {
-            return $result
-        }
-        if {![string match "crossing:*" $result] && ![string match "edge:*" $result]} {
-            error "[file tail $raw]: $result"
-        }
-        log [format "%s: no edge before %.2f ns, rerun" [file tail $raw] $stop]
-        set stop [expr {1.5 * $stop + 5.0}]
+# Transients of a list of jobs, one session a deck, the sessions side by
+# side. A job is a dict: tag, deck, settings (trim, code, width), stop in
+# ns or a command that gives it when the job starts, step in ps, vectors
+# and a measure, a lambda and its first arguments, to which the raw file is
+# added. A run that ends before its edges is repeated with a later stop,
+# twice at most. Returns tag -> measure.
+proc run {jobs} {
+    set queues [dict create]
+    foreach job $jobs {
+        dict lappend queues [dict get $job deck] [dict merge {attempt 0} $job]
     }
-    error "[file tail $raw]: $result"
+    set results [dict create]
+    set flight [dict create]
+    dict for {deck queue} $queues {
+        dict set flight $deck [launch $deck [lindex $queue 0]]
+    }
+
+    # Each session takes its next job as soon as it is done, so a long run
+    # in one never holds the others.
+    while {[dict size $flight] > 0} {
+        set done 0
+        dict for {deck raw} $flight {
+            set session [session $deck]
+            if {![spice::ready $session]} {
+                continue
+            }
+            incr done
+            spice::finish $session $raw
+            set queue [dict get $queues $deck]
+            set job [lindex $queue 0]
+            if {![catch {apply {*}[dict get $job measure] $raw} result]} {
+                dict set results [dict get $job tag] $result
+                set queue [lrange $queue 1 end]
+            } elseif {([string match "crossing:*" $result] || [string match "edge:*" $result])
+                    && [dict get $job attempt] < 2} {
+                log [format "%s: no edge before %.2f ns, rerun" [file tail $raw] \
+                    [dict get $job started]]
+                dict incr job attempt
+                dict set job stop [expr {1.5 * [dict get $job started] + 5.0}]
+                lset queue 0 $job
+            } else {
+                error "[file tail $raw]: $result"
+            }
+            dict set queues $deck $queue
+            if {[llength $queue] == 0} {
+                dict unset flight $deck
+            } else {
+                dict set flight $deck [launch $deck [lindex $queue 0]]
+            }
+        }
+        if {!$done} {
+            after 20
+        }
+    }
+    return $results
+}
+
+# A job's transient started in its deck's session; the stop it was given
+# is kept in the queue for a rerun. Returns the raw file.
+proc launch {deck job} {
+    global runs work
+    upvar 1 queues queues
+    set session [session $deck]
+    inputs $session {*}[dict get $job settings]
+    set stop [dict get $job stop]
+    if {![string is double -strict $stop]} {
+        set stop [uplevel #0 $stop]
+    }
+    dict set job started $stop
+    set queue [dict get $queues $deck]
+    lset queue 0 $job
+    dict set queues $deck $queue
+    incr runs
+    set raw [file join $work [format "%s_%03d.raw" $deck $runs]]
+    spice::start $session [expr {$stop * 1e-9}] [expr {[dict get $job step] * 1e-12}] \
+        $raw [dict get $job vectors]
+    return $raw
 }
 
 # Crossing of a level by a vector, after a time, both in ns
@@ -260,44 +325,79 @@ proc at {plot name level edge {after -Inf}} {
 # Block runs
 # ----------------------------------------------------------------------------
 # Delay element: clock to launch, launch to dout, dout edge
-proc core {code trim stop} {
+set coreMeasure {{raw} {
     global vdd
-    inputs [session core] trim $trim code $code
-    return [transient core $stop $::maxStep {v(clk) v(launch) v(dout)} {{raw} {
-        global vdd
-        set plot [rawfile::read $raw]
-        set clock  [at $plot clk    [expr {$vdd / 2.0}] rise]
-        set launch [at $plot launch [expr {$vdd / 2.0}] rise]
-        set dout   [at $plot dout   [expr {$vdd / 2.0}] rise]
-        set edge [expr {1e9 * [waveform::edge [rawfile::vector $plot time] \
-            [rawfile::vector $plot dout] 0.0 $vdd]}]
-        return [dict create cq [expr {$launch - $clock}] vd [expr {$dout - $launch}] \
-            edge $edge]
-    }}]
+    set plot [rawfile::read $raw]
+    set clock  [at $plot clk    [expr {$vdd / 2.0}] rise]
+    set launch [at $plot launch [expr {$vdd / 2.0}] rise]
+    set dout   [at $plot dout   [expr {$vdd / 2.0}] rise]
+    set edge [expr {1e9 * [waveform::edge [rawfile::vector $plot time] \
+        [rawfile::vector $plot dout] 0.0 $vdd]}]
+    return [dict create cq [expr {$launch - $clock}] vd [expr {$dout - $launch}] \
+        edge $edge]
+}}
+
+proc coreJob {code trim stop} {
+    global maxStep coreMeasure
+    return [dict create tag [list $code $trim] deck core \
+        settings [list trim $trim code $code] stop $stop step $maxStep \
+        vectors {v(clk) v(launch) v(dout)} measure [list $coreMeasure]]
 }
 
+# One-shot, level shifter and driver: dout to out, out edges, width
+set chainMeasure {{raw} {
+    global vdd vddh
+    set plot [rawfile::read $raw]
+    set time [rawfile::vector $plot time]
+    set out  [rawfile::vector $plot out]
+    set dout [at $plot dout [expr {$vdd / 2.0}] rise]
+    set rise [at $plot out [expr {$vddh / 2.0}] rise]
+    set fall [at $plot out [expr {$vddh / 2.0}] fall $rise]
+    set up   [expr {1e9 * [waveform::edge $time $out 0.0 $vddh]}]
+    set down [expr {1e9 * [waveform::edge $time $out 0.0 $vddh -edge fall \
+        -after [expr {$rise * 1e-9}]]}]
+    return [dict create chain [expr {$rise - $dout}] width [expr {$fall - $rise}] \
+        rise $up fall $down]
+}}
+
+# The end codes at trim 16 go first, alone, for every other stop time and
+# for the dout edge that drives the chain. The other delay-element runs
+# then go beside the chain's.
 if {[catch {
-    set core [dict create]
     set longest [expr {$clockAt + 30.0}]
-    foreach code {0 31} {
-        dict set core $code [core $code $middleTrim $longest]
-    }
-    set first [dict get $core 0 vd]
-    set step [expr {([dict get $core 31 vd] - $first) / 31.0}]
-    set cq [dict get $core 0 cq]
+    set core [run [list [coreJob 0 $middleTrim $longest] [coreJob 31 $middleTrim $longest]]]
+    set first [dict get $core [list 0 $middleTrim] vd]
+    set step [expr {([dict get $core [list 31 $middleTrim] vd] - $first) / 31.0}]
+    set cq [dict get $core [list 0 $middleTrim] cq]
+
+    set chainSession [session chain]
+    set ramp [expr {[dict get $core [list 0 $middleTrim] edge] / 0.8}]
+    spice::command $chainSession [format "alterparam tramp=%gp\nreset" [expr {1000 * $ramp}]]
+    set doutAt [expr {4.0 + $ramp / 2.0}]
+
+    set jobs {}
     for {set code 1} {$code < 31} {incr code} {
-        set stop [expr {$clockAt + $cq + $first + $step * $code + 0.6}]
-        dict set core $code [core $code $middleTrim $stop]
+        lappend jobs [coreJob $code $middleTrim [expr {$clockAt + $cq + $first + $step * $code + 0.6}]]
     }
-    set top [core 0 31 [expr {$clockAt + $cq + $first + 0.6}]]
-    set topSpan [expr {[dict get [core 31 31 [expr {$clockAt + $cq + $first + 31 * $step + 0.6}]] vd]
-        - [dict get $top vd]}]
+    lappend jobs [coreJob 0 31 [expr {$clockAt + $cq + $first + 0.6}]]
+    lappend jobs [coreJob 31 31 [expr {$clockAt + $cq + $first + 31 * $step + 0.6}]]
+    for {set width 0} {$width < 8} {incr width} {
+        set guess [expr {50.0 * 8.0 / (8 - $width)}]
+        lappend jobs [dict create tag [list width $width] deck chain \
+            settings [list width $width] stop [expr {$doutAt + 4.0 + 1.3 * $guess}] \
+            step [expr {$width == 0 ? $maxStep : $widthStep}] \
+            vectors {v(dout) v(out)} measure [list $chainMeasure]]
+    }
+    set core [dict merge $core [run $jobs]]
 
     set tvd16 {}
+    set cqAll {}
     for {set code 0} {$code < 32} {incr code} {
-        lappend tvd16 [dict get $core $code vd]
+        lappend tvd16 [dict get $core [list $code $middleTrim] vd]
+        lappend cqAll [dict get $core [list $code $middleTrim] cq]
     }
-    set cqAll [lmap code [dict keys $core] {dict get $core $code cq}]
+    set top [dict get $core {0 31}]
+    set topSpan [expr {[dict get $core {31 31} vd] - [dict get $top vd]}]
     set cqSpread [expr {[tcl::mathfunc::max {*}$cqAll] - [tcl::mathfunc::min {*}$cqAll]}]
     if {$cqSpread > 0.002} {
         error [format "launch clock to Q moves %.1f ps with the code" [expr {1000 * $cqSpread}]]
@@ -305,9 +405,19 @@ if {[catch {
     log "delay element at trim 16, ns: [join [lmap value $tvd16 {format %.4f $value}]]"
     log [format "delay element at trim 31: code 0 %.4f ns, span %.4f ns" [dict get $top vd] $topSpan]
     log [format "clock to launch: %.4f ns; dout edge %.4f ns at code 0, %.4f ns at code 31" \
-        $cq [dict get $core 0 edge] [dict get $core 31 edge]]
+        $cq [dict get $core [list 0 $middleTrim] edge] [dict get $core [list 31 $middleTrim] edge]]
+
+    set widths {}
+    for {set width 0} {$width < 8} {incr width} {
+        lappend widths [dict get $core [list width $width] width]
+    }
+    set chain    [dict get $core {width 0} chain]
+    set riseTime [dict get $core {width 0} rise]
+    set fallTime [dict get $core {width 0} fall]
+    log [format "dout to out: %.4f ns; out rise %.4f ns, fall %.4f ns" $chain $riseTime $fallTime]
+    log "width_ns: [join [lmap value $widths {format %.3f $value}]]"
 } message]} {
-    fail "delay element: $message"
+    fail "block runs: $message"
 }
 
 # Bias: istv at each trim, launch low
@@ -329,45 +439,6 @@ if {[catch {
     log "bias current, uA: [join [lmap value $istv {format %.5f $value}]]"
 } message]} {
     fail "bias: $message"
-}
-
-# One-shot, level shifter and driver at each width, driven by the code-0 dout edge
-if {[catch {
-    set session [session chain]
-    set ramp [expr {[dict get $core 0 edge] / 0.8}]
-    spice::command $session [format "alterparam tramp=%gp\nreset" [expr {1000 * $ramp}]]
-    set doutAt [expr {4.0 + $ramp / 2.0}]
-    set widths {}
-    for {set width 0} {$width < 8} {incr width} {
-        inputs $session width $width
-        set guess [expr {50.0 * 8.0 / (8 - $width)}]
-        set step [expr {$width == 0 ? $maxStep : $widthStep}]
-        set result [transient chain [expr {$doutAt + 4.0 + 1.3 * $guess}] $step \
-            {v(dout) v(out)} {{raw} {
-            global vdd vddh
-            set plot [rawfile::read $raw]
-            set time [rawfile::vector $plot time]
-            set out  [rawfile::vector $plot out]
-            set dout [at $plot dout [expr {$vdd / 2.0}] rise]
-            set rise [at $plot out [expr {$vddh / 2.0}] rise]
-            set fall [at $plot out [expr {$vddh / 2.0}] fall $rise]
-            set up   [expr {1e9 * [waveform::edge $time $out 0.0 $vddh]}]
-            set down [expr {1e9 * [waveform::edge $time $out 0.0 $vddh -edge fall \
-                -after [expr {$rise * 1e-9}]]}]
-            return [dict create chain [expr {$rise - $dout}] width [expr {$fall - $rise}] \
-                rise $up fall $down]
-        }}]
-        if {$width == 0} {
-            set chain [dict get $result chain]
-            set riseTime [dict get $result rise]
-            set fallTime [dict get $result fall]
-        }
-        lappend widths [dict get $result width]
-    }
-    log [format "dout to out: %.4f ns; out rise %.4f ns, fall %.4f ns" $chain $riseTime $fallTime]
-    log "width_ns: [join [lmap value $widths {format %.3f $value}]]"
-} message]} {
-    fail "chain: $message"
 }
 
 # ----------------------------------------------------------------------------
@@ -422,6 +493,18 @@ set channel [open [file join $work $paramsName] w]
 puts -nonewline $channel $text
 close $channel
 
+if {$paramsOnly} {
+    dict for {name session} $sessions {
+        spice::close $session
+    }
+    close $logChannel
+    foreach {name value} [list t_cq_ns $cq t_chain_ns $chain a_ns $a istv_offset_ua $offset \
+            width0_ns [lindex $widths 0]] {
+        puts [format "%s = %.5f" $name $value]
+    }
+    exit 0
+}
+
 # ----------------------------------------------------------------------------
 # Whole channel
 # ----------------------------------------------------------------------------
@@ -438,21 +521,43 @@ for {set code 0} {$code < 32} {incr code} {
 }
 lappend cases {*}$trimCases
 
+# A channel that fires later than its blocks predict needs longer runs.
+# After a rerun every later stop is stretched by the ratio seen, so that
+# the cases after it are not run twice.
+set stretch 1.0
+
+proc stopFor {code trim} {
+    global clockAt stretch
+    return [expr {$clockAt + [expected $code $trim] * $stretch + 0.8}]
+}
+
+set channelMeasure {{code trim raw} {
+    global vdd vddh stretch
+    set plot [rawfile::read $raw]
+    set latency [expr {[at $plot out [expr {$vddh / 2.0}] rise]
+        - [at $plot clk [expr {$vdd / 2.0}] rise]}]
+    set predicted [expected $code $trim]
+    if {$latency > $predicted * $stretch + 0.8} {
+        set stretch [expr {1.02 * $latency / $predicted}]
+    }
+    return $latency
+}}
+
+# Three sessions of the whole channel run side by side.
 if {[catch {
-    set session [session channel]
-    set measured [dict create]
+    set jobs {}
+    set index 0
     foreach case $cases {
         lassign $case code trim
-        inputs $session trim $trim code $code
-        set stop [expr {$clockAt + [expected $code $trim] + 0.8}]
-        set latency [transient channel $stop $maxStep {v(clk) v(out)} {{raw} {
-            global vdd vddh
-            set plot [rawfile::read $raw]
-            return [expr {[at $plot out [expr {$vddh / 2.0}] rise]
-                - [at $plot clk [expr {$vdd / 2.0}] rise]}]
-        }}]
-        dict set measured $case $latency
-        log [format "channel code %2d trim %2d: %.4f ns" $code $trim $latency]
+        lappend jobs [dict create tag $case deck channel_[expr {$index % 3 + 1}] \
+            settings [list trim $trim code $code] stop [list stopFor $code $trim] \
+            step $maxStep vectors {v(clk) v(out)} measure [list $channelMeasure $code $trim]]
+        incr index
+    }
+    set measured [run $jobs]
+    foreach case $cases {
+        lassign $case code trim
+        log [format "channel code %2d trim %2d: %.4f ns" $code $trim [dict get $measured $case]]
     }
 } message]} {
     fail "channel: $message"

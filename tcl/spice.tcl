@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 namespace eval spice {
-    namespace export number conditions header_value spiceinit open command transient cpu close
+    variable buffered
+    namespace export number conditions header_value spiceinit open command send receive ready transient start finish cpu close
 }
 
 # SPICE number with an optional scale (f p n u m k meg g t) and an optional
@@ -110,6 +111,13 @@ proc spice::open {deck folder args} {
 # Runs lines of commands; output with an error line, or an ngspice that
 # stopped, fails
 proc spice::command {session text} {
+    send $session $text
+    return [receive $session]
+}
+
+# Lines of commands sent without waiting, so that several sessions can run
+# side by side; receive collects the output of each send in turn
+proc spice::send {session text} {
     set channel [dict get $session channel]
     if {[catch {
         puts $channel $text
@@ -117,14 +125,60 @@ proc spice::command {session text} {
     } message]} {
         error "ngspice: session for [dict get $session deck] has stopped: $message"
     }
+}
+
+proc spice::receive {session} {
+    variable buffered
+    set channel [dict get $session channel]
     set output ""
     set ended 0
+    if {[info exists buffered($channel)]
+            && [regexp -line {^\s*@@end@@\s*$} $buffered($channel)]} {
+        return [Checked $session "" 1]
+    }
     while {[gets $channel line] >= 0} {
         if {[string trim $line] eq "@@end@@"} {
             set ended 1
             break
         }
         append output $line \n
+    }
+    return [Checked $session $output $ended]
+}
+
+# Whether the output of the last send has all arrived, read without
+# waiting; receive then returns it at once
+proc spice::ready {session} {
+    variable buffered
+    set channel [dict get $session channel]
+    if {![info exists buffered($channel)]} {
+        set buffered($channel) ""
+    }
+    fconfigure $channel -blocking 0
+    set ended 0
+    while {[gets $channel line] >= 0} {
+        append buffered($channel) $line \n
+        if {[string trim $line] eq "@@end@@"} {
+            set ended 1
+            break
+        }
+    }
+    set stopped [eof $channel]
+    fconfigure $channel -blocking 1
+    return [expr {$ended || $stopped}]
+}
+
+# Output logged, then checked for an error line or a stopped ngspice
+proc spice::Checked {session output ended} {
+    variable buffered
+    set channel [dict get $session channel]
+    if {[info exists buffered($channel)]} {
+        set output "$buffered($channel)$output"
+        unset buffered($channel)
+        if {[regexp -indices -line {^\s*@@end@@\s*$} $output where]} {
+            set output [string range $output 0 [expr {[lindex $where 0] - 1}]]
+            set ended 1
+        }
     }
     set logChannel [::open [dict get $session log] a]
     puts -nonewline $logChannel $output
@@ -153,13 +207,23 @@ proc spice::command {session text} {
 # Transient to stop (s) at a maximum step (s), vectors written to a binary
 # raw file; a run that ends short of stop fails
 proc spice::transient {session stop maxStep raw vectors} {
+    start $session $stop $maxStep $raw $vectors
+    return [finish $session $raw]
+}
+
+# The same in two halves, for sessions run side by side
+proc spice::start {session stop maxStep raw vectors} {
     file delete $raw
 
     # ngspice can end in "timestep too small" on the last step when the stop
     # time is a whole number of maximum steps, so a quarter step is added.
     set end [expr {$stop + 0.25 * $maxStep}]
-    command $session [format "tran %.6g %.9g 0 %.6g\nwrite %s %s\ndestroy all" \
+    send $session [format "tran %.6g %.9g 0 %.6g\nwrite %s %s\ndestroy all" \
         [expr {$maxStep / 2.0}] $end $maxStep $raw [join $vectors]]
+}
+
+proc spice::finish {session raw} {
+    receive $session
     if {![file exists $raw]} {
         error "ngspice: no raw file $raw (log [dict get $session log])"
     }

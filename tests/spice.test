@@ -87,6 +87,38 @@ test spice-2.1 {two transients in one session, source altered between} -body {
          [expr {abs($second - 1.0005e-9 - log(2) * 2e-9) < 5e-12}]
 } -result {1 1}
 
+test spice-2.6 {two sessions run side by side keep their own circuits} -body {
+    set first  [spice::open [file join $work rc.sp] $work]
+    set second [spice::open [file join $work rc.sp] $work]
+    spice::command $second "alter r1 2k"
+    spice::start $first  6e-9 5e-12 [file join $work one.raw] {v(a) v(b)}
+    spice::start $second 6e-9 5e-12 [file join $work two.raw] {v(a) v(b)}
+    set crossings {}
+    foreach session [list $second $first] raw {two.raw one.raw} {
+        set plot [rawfile::read [spice::finish $session [file join $work $raw]]]
+        lappend crossings [waveform::cross [rawfile::vector $plot time] [rawfile::vector $plot b] 0.5]
+        spice::close $session
+    }
+    lassign $crossings slow fast
+    list [expr {abs($fast - 1.0005e-9 - log(2) * 1e-9) < 5e-12}] \
+         [expr {abs($slow - 1.0005e-9 - log(2) * 2e-9) < 5e-12}]
+} -result {1 1}
+
+test spice-2.7 {output polled without waiting, then received} -body {
+    set session [spice::open [file join $work rc.sp] $work]
+    spice::start $session 4e-9 5e-12 [file join $work one.raw] {v(a) v(b)}
+    set polls 0
+    while {![spice::ready $session] && [incr polls] < 2000} {
+        after 5
+    }
+    set plot [rawfile::read [spice::finish $session [file join $work one.raw]]]
+    set crossing [waveform::cross [rawfile::vector $plot time] [rawfile::vector $plot b] 0.5]
+    set again [spice::command $session "echo twice"]
+    spice::close $session
+    list [expr {$polls < 2000}] [expr {abs($crossing - 1.0005e-9 - log(2) * 1e-9) < 5e-12}] \
+        [string match *twice* $again]
+} -result {1 1 1}
+
 test spice-2.2 {an ngspice error fails the command} -body {
     set session [spice::open [file join $work rc.sp] $work]
     catch {spice::command $session "alter rnone 2k"} message
