@@ -79,12 +79,15 @@ tcltest:
 	tclsh tests/all.tcl
 
 # Both configurations run, whichever fails first. The model's tt parameters
-# are made beside the core's run, for the channel's rebuilt check.
+# (for the channel's rebuilt check) and the routed logic (for its flow
+# bench) are made beside the core's run.
 signoff: cosim extracted
 	@status=0; \
 	$(MAKE) --no-print-directory $(MODEL)/wtv_params_tt.svh > build/params.txt 2>&1 & params=$$!; \
+	$(MAKE) --no-print-directory flow > build/flow.txt 2>&1 & flow=$$!; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
 	wait $$params || { cat build/params.txt; status=1; }; \
+	wait $$flow || { cat build/flow.txt; status=1; }; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
@@ -119,7 +122,8 @@ crossings: cosim extracted
 	  done; \
 	done
 
-# Logic through the kit's stock OpenROAD flow, under build/flow
+# Logic through the kit's stock OpenROAD flow, under build/flow, with its
+# markers and slack; the flow bench reads and times the same routed design
 .PHONY: flow
 
 flow:

@@ -145,6 +145,13 @@ changed, during their design.
      - 100 ns
      - ``release_v`` and ``reassert_v`` moved 0.08 mV at most (100 to
        50 ns).
+   * - model
+     - 20 ps, 100 ps for the one-shot at widths 1 to 7
+     - ``err_max_lsb`` 0.09500 at 10 ps against 0.09248 at 20 ps (0.8 ps),
+       at tt on the extracted core (``bench/model.tcl --max-step 10`` on the
+       header and netlist of a ``signoff sim`` run). The block delays and
+       the whole channel's latencies moved together, by up to 4 ps; at
+       40 ps the latencies moved 15 ps, which is why 20 ps is kept.
    * - vernier
      - 20 ps
      - On the schematic at tt, before the core was drawn, ``dnl_lsb``

@@ -39,17 +39,24 @@ proc run {limit log what args} {
 # ----------------------------------------------------------------------------
 # Run folder
 # ----------------------------------------------------------------------------
+# The flow runs under build/flow. With --routed it is not run again, and
+# the routed design there is read and timed, as the flow bench does after
+# make flow.
+set routed [expr {[lindex $argv 0] eq "--routed"}]
+if {[llength $argv] > $routed} {
+    fail "usage: tclsh flow/run.tcl ?--routed?"
+}
+set build [file join $root build flow]
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set out [file normalize $env(SIGNOFF_DIR)]
 } else {
-    set out [file join $root build flow]
+    set out $build
 }
 if {![info exists env(FLOW_HOME)] || ![file isfile [file join $env(FLOW_HOME) Makefile]]} {
     fail "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts"
 }
-set work [file join $out orfs]
-file delete -force $work
-file mkdir $work
+set work [file join $build orfs]
+file mkdir $out
 set start [clock milliseconds]
 
 set make [list make -C $env(FLOW_HOME) \
@@ -60,12 +67,19 @@ set make [list make -C $env(FLOW_HOME) \
 # ----------------------------------------------------------------------------
 # Stock flow to the routed design
 # ----------------------------------------------------------------------------
-run $flowLimit [file join $out flow.log] "stock flow" {*}$make finish
+if {!$routed} {
+    file delete -force $work
+    file mkdir $work
+    run $flowLimit [file join $build flow.log] "stock flow" {*}$make finish
+}
 
 set base [list ihp-sg13g2 wtv_logic base]
 set results [file join $work results {*}$base]
 set reports [file join $work reports {*}$base]
 set logs    [file join $work logs {*}$base]
+if {![file isfile [file join $results 6_final.odb]]} {
+    fail "no routed design under $work (make flow)"
+}
 
 if {[catch {
     flow::violations [file join $reports 5_route_drc.rpt] [file join $logs 5_2_route.json]
