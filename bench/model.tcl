@@ -48,23 +48,16 @@ foreach {option value} $argv {
 # ----------------------------------------------------------------------------
 # Run folder and inputs
 # ----------------------------------------------------------------------------
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
+if {[catch {spice::bench SIGNOFF_CORNER} inputs]} {
+    fail $inputs
 }
-set corner $env(SIGNOFF_CORNER)
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set headerPath [file normalize $env(SIGNOFF_HEADER)]
+set header  [dict get $inputs header]
+set netlist [dict get $inputs netlist]
+set corner  $env(SIGNOFF_CORNER)
 set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-foreach path [list $headerPath $netlist $cells] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
+if {![file readable $cells]} {
+    fail "cannot read $cells"
 }
-set channel [open $headerPath r]
-set header [string trimright [read $channel]]
-close $channel
 
 if {[catch {cd $env(SIGNOFF_DIR)} message]} {
     fail $message

@@ -42,21 +42,11 @@ if {![string is double -strict $maxStep] || $maxStep <= 0} {
     fail "maximum step '$maxStep' is not a positive number of ps"
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
+if {[catch {spice::bench {}} inputs]} {
+    fail $inputs
 }
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set headerPath [file normalize $env(SIGNOFF_HEADER)]
-foreach path [list $headerPath $netlist] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-}
-set channel [open $headerPath r]
-set header [string trimright [read $channel]]
-close $channel
+set header  [dict get $inputs header]
+set netlist [dict get $inputs netlist]
 
 if {[catch {cd $env(SIGNOFF_DIR)} message]} {
     fail $message

@@ -190,7 +190,7 @@ machine full.
    * - channel
      - 189 at tt
      - 120
-     - 3, and 1 more at tt for a planted fault
+     - 3
      - ``signoff sim signoff/channel.toml channel --corner tt`` beside a
        5-core por run
    * - latency
@@ -227,13 +227,26 @@ machine full.
    * - vernier
      - 90
      - part of the core's 300
-     - 3, in ``signoff/core.toml``
+     - 3, in ``signoff/core.toml``, and 3 more for a planted fault
      - ``signoff sim signoff/core.toml vernier --corner tt``
+   * - model
+     - 392 to 395 (ngspice), 3.6 to 4.0 (Icarus array)
+     - 480
+     - 3, and 3 more for a planted fault
+     - ``.ci/run`` at commit 5c29ed4, the bench's own ``spice_cpu_s`` and
+       ``array_cpu_s``; its three sessions run side by side, so a run took
+       271 to 290 s of wall time beside the other benches
    * - rtl
      - 2
      -
-     - 1
-     - first cut
+     - 1, and 1 more for a planted fault
+     - ``.ci/run`` at commit 5c29ed4
+   * - flow
+     - 145 (make flow, two cores), 4 (bench)
+     - 600
+     - 1, and ``make flow`` once beside the core's run
+     - ``make flow`` under GNU time, and ``signoff sim signoff/channel.toml
+       flow``
 
 Before the rest was built on it, one trim run was timed on the first drawn
 core (the first delay element floor plan, with parallel units merged):

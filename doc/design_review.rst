@@ -57,8 +57,12 @@ or run that covers it.
      - Loads (2, 0), (2, 31), (3, 0), (3, 10), (4, 21); code-0 latency under
        12 ns; coarse step 10 ns within 0.1 ns; vernier line step 0.75 to 1.25
        LSB with every pulse within 0.5 LSB; a missing pulse is a misfire.
-     - ``tcl/misfire.tcl`` with ``tests/misfire.test``; faults
-       ``fire_one_edge_late`` and ``bit4_switch_tied_off`` on fires_typical
+     - ``tcl/misfire.tcl`` with ``tests/misfire.test`` (a launch one flop
+       late, bit 4 stuck). The fault ``bit4_switch_tied_off`` was caught by
+       fires_typical with 5 misfires in the ``.ci/run`` at commit 5c29ed4,
+       and ``fire_one_edge_late`` by fires_typical in the runs before the
+       model was added. They now aim at the core's dnl_core and at the
+       shorter rtl_bench.
    * - 4
      - A write during a firing moves the bank under a running ramp.
      - Breaks the main function

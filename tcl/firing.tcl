@@ -93,22 +93,7 @@ proc firing::measure {loads samples pulses swing} {
 
     # pulses of each pass
     set passes [llength $loads]
-    set found [lrepeat $passes {}]
-    set strays {}
-    foreach pulse $pulses {
-        set rise [lindex $pulse 0]
-        set owner -1
-        for {set index 0} {$index < $passes} {incr index} {
-            if {$rise >= [lindex $samples $index]} {
-                set owner $index
-            }
-        }
-        if {$owner < 0} {
-            lappend strays $pulse
-        } else {
-            lset found $owner [concat [lindex $found $owner] [list $pulse]]
-        }
-    }
+    lassign [misfire::sort $samples $pulses] found strays
 
     # latency and width of each pass
     set latencies {}

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval misfire {
-    namespace export pulses judge
+    namespace export pulses sort judge
     variable lsb    312.5e-12
     variable period 10e-9
 }
@@ -33,6 +33,30 @@ proc misfire::pulses {times values threshold} {
     return $pulses
 }
 
+# Pulses shared out over the passes, each to the last pass whose sampling
+# edge it follows. Returns {found strays}: found holds a list of pulses a
+# pass, and strays the pulses ahead of the first sampling edge.
+proc misfire::sort {samples pulses} {
+    set passes [llength $samples]
+    set found [lrepeat $passes {}]
+    set strays {}
+    foreach pulse $pulses {
+        set rise [lindex $pulse 0]
+        set owner -1
+        for {set index 0} {$index < $passes} {incr index} {
+            if {$rise >= [lindex $samples $index]} {
+                set owner $index
+            }
+        }
+        if {$owner < 0} {
+            lappend strays $pulse
+        } else {
+            lset found $owner [concat [lindex $found $owner] [list $pulse]]
+        }
+    }
+    return [list $found $strays]
+}
+
 # Misfires of a run. loads: {count code} a pass; samples: the clock edge that
 # samples each load's count; pulses: every output pulse of the run; swing:
 # the driver supply; width: the expected pulse width. Returns a dict with the
@@ -48,26 +72,11 @@ proc misfire::judge {loads samples pulses swing width} {
     }
 
     # pulses of each pass, and strays ahead of the first
-    set misfires 0
-    set strays {}
     set passes [llength $loads]
     set report [lrepeat $passes {}]
-    set found [lrepeat $passes {}]
-    foreach pulse $pulses {
-        set rise [lindex $pulse 0]
-        set owner -1
-        for {set index 0} {$index < $passes} {incr index} {
-            if {$rise >= [lindex $samples $index]} {
-                set owner $index
-            }
-        }
-        if {$owner < 0} {
-            incr misfires
-            lappend strays [format "stray pulse at %.3f ns" [expr {$rise * 1e9}]]
-        } else {
-            lset found $owner [concat [lindex $found $owner] [list $pulse]]
-        }
-    }
+    lassign [sort $samples $pulses] found early
+    set misfires [llength $early]
+    set strays [lmap pulse $early {format "stray pulse at %.3f ns" [expr {[lindex $pulse 0] * 1e9}]}]
 
     # single, full and wide enough
     set position [lrepeat $passes {}]

@@ -4,7 +4,7 @@
 
 namespace eval spice {
     variable buffered
-    namespace export number conditions header_value spiceinit open command send receive ready transient start finish cpu close
+    namespace export number conditions header_value bench spiceinit open command send receive ready transient start finish cpu close
 }
 
 # SPICE number with an optional scale (f p n u m k meg g t) and an optional
@@ -54,6 +54,27 @@ proc spice::conditions {header temp vdd vddh} {
         lappend lines $line
     }
     return [join $lines \n]
+}
+
+# Inputs of a command bench from signoff's environment: the names that must
+# be set, the header's text and the netlist's normalized path
+proc spice::bench {names} {
+    foreach name [lsort -unique [list {*}$names SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR]] {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    set headerPath [file normalize $::env(SIGNOFF_HEADER)]
+    foreach path [list $headerPath $netlist] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    set channel [::open $headerPath r]
+    set header [string trimright [read $channel]]
+    ::close $channel
+    return [dict create header $header netlist $netlist]
 }
 
 # Start-up file: one thread, the kit's compiled device models

@@ -108,4 +108,11 @@ test pulses-2 {a pulse high at the end of the run has no fall} -body {
     lindex [misfire::pulses {0 1 2} {0 0 2} 1.0] 0 1
 } -result {}
 
+test misfire-9.1 {pulses go to the last pass whose edge they follow, in any order} -body {
+    set samples {20e-9 50e-9}
+    set pulses [list {60e-9 110e-9 3.3} {5e-9 55e-9 3.3} {26e-9 76e-9 3.3}]
+    lassign [misfire::sort $samples $pulses] found strays
+    list [lmap pass $found {lmap pulse $pass {lindex $pulse 0}}] [lmap pulse $strays {lindex $pulse 0}]
+} -result {{26e-9 60e-9} 5e-9}
+
 cleanupTests

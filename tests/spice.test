@@ -68,6 +68,47 @@ test spice-1.4 {header setting vdd twice fails} -body {
 } -returnCodes error -result {spice header: 2 lines set vdd, exactly 1 expected}
 
 # ----------------------------------------------------------------------------
+# Command bench inputs
+# ----------------------------------------------------------------------------
+proc withInputs {settings body} {
+    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
+    set saved [array get ::env SIGNOFF_*]
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $settings
+    set status [catch {uplevel 1 $body} result]
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $saved
+    return -code $status $result
+}
+
+test spice-1.5 {bench inputs read from the environment} -body {
+    withInputs [list SIGNOFF_HEADER [file join $cases bench_header.spice] \
+            SIGNOFF_NETLIST [file join $cases rc.sp] SIGNOFF_DIR $cases SIGNOFF_CORNER slow] {
+        set inputs [spice::bench SIGNOFF_CORNER]
+    }
+    list [spice::header_value [dict get $inputs header] vdd] \
+        [expr {[dict get $inputs netlist] eq [file normalize [file join $cases rc.sp]]}]
+} -result {1.14 1}
+
+test spice-1.6 {a missing name fails} -body {
+    withInputs [list SIGNOFF_HEADER [file join $cases bench_header.spice] \
+            SIGNOFF_NETLIST [file join $cases rc.sp] SIGNOFF_DIR $cases] {
+        spice::bench SIGNOFF_CORNER
+    }
+} -returnCodes error -result {SIGNOFF_CORNER is not set}
+
+test spice-1.7 {an unreadable header fails} -body {
+    withInputs [list SIGNOFF_HEADER [file join $cases no_such_header.spice] \
+            SIGNOFF_NETLIST [file join $cases rc.sp] SIGNOFF_DIR $cases] {
+        spice::bench {}
+    }
+} -returnCodes error -match glob -result {cannot read *no_such_header.spice}
+
+# ----------------------------------------------------------------------------
 # Sessions
 # ----------------------------------------------------------------------------
 set work $cases
