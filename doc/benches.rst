@@ -199,7 +199,7 @@ machine full.
      - 20 samples at tt
      - ``make crossings``
    * - trim
-     - 138 to 165 (mean 154)
+     - 127 to 170 (mean 156)
      - 160
      - 60 samples and 12 drift runs
      - the CI run below, ngspice CPU of each of its 72 runs
@@ -230,23 +230,24 @@ machine full.
      - 3, in ``signoff/core.toml``, and 3 more for a planted fault
      - ``signoff sim signoff/core.toml vernier --corner tt``
    * - model
-     - 392 to 395 (ngspice), 3.6 to 4.0 (Icarus array)
+     - 375 to 384 (ngspice), 3.1 to 3.3 (Icarus array)
      - 480
-     - 3, and 3 more for a planted fault
-     - ``.ci/run`` at commit 5c29ed4, the bench's own ``spice_cpu_s`` and
+     - 3, and 3 more for a planted fault; the block runs at tt once more
+       before the sign-off run (``make params``)
+     - the CI run below, the bench's own ``spice_cpu_s`` and
        ``array_cpu_s``; its three sessions run side by side, so a run took
-       271 to 290 s of wall time beside the other benches
+       263 to 276 s of wall time beside the other benches
    * - rtl
      - 2
      -
      - 1, and 1 more for a planted fault
-     - ``.ci/run`` at commit 5c29ed4
+     - the CI run below
    * - flow
-     - 145 (make flow, two cores), 4 (bench)
-     - 600
-     - 1, and ``make flow`` once beside the core's run
-     - ``make flow`` under GNU time, and ``signoff sim signoff/channel.toml
-       flow``
+     - 161 on two cores, 143 s of wall time (make flow); 4 (bench)
+     - 600 of wall time
+     - ``make flow`` once beside the core's run, then the bench once
+     - the CI run below (``build/flow/time.txt``), and ``signoff sim
+       signoff/channel.toml flow``
 
 Before the rest was built on it, one trim run was timed on the first drawn
 core (the first delay element floor plan, with parallel units merged):
@@ -257,21 +258,23 @@ keeps the device count near the schematic's (16 MOS in ``wtv_bias`` and 40
 in ``wtv_vdelay`` against 388 and 118 drawn), so the 99 MIM units and the
 wire capacitors cost little.
 
-The trim bench holds 46 transients a run. Its worst run (165 s, under a
-full load) is 3 % over the budget of 160 s, and its mean is under it, so the
-inner codes still run to the output rather than stopping at dout.
+The trim bench holds 46 transients a run. Its worst run in the CI run below
+(170 s, under a full load) is 6 % over the budget of 160 s, and its mean
+(156 s) is under it. Stopping the inner codes at dout, with the chain delay
+taken from codes 0 and 31, was tried on one run at tt: every figure stayed
+within 0.0002 LSB, but the run saved only 1 % of its ngspice CPU (139.4
+against 140.6 s), so it was not kept.
 
 The whole ``.ci/run`` of a clean clone with an empty home folder and a copy
-of the shared folder beside it, at the commit that gave the power-on reset
-rows every corner, took 2,081 s (34 min 41 s) on eight cores against a
-budget of 40 min. It ended SIGNOFF PASS for ``signoff/core.toml`` and
-SIGNOFF OPEN for ``signoff/channel.toml``, with only the model and flow
-items open. In it the channel's spec check took 1,748 s and its two planted
-faults 231 s, and the core configuration (DRC, LVS, extraction, the vernier
-bench at three corners and its layout fault) about two minutes; run alone
-before its layout fault was added, the core configuration took 305 CPU s.
-The run before it, at the commit that made the channel and crossings run
-the drawn core from its extraction, took 2,058 s with the por rows at tt
-alone. The run after it, at the commit that gave the merge and the
-capacitance reader one SPICE number parser, took 2,068 s and gave every
-figure of ``spec/values.csv`` unchanged.
+of the shared folder beside it, at commit 50d6c85, took 2,298 s (38 min
+18 s) on eight cores against a budget of 40 min, and ended SIGNOFF PASS for
+both ``signoff/core.toml`` and ``signoff/channel.toml``. The build, the
+tests and the core's configuration with its two planted faults took 225 s,
+while the model's tt parameters and the stock flow were made beside it.
+The channel's spec check then took 1,848 s and its two planted faults
+224 s. The trim bench fills the eight cores for most of the spec check;
+the model bench runs its three sessions side by side once the trim runs
+have started, and the flow bench only reads the routed design. The run
+before it, at commit 5c29ed4, which still ran the flow inside its bench
+and the bit-4 fault on the channel bench, took 2,416 s and gave the same
+``spec/values.csv``.

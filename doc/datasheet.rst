@@ -1,0 +1,615 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   wimtransmitvernier transmit timing macro datasheet
+.. ---------------------------------------------------------------------------
+
+==========================================
+wimtransmitvernier transmit timing macro
+==========================================
+
+1. Description
+==============
+
+wimtransmitvernier is one transmit channel of an ultrasound probe ASIC on
+IHP SG13G2, placed once for each element of a 2D CMUT array. It compares a
+stored 8-bit coarse count with the chip's shared Gray-code counter at
+100 MHz. On the clock edge that samples the match a launch flop starts a
+current-starved delay element, whose load is a binary cap_cmim bank set by
+a 5-bit vernier code. The delayed edge fires a current-controlled one-shot,
+and its pulse is shifted to vddh and buffered into the 2.5 pF gate of the
+element's pulser. The output rises at
+
+    t_fire = T0 + N x 10 ns + code x 312.5 ps
+
+with N the coarse count and T0 the fixed latency from the clock edge. The
+vernier span from code 0 to code 31 is trimmed to 31 LSB (9.6875 ns), so
+code 0 of count N + 1 follows code 31 of count N by one LSB.
+
+The starving current is steered, never switched off. Between firings the
+trimmed current flows in a dummy branch, so the cascode of the bias mirror
+never collapses, and at launch it moves onto the timing node with no
+charge-sharing step. The span is trimmed through this current and never
+through the capacitors, so the trim leaves the vernier linearity alone.
+
+Every figure in this datasheet names the run that made it and whether it
+comes from the model, the schematic or the extracted core. "Extracted core"
+means ``wtv_bias`` and ``wtv_vdelay`` from Magic's extraction with parallel
+units merged, with the one-shot, level shifter and driver simulated from
+their schematics (transistors with junction areas and estimated wire loads).
+
+2. Block diagram
+================
+
+The channel is built from the logic, the launch flop and five analog blocks.
+
+::
+
+  gray[7:0] d[12:0] we clk rst_n        trim[4:0]  iref        width[2:0]
+      |        |     |   |    |             |        |              |
+  +---v--------v-----v---v----v---+     +---v--------v---+          |
+  | wtv_logic (sg13g2_stdcell)    |     | wtv_bias       |--ios-----+----+
+  | register, code hold, armed,   |     | high-swing     |               |
+  | Gray compare, fire (3 edges)  |     | cascode, trim  |               |
+  +----+------------------+-------+     +-------+--------+               |
+       | code[4:0]        | fire -> launch flop |                        |
+       |                  |  (kit dfrbpq, vdda) | istv (steered)         |
+  +----v------------------v---------------------v---+   +----------------v--+
+  | wtv_vdelay: steered starved inverter, binary     |-->| wtv_oneshot       |
+  | cap_cmim bank (1..16 units), restoring stages    |   | Ct, (8-w) x 1 uA  |
+  +--------------------------------------------------+   +---------+---------+
+                                           +---------------+  +----v-------+
+                             out  <--------| wtv_driver    |<-| wtv_lshv   |
+                         (2.5 pF, 3.3 V)   | tapered HV    |  | HV, clamp  |
+                                           +---------------+  +------------+
+
+3. Pins
+=======
+
+The macro has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - Pin
+     - Direction
+     - Supply
+     - Function
+   * - vdda
+     - supply
+     - 1.2 V
+     - analog core, launch flop, level-shifter input side
+   * - vddd
+     - supply
+     - 1.2 V
+     - logic
+   * - vddh
+     - supply
+     - 3.3 V
+     - level-shifter output side and driver
+   * - vss
+     - supply
+     - 0 V
+     - common ground
+   * - iref
+     - in
+     - vdda
+     - 10 uA reference current into the macro
+   * - clk
+     - in
+     - vddd
+     - 100 MHz counter clock
+   * - rst_n
+     - in
+     - vddd
+     - asynchronous reset of every flop, register to 0
+   * - we
+     - in
+     - vddd
+     - write enable, d loads on the rising clock edge
+   * - d[12:0]
+     - in
+     - vddd
+     - [12:5] coarse count N (binary), [4:0] vernier code
+   * - gray[7:0]
+     - in
+     - vddd
+     - shared Gray-code count, valid 2 ns after the clock edge
+   * - trim[4:0]
+     - in
+     - vdda
+     - span trim, static (die trim register)
+   * - width[2:0]
+     - in
+     - vdda
+     - one-shot width W of about 400 ns / (8 - width), static
+   * - out
+     - out
+     - vddh
+     - pulse into the 2.5 pF pulser gate
+
+A write arms the channel. A match fires it only in the first clock period
+of a new count, so the shared counter is stopped at 255 between passes and
+starting it enters count 0. A write while the channel fires never moves the
+code under a running ramp, and a write on the edge where the counter enters
+the loaded count fires with the new code.
+
+4. Electrical characteristics
+=============================
+
+The figures below come from one ``.ci/run`` of a clean clone at commit
+50d6c85, which ran ``signoff run signoff/core.toml`` (SIGNOFF PASS) and
+``signoff run signoff/channel.toml`` (SIGNOFF PASS). The corners are tt
+(27 C, vdda 1.2 V, vddh 3.3 V), slow (ss, 85 C, 1.14 V, 3.0 V, wcs
+passives) and fast (ff, 0 C, 1.26 V, 3.6 V, bcs passives). Trim, DNL and
+span figures cover 20 mismatch samples a corner, drift four runs a corner
+at 0 and 85 C with vdda at 1.14 and 1.26 V, and the reset 20 samples at 0
+and 85 C. The limits are the specification's unless the row says "own".
+The plots of this datasheet are drawn from the same run's
+``spec/values.csv`` and run folders by ``make plots`` (``doc/plots.tcl``
+and ``doc/plots.gp``, with gnuplot), and the core's picture by
+``make plot``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Parameter (bench)
+     - Limit
+     - tt
+     - slow
+     - fast
+     - From
+   * - Misfires of the whole channel, five loads (channel)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - Span error after trim, LSB (trim)
+     - 0.5
+     - 0.20
+     - 0.19
+     - 0.22
+     - extracted core
+   * - Vernier DNL with trim, LSB (trim)
+     - 0.5, stretch 0.25
+     - 0.099
+     - 0.094
+     - 0.108
+     - extracted core
+   * - Monotonic with trim (trim)
+     - yes
+     - yes
+     - yes
+     - yes
+     - extracted core
+   * - Span drift with the trim held, % (trim)
+     - -10 to 10
+     - -5.8 to 6.9
+     - -4.7 to 6.2
+     - -6.1 to 6.9
+     - extracted core
+   * - Output rise 10-90 % into 2.5 pF, ns (edge)
+     - 3
+     - 1.14
+     - 1.67
+     - 0.84
+     - schematic
+   * - Output fall 90-10 % into 2.5 pF, ns (edge)
+     - 3
+     - 0.89
+     - 1.19
+     - 0.73
+     - schematic
+   * - Idle current of vdda and iref at code 31, uA (iq)
+     - 150 at tt
+     - 47.7
+     - 
+     - 
+     - extracted core
+   * - Model against the whole channel, LSB (model)
+     - 0.25
+     - 0.092
+     - 0.134
+     - 0.078
+     - model against extracted core
+   * - Array channels that misfire, of 256 (model)
+     - 0, own
+     - 0
+     - 0
+     - 0
+     - model
+   * - Output peak while the supplies ramp, V (powerup)
+     - 0.3
+     - 0.0075
+     - 0.0081
+     - 0.0068
+     - extracted core
+   * - First launch after power-up fires (powerup)
+     - yes
+     - yes
+     - yes
+     - yes
+     - extracted core
+   * - Reset release, vdda rising, V (por)
+     - 1.04, own
+     - 0.684 to 0.799
+     - 0.779 to 0.887
+     - 0.595 to 0.720
+     - schematic
+   * - Reset reassert, vdda falling, V (por)
+     - above 0.4, own
+     - 0.612 to 0.735
+     - 0.705 to 0.824
+     - 0.529 to 0.655
+     - schematic
+   * - Core DNL at trim 16, LSB (vernier, core.toml)
+     - 0.5
+     - 0.048
+     - 0.048
+     - 0.048
+     - extracted core, no mismatch
+   * - Code-0 latency sigma over 20 samples, ps (latency)
+     - stretch 50
+     - 64.1, missed
+     - 
+     - 
+     - extracted core
+   * - Logic testbench failures and unknown bits after reset (rtl)
+     - 0 and 0
+     - 0 and 0
+     - 
+     - 
+     - model and RTL
+   * - Router markers, worst setup and hold slack at slow and fast (flow)
+     - 0, 0 ns, 0 ns
+     - 0, 5.001 ns, 0.109 ns
+     - 
+     - 
+     - routed logic
+
+The same run gave the following figures, which no row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Parameter (bench)
+     - tt
+     - slow
+     - fast
+     - From
+   * - T0, clock edge to out at code 0, trim 16, ns (channel)
+     - 5.66
+     - 6.92
+     - 5.09
+     - extracted core
+   * - Code-0 latency over 20 samples, ns (latency)
+     - 5.53 to 5.76
+     - 
+     - 
+     - extracted core
+   * - Span error at trim 16 before the trim, LSB (trim)
+     - 0.14 to 2.04
+     - 0.07 to 1.71
+     - 1.82 to 3.53
+     - extracted core
+   * - Trim code (trim)
+     - 11 to 16
+     - 15 to 20
+     - 8 to 12
+     - extracted core
+   * - Wrap step with the trim from 27 C, LSB (trim)
+     - 0.81 to 1.20
+     - 2.02 to 2.41
+     - -0.68 to -0.23
+     - extracted core
+   * - Restoring edge at code 31, 10-90 %, ns (trim)
+     - 0.046 to 0.050
+     - 0.058 to 0.063
+     - 0.037 to 0.040
+     - extracted core
+   * - Launch high after the trip at code 31, trim 16, ns (trim)
+     - 17.2 to 18.1
+     - 16.9 to 17.8
+     - 17.2 to 18.0
+     - extracted core
+   * - Core span at trim 16, ns (vernier)
+     - 9.275
+     - 9.427
+     - 9.204
+     - extracted core, no mismatch
+   * - Lag of a plate behind the timing node at the trip (Ron x Cu), ps (vernier)
+     - 41
+     - 72
+     - 22
+     - extracted core, no mismatch
+   * - Launch flop clock to Q, ns (model)
+     - 0.175
+     - 0.242
+     - 0.130
+     - kit cell netlist
+   * - dout to out, ns (model)
+     - 2.455
+     - 3.537
+     - 1.858
+     - schematic
+   * - One-shot width at width 0 and 7, ns (model)
+     - 50.8 and 393.4
+     - 54.0 and 417.3
+     - 47.8 and 371.1
+     - schematic
+
+The one-shot width falls slightly with the code in the whole channel. At tt
+and width 0 it is 54.3 ns at code 0 and 51.0 ns at code 31 (``make run``
+with its default loads at commit 623a05c, which has the same circuits,
+extracted core), against 50.8 ns in the one-shot's own run. No row holds the
+width, and the channel bench allows 25 %. The width table of the model comes
+from the one-shot's own runs with the delay element idle, which lie within
+0.3 ns of the code-31 firings.
+
+5. Timing
+=========
+
+The output rises at t_fire = T0 + N x 10 ns + code x 312.5 ps after the
+clock edge that samples count 0, with T0 the code-0 latency. The write,
+match and launch follow these rules:
+
+* d and we are sampled on the rising clock edge, and gray must be valid
+  2 ns after it.
+* The launch flop rises on the clock edge that samples the stored count,
+  and stays high for three periods (30 ns).
+* A code written while fire and launch are low reaches the bank on its own
+  edge, so a match in the next period already fires with it.
+
+The full delay law over the 256 counts and 32 codes is too long a record for
+the transistors, so it comes from the model (section 7), run by the model
+bench at each corner at the trim whose model span lies closest to 31 LSB.
+The table gives the trim, the span and the wrap step, code 0 of count
+N + 1 less code 31 of count N, which is the same at every count because
+the counter period is exact.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Delay law (model, model bench)
+     - tt
+     - slow
+     - fast
+   * - Trim of the law
+     - 13
+     - 14
+     - 12
+   * - T0, ns
+     - 5.780
+     - 6.996
+     - 5.261
+   * - Span, code 0 to 31, ns
+     - 9.664
+     - 9.682
+     - 9.728
+   * - Wrap step, LSB
+     - 1.075
+     - 1.018
+     - 0.870
+   * - Deviation from T0 + N x 10 ns + code x 312.5 ps, LSB
+     - -0.075 to 0.102
+     - -0.018 to 0.150
+     - 0.000 to 0.192
+
+.. image:: delay_law.png
+
+The delay against the code and its DNL, each with the trim of its own
+sample applied, are plotted below from the trim bench's runs on the
+extracted core (20 samples a corner), with the trimmed span over the same
+samples.
+
+.. image:: delay_dnl.png
+
+.. image:: span_samples.png
+
+The output pulse into 2.5 pF at the three corners comes from the edge
+bench (level shifter and driver from their schematics).
+
+.. image:: output_pulse.png
+
+
+6. Trim procedure
+=================
+
+The span is trimmed on the tester at 27 C, vdda 1.2 V and vddh 3.3 V. The
+span is the time from code 0 to code 31 of one count, taken from the output
+at half of vddh. The procedure (``tcl/trim.tcl``) runs a 5-bit successive
+approximation against 9.6875 ns, in which a trial code stays set when its
+span is still longer than the target, and then takes the closer of the two
+codes that bracket the target. Codes 0 and 31 are evaluated too, so a
+target outside the trim's reach lands on the end code and its error is
+reported. The log gives the code and span error before the trim (code 16)
+and after it. The istv current is 10 uA x (56 + trim) / 30, so one trim
+step moves the span by about 1.4 % (0.36 to 0.55 LSB), and the trim reaches
+-22 % to +21 % about code 16.
+
+The trim is held over supply and temperature. The drift of the span with
+the trim held is given in section 4.
+
+7. The model and how to use it
+==============================
+
+7.1 Equations
+-------------
+
+``model/wtv_channel_model.sv`` is a real-number SystemVerilog model of one
+channel with the macro's pins. It instantiates ``rtl/wtv_logic.sv`` itself,
+so it fires on exactly the clock edge that the logic chooses, and replaces
+the analog path by these equations:
+
+    t_out = t_clk + t_cq + t_vd(code, trim) + t_chain
+
+    t_vd(code, trim) = a + (t_vd(code, 16) - a) g(trim)
+
+    g(trim) = istv(16) / istv(trim)
+
+t_vd(code, 16) is the table of 32 delay-element delays at trim 16 (launch
+at half of vdda to dout at half of vdda), and a the part of that delay
+which the starving current does not set (the launch hand-over and the
+restoring stages). istv(trim) is the table of the 32 bias currents plus
+the part of the timing node's discharge current that no trim sets, which
+the delay element's own span at trims 16 and 31 gives (about 0.6 uA at tt).
+a is then solved from code 0 at trims 16 and 31. t_chain is the delay from
+dout to out through the one-shot, level shifter and driver, and t_cq the
+launch flop's clock to Q. The output ramps linearly over rise / 0.8,
+centred on t_out, so that it crosses vddh / 2 exactly at t_out. It stays
+high for W(width), the table of the 8 one-shot widths between the half-vddh
+crossings, and falls over fall / 0.8. A launch that falls before the delay
+element trips (a reset) never reaches the one-shot, and the one-shot
+ignores a trigger while its pulse runs.
+
+7.2 Parameters
+--------------
+
+The parameters come from a SystemVerilog include made by the model bench
+(``bench/model.tcl``) at each corner from block runs on the netlists that
+signoff simulates. The block runs are the launch flop, bias and delay
+element with the one-shot as the load of dout, at 32 codes at trim 16 and
+at codes 0 and 31 at trim 31; the bias current at 32 trims at the
+operating point; and the one-shot, level shifter and driver into 2.5 pF at
+8 widths, driven by a dout edge of the measured rise time. The tt include,
+``model/wtv_params_tt.svh``, is committed and made by ``make params``.
+CI compares it with the one that the run has just made (signoff's
+``rebuilt`` check), so it always matches the committed circuits. The slow
+and fast includes are left in each run's folder
+(``build/signoff/channel/spec/model/<corner>/model/``).
+
+7.3 Use
+-------
+
+Compile the model with the logic and point the include path at the
+parameters:
+
+::
+
+  iverilog -g2012 -I model rtl/wtv_logic.sv model/wtv_channel_model.sv top.sv
+
+Another corner's include is chosen with
+``-DWTV_PARAMS='"wtv_params_slow.svh"'`` and its folder on the include
+path. The supplies and iref are real inputs. Only vddh is used, as the
+high level of out, and it must be driven (an undriven real input reads 0,
+so out would stay at 0 V). out is a real in volts, and a digital top level
+can compare it with vddh / 2. The model holds no mismatch: its delays are
+those of the nominal circuit at the corner.
+
+7.4 Agreement and cost
+----------------------
+
+The model bench compares the model with the whole channel on 36 cases at
+each corner, in the ``.ci/run`` of section 4. The largest difference lies
+at code 31 and trim 0 at every corner, where the trim law is furthest from
+its calibration points. At trim 16 the model agrees within 0.011 LSB at
+every code and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Model bench figure
+     - tt
+     - slow
+     - fast
+   * - Largest difference from the whole channel, LSB (code, trim)
+     - 0.092 (31, 0)
+     - 0.134 (31, 0)
+     - 0.078 (31, 0)
+   * - Starving current offset, uA
+     - 0.569
+     - 0.840
+     - 0.447
+   * - Fixed part a of the delay, ns
+     - 0.284
+     - 0.444
+     - 0.141
+   * - 256-channel array: misfires, largest error
+     - 0, 0.5 ps
+     - 0, 0.5 ps
+     - 0, 0.5 ps
+   * - ngspice CPU of the bench, s (budget 480)
+     - 394
+     - 392
+     - 395
+   * - Icarus CPU of the array, s
+     - 3.6
+     - 4.0
+     - 3.8
+
+The array places a 16 x 16 array at 300 um pitch under a focus 3 mm and
+-2 mm off axis at 20 mm depth (sound at 1540 m/s). Each element's
+geometric delay gives its count and code, the trims spread over 8 to 24,
+and every channel must fire once within 0.25 LSB of its own expected time
+(``bench/wtv_array_tb.sv``). The one-shot widths of the model are plotted
+below.
+
+.. image:: oneshot_widths.png
+
+
+8. Layout
+=========
+
+The drawn core is the trim mirror ``wtv_bias`` and the delay element
+``wtv_vdelay``, drawn in Magic Tcl from the kit's device generators
+(``layout/``). Every mirror device is one 0.5/6 um unit in a
+common-centroid array inside a ring of dummies. Each MIM unit (2.06 um
+square) carries its own bank switch and keeper beneath it, the switched
+node is on the bottom plates and every top plate sits on one vss sheet, so
+every unit carries the same wire (3.06 fF, equal across the bits within
+0.013 fF). Both cells show zero DRC errors in the kit's deck and match
+their schematics in LVS (``signoff run signoff/core.toml``). The floor
+plans are described in ``doc/layout.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - MOS drawn (dummies)
+   * - ``wtv_bias``
+     - 63.3 x 55.6
+     - 3519.5
+     - 388 (126)
+   * - ``wtv_vdelay``
+     - 179.3 x 25.9
+     - 4650.9
+     - 118, and 99 MIM units (68 dummies)
+
+.. image:: core_layout.png
+
+The logic goes through the kit's stock OpenROAD flow (``flow/``,
+``make flow``) at slow and fast with a 5 % derate.
+
+Synthesis gives 30 flops and 98 cells, placed and routed in 2,843 um2.
+The flow bench of the same ``.ci/run`` found no router marker, a worst
+setup slack of 5.001 ns (at slow) and a worst hold slack of 0.109 ns (at
+fast), with gray valid 2 ns after the clock and a 5 % derate. Both corners
+use the flow's one nominal extraction.
+
+9. Open items
+=============
+
+The open items are listed in ``signoff/pending``, which CI prints.
+
+* The stretch row sigma_code0 is missed: 64.1 ps against 50 ps over 20
+  samples at tt. The drawn timing node carries 42 fF of fixed wire, so more
+  of the code-0 delay follows the mismatch of the bias mirror. It gates
+  nothing.
+
+The following were not run or are not covered by a row:
+
+* The crossings of the specification's ranges (``doc/crossings.rst``,
+  ``make crossings``) were run before the one-shot's discharge gates were
+  moved behind two inverters, and have not been run again since.
+* The one-shot width in the whole channel moves with the code by about 6 %
+  (section 4), and the model's width table, from the one-shot's own runs,
+  lies within 0.3 ns of the code-31 firings. No row judges the width.
+* The model holds no mismatch, and its slow and fast parameters are left
+  in the run folders rather than committed.

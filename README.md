@@ -41,63 +41,69 @@ the capacitors, so the trim leaves the vernier linearity alone.
 
 ## 2. Results
 
-Every figure below comes from one `.ci/run` of a clean clone at the commit
-that gave the power-on reset rows every corner (2,081 s on 8 cores), which
-ran `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run
-signoff/channel.toml` (SIGNOFF OPEN, with only the model and flow items
-open), unless the text names another run. The
-column "from" says what was simulated. "Extracted core" means `wtv_bias` and
-`wtv_vdelay` from Magic's extraction with parallel units merged
-(`build/merged/`), with the one-shot, level shifter and driver from their
-schematics (transistors with junction areas and estimated wire loads) and
-the logic as RTL through d_cosim. No figure comes from the model, which
-does not exist yet. The corners are tt (27 C, 1.2 V, 3.3 V), slow (ss,
-85 C, 1.14 V, 3.0 V, wcs passives) and fast (ff, 0 C, 1.26 V, 3.6 V, bcs
-passives). Trim figures span 20 mismatch samples a corner, and drift spans
-four runs a corner at 0 and 85 C with 1.14 and 1.26 V.
+Every figure below comes from one `.ci/run` of a clean clone at commit
+50d6c85 (2,298 s on 8 cores), which ran `signoff run signoff/core.toml` and
+`signoff run signoff/channel.toml`, both ending SIGNOFF PASS, unless the
+text names another run. The column "from" says what was simulated.
+"Extracted core" means `wtv_bias` and `wtv_vdelay` from Magic's extraction
+with parallel units merged (`build/merged/`), with the one-shot, level
+shifter and driver from their schematics (transistors with junction areas
+and estimated wire loads) and the logic as RTL through d_cosim. "Model"
+means the real-number model `model/wtv_channel_model.sv` on the parameters
+that the model bench made at the same corner. The corners are tt (27 C,
+1.2 V, 3.3 V), slow (ss, 85 C, 1.14 V, 3.0 V, wcs passives) and fast (ff,
+0 C, 1.26 V, 3.6 V, bcs passives). Trim figures span 20 mismatch samples a
+corner, and drift spans four runs a corner at 0 and 85 C with 1.14 and
+1.26 V. The datasheet, `doc/datasheet.rst`, gives these and the timing,
+trim, model and layout in full, with its plots.
 
 | figure (bench) | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
 | misfires (channel) | 0 | 0 | 0 | 0 | extracted core, parallel units merged | met |
 | span error after trim, LSB (trim) | 0.5 | 0.20 | 0.19 | 0.22 | extracted core, parallel units merged | met |
-| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.099 | 0.093 | 0.108 | extracted core, parallel units merged | met |
+| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.099 | 0.094 | 0.108 | extracted core, parallel units merged | met |
 | monotonic (trim) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
 | span drift, % (trim) | -10 to 10 | -5.8 to 6.9 | -4.7 to 6.2 | -6.1 to 6.9 | extracted core, parallel units merged | met |
-| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 2.03 | 1.70 | 3.53 | extracted core, parallel units merged | met |
+| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 2.04 | 1.71 | 3.53 | extracted core, parallel units merged | met |
 | trim code (trim) | below 31 | 11 to 16 | 15 to 20 | 8 to 12 | extracted core, parallel units merged | met |
 | core DNL at trim 16, LSB (vernier, `core.toml`) | 0.5 | 0.048 | 0.048 | 0.048 | extracted core, parallel units merged, no mismatch | met |
 | core DRC errors, LVS (`core.toml`) | 0, match | 0, match | | | drawn core | met |
 | output rise 10-90 %, ns (edge) | 3 | 1.14 | 1.67 | 0.84 | schematic | met |
 | output fall 90-10 %, ns (edge) | 3 | 0.89 | 1.19 | 0.73 | schematic | met |
 | analog core idle current at code 31, uA (iq) | 150 | 47.7 | | | extracted core, parallel units merged | met |
+| model against the whole channel, LSB (model) | 0.25 | 0.092 | 0.134 | 0.078 | model against the extracted core, parallel units merged | met |
+| 256-channel focal law, misfiring channels (model) | 0, own row | 0 | 0 | 0 | model | met |
 | output peak during power-up, V (powerup) | 0.3 | 0.0075 | 0.0081 | 0.0068 | extracted core, parallel units merged | met |
 | first launch after power-up fires (powerup) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
-| power-on reset release, V (por, 20 samples at 0 and 85 C) | 1.04, own row | 0.681 to 0.801 | 0.777 to 0.888 | 0.591 to 0.722 | schematic | met |
-| power-on reset reassert, V (por, 20 samples at 0 and 85 C) | above 0.4, own row | 0.607 to 0.736 | 0.701 to 0.824 | 0.523 to 0.655 | schematic | met |
-| code-0 latency sigma, ps (latency, 20 samples) | stretch 50 | 69.6 | | | extracted core, parallel units merged | missed (stretch) |
-| logic testbench failures, reset unknown bits (rtl) | 0, 0 | 0, 0 | | | RTL | met |
-| model against transistors, LSB (model) | 0.25 | | | | | not built, pending |
-| stock flow violations and slack (flow) | 0, 0 ns | | | | | not built, pending |
+| power-on reset release, V (por, 20 samples at 0 and 85 C) | 1.04, own row | 0.684 to 0.799 | 0.779 to 0.887 | 0.595 to 0.720 | schematic | met |
+| power-on reset reassert, V (por, 20 samples at 0 and 85 C) | above 0.4, own row | 0.612 to 0.735 | 0.705 to 0.824 | 0.529 to 0.655 | schematic | met |
+| code-0 latency sigma, ps (latency, 20 samples) | stretch 50 | 64.1 | | | extracted core, parallel units merged | missed (stretch) |
+| logic testbench failures, reset unknown bits (rtl) | 0, 0 | 0, 0 | | | RTL inside the model | met |
+| router markers (flow) | 0 | 0 | | | routed logic | met |
+| worst setup and hold slack at slow and fast, 5 % derate, ns (flow) | 0, 0 | 5.001, 0.109 | | | routed logic | met |
 
-The code-0 latency sigma rose from
-47.6 ps on the first cut's schematic to 69.6 ps. The part of the code-0
-delay that the starving current sets grew with the drawn fixed load on the
-timing node (42 fF of wire), and the reference of the mirror shrank from 36
-to 30 units. The stretch row gates nothing and is listed in
-`signoff/pending`.
+The code-0 latency sigma is 64.1 ps against 47.6 ps on the first cut's
+schematic. The part of the code-0 delay that the starving current sets grew
+with the drawn fixed load on the timing node (42 fF of wire), and the
+reference of the mirror shrank from 36 to 30 units. The stretch row gates
+nothing and is listed in `signoff/pending`.
 
 The same runs gave these datasheet figures, with no row of their own.
 
 | figure | tt | slow | fast | from |
 |---|---|---|---|---|
-| T0, clock edge to output at code 0, ns (channel) | 5.67 | 6.94 | 5.10 | extracted core, parallel units merged |
-| code-0 latency over 20 samples, ns (latency) | 5.53 to 5.78 | | | extracted core, parallel units merged |
-| delay element and chain at code 0, launch to output, ns (trim) | 5.44 to 5.58 | 6.38 to 6.58 | 5.12 to 5.26 | extracted core, parallel units merged |
+| T0, clock edge to output at code 0, ns (channel) | 5.66 | 6.92 | 5.09 | extracted core, parallel units merged |
+| code-0 latency over 20 samples, ns (latency) | 5.53 to 5.76 | | | extracted core, parallel units merged |
+| delay element and chain at code 0, launch to output, ns (trim) | 5.43 to 5.58 | 6.39 to 6.56 | 5.11 to 5.27 | extracted core, parallel units merged |
 | restoring edge at code 31, 10-90 %, ns (trim) | 0.050 | 0.063 | 0.040 | extracted core, parallel units merged |
 | launch high after the trip at code 31, trim 16, ns (trim) | 17.2 | 16.9 | 17.2 | extracted core, parallel units merged |
 | wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.81 to 1.20 | 2.02 to 2.41 | -0.68 to -0.23 | extracted core, parallel units merged |
 | core span at trim 16, ns (vernier) | 9.275 | 9.427 | 9.204 | extracted core, parallel units merged |
 | Ron x Cu, lag of a plate behind the timing node at the trip, ps (vernier) | 41 | 72 | 22 | extracted core, parallel units merged |
+| model clock to launch and dout to out, ns (model) | 0.175, 2.455 | 0.242, 3.537 | 0.130, 1.858 | kit cell netlist, schematic |
+| delay-element span at trim 16, block run, ns (model) | 9.277 | 9.429 | 9.205 | extracted core, parallel units merged, no mismatch |
+| wrap step of the model at the trim closest to 31 LSB, LSB (model) | 1.075 | 1.018 | 0.870 | model |
+| one-shot width at width 0 and 7, ns (model) | 50.8, 393.4 | 54.0, 417.3 | 47.8, 371.1 | schematic |
 | core area, um2 (`core.toml`) | `wtv_bias` 3519.5, `wtv_vdelay` 4650.9 | | | drawn core |
 
 The wrap step is taken at each run's own temperature and supply with the trim
