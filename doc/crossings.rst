@@ -78,8 +78,8 @@ differences:
 The results below come from one run of ``make crossings``, with the drawn
 core from its extraction with parallel units merged and the other blocks
 from their schematics (transistors with junction areas and estimated wire
-loads, the logic as RTL through d_cosim), at the commit that adds this
-file. A limit is the specification's unless the row is marked as the
+loads, the logic as RTL through d_cosim), at commit d7e0a27, which has the
+one-shot with its discharge gates behind two inverters. A limit is the specification's unless the row is marked as the
 project's own. Every row was met.
 
 .. list-table::
@@ -133,22 +133,22 @@ project's own. Every row was met.
      - met
    * - por
      - slow_cold
-     - release 0.864 to 0.888 V, reassert 0.800 to 0.824 V
+     - release 0.867 to 0.887 V, reassert 0.804 to 0.824 V
      - release at most 1.04 V, reassert at least 0.4 V (own rows)
      - met
    * - por
      - fast_hot_low
-     - release 0.591 to 0.629 V, reassert 0.523 to 0.560 V
+     - release 0.595 to 0.627 V, reassert 0.529 to 0.560 V
      - as above
      - met
    * - por
      - slow_fast_passives
-     - release 0.889 to 0.919 V, reassert 0.796 to 0.825 V
+     - release 0.891 to 0.918 V, reassert 0.800 to 0.825 V
      - as above
      - met
    * - por
      - fast_slow_passives
-     - release 0.621 to 0.647 V, reassert 0.564 to 0.591 V
+     - release 0.624 to 0.646 V, reassert 0.568 to 0.590 V
      - as above
      - met
    * - iq
@@ -178,37 +178,37 @@ project's own. Every row was met.
      - met
    * - trim
      - fast_hot_low
-     - span error 0.063 LSB (2.88 before trim, code 9), DNL 0.051 LSB, monotonic, drift -4.1 %
+     - span error 0.063 LSB (2.89 before trim, code 9), DNL 0.050 LSB, monotonic, drift -4.1 %
      - as above
      - met
    * - trim
      - slow_fast_passives
-     - span error 0.215 LSB (3.06 before trim, code 8), DNL 0.054 LSB, monotonic, drift -4.0 %
+     - span error 0.215 LSB (3.06 before trim, code 8), DNL 0.053 LSB, monotonic, drift -4.0 %
      - as above
      - met
    * - trim
      - fast_slow_passives
-     - span error 0.166 LSB (0.65 before trim, code 18), DNL 0.041 LSB, monotonic, drift 4.8 %
+     - span error 0.168 LSB (0.66 before trim, code 18), DNL 0.042 LSB, monotonic, drift 4.8 %
      - as above
      - met
    * - latency
      - slow_cold
-     - 6.10 ns
+     - 6.08 ns
      - 12 ns (own, the channel bench's T0 bound)
      - met
    * - latency
      - fast_hot_low
-     - 5.78 ns
+     - 5.77 ns
      - 12 ns
      - met
    * - latency
      - slow_fast_passives
-     - 6.94 ns
+     - 6.92 ns
      - 12 ns
      - met
    * - latency
      - fast_slow_passives
-     - 5.10 ns
+     - 5.09 ns
      - 12 ns
      - met
 
@@ -217,7 +217,7 @@ and supplies with the trim held from 27 C, 1.2 V and 3.3 V of the same
 process and passives. The untrimmed span stays within 3.1 LSB of 9.6875 ns
 at every crossing, so the trim code never comes near a clamp. The release
 of the power-on reset is highest with slow devices and fast passives, where
-rhigh is smallest (0.919 V, 121 mV under its bound). Slow devices at 0 C
+rhigh is smallest (0.918 V, 122 mV under its bound). Slow devices at 0 C
 with fast passives, which is neither a corner nor a crossing, released at
 0.947 to 0.972 V in block runs of the schematic made while the reset was
 sized, 68 mV under the bound.
@@ -226,7 +226,8 @@ sized, 68 mV under the bound.
 ===========
 
 The CPU time of each run, from ``build/crossings/cpu.txt`` of the same run,
-is listed below. The whole target took about 1,400 CPU s.
+is listed below. The whole target took 1,537 CPU s and 22 min on two
+cores a bench.
 
 .. list-table::
    :header-rows: 1
@@ -235,14 +236,14 @@ is listed below. The whole target took about 1,400 CPU s.
    * - Bench
      - CPU time a run (s)
    * - edge
-     - 4.5 to 5.1
+     - 4.3 to 5.2
    * - powerup
-     - 22.5 to 26.2
+     - 22.7 to 26.8
    * - por (20 samples)
-     - 105 to 116
+     - 110 to 120
    * - iq
-     - 38 to 46
+     - 48 to 54
    * - trim
-     - 121 to 142
+     - 145 to 167
    * - latency
-     - 29 to 37
+     - 32 to 38

@@ -603,11 +603,10 @@ The open items are listed in ``signoff/pending``, which CI prints.
   of the code-0 delay follows the mismatch of the bias mirror. It gates
   nothing.
 
-The following were not run or are not covered by a row:
+The crossings of the specification's ranges (``make crossings``, outside
+CI) were run at commit d7e0a27, and every row was met there
+(``doc/crossings.rst``). The following are not covered by a row:
 
-* The crossings of the specification's ranges (``doc/crossings.rst``,
-  ``make crossings``) were run before the one-shot's discharge gates were
-  moved behind two inverters, and have not been run again since.
 * The one-shot width in the whole channel moves with the code by about 6 %
   (section 4), and the model's width table, from the one-shot's own runs,
   lies within 0.3 ns of the code-31 firings. No row judges the width.

@@ -26,6 +26,9 @@ module wtv_channel_model (
 
 `include `WTV_PARAMS
 
+  // The parameters hold the corner's supplies and bias, so vdda, vddd, vss
+  // and iref are ports only; vddh sets the high level of out.
+
   // Ramp resolution
   // An even number of steps puts the middle sample, vddh / 2, exactly on
   // the firing time.
