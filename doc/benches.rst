@@ -277,4 +277,6 @@ the model bench runs its three sessions side by side once the trim runs
 have started, and the flow bench only reads the routed design. The run
 before it, at commit 5c29ed4, which still ran the flow inside its bench
 and the bit-4 fault on the channel bench, took 2,416 s and gave the same
-``spec/values.csv``.
+``spec/values.csv``. The run after it, at commit 96c9ae6 (documents and a
+comment in the model since), took 2,275 s, ended SIGNOFF PASS for both
+configurations and gave the same ``spec/values.csv`` again.

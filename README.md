@@ -146,7 +146,7 @@ Two commands do all the work on a fresh machine with the tools of section 5:
 | command | what it does |
 |---|---|
 | `make run` | builds the logic for d_cosim and the drawn core, and fires the whole channel at tt at the loads (2, 0), (2, 31), (3, 0), (3, 10) and (4, 21), printing each firing time against the ideal scale |
-| `make test` | what CI runs: builds everything from source (logic, core layout, its extraction with parallel units merged), runs the tcltest suite (`tests/all.tcl`), then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, whole |
+| `make test` | what CI runs: builds everything from source (logic, core layout, its extraction with parallel units merged), runs the tcltest suite (`tests/all.tcl`), makes the model's tt parameters and the routed logic beside `signoff run signoff/core.toml`, then runs `signoff run signoff/channel.toml`, whole |
 
 `make run` also takes loads of the user's own, for example
 `make run LOADS="3,10 7,31" TRIM=16 WIDTH=0`, with `CORNER` set to tt, slow
@@ -162,15 +162,17 @@ of the others. A load adds 100 ns of transient at width 0 (540 ns at width
 7), and the five default loads take about 190 s of CPU. The stimulus, deck
 and run folder are left in `build/run/`.
 
-Other targets are `make params` (the model bench at tt, whose parameter
-include it copies to `model/wtv_params_tt.svh`), `make flow` (the logic
-through the kit's stock OpenROAD flow, under `build/flow/`), `make plots`
-(the datasheet's plots from a finished channel sign-off run), `make layout` (the core's GDS under `build/layout/`),
-`make extracted` (Magic's extraction through `signoff extract`, then
+Other targets are `make params` (the model bench's block runs at tt,
+whose parameter include it copies to `model/wtv_params_tt.svh`), `make
+flow` (the logic through the kit's stock OpenROAD flow, under
+`build/flow/`), `make plots` (the datasheet's plots from a finished channel
+sign-off run), `make layout` (the core's GDS under `build/layout/`), `make
+extracted` (Magic's extraction through `signoff extract`, then
 `tcl/merge.tcl`, under `build/merged/`), `make plot` (redraws
 `doc/core_layout.png`) and `make crossings` (the shortest benches at the
 crossings of the specification's ranges, outside CI, `doc/crossings.rst`).
-`.ci/run` installs the Debian packages it needs and calls `make test`.
+`.ci/run` installs the Debian packages it needs, calls `make test`, and
+then draws the plots of its own run into `build/plots/`.
 
 ## 5. Required tools
 
