@@ -194,30 +194,31 @@ machine full.
      - ``signoff sim signoff/channel.toml channel --corner tt`` beside a
        5-core por run
    * - latency
-     - 29 to 37
+     - 32 to 38
      - 15
      - 20 samples at tt
-     - ``make crossings``
+     - ``make crossings`` at commit d7e0a27
    * - trim
      - 127 to 170 (mean 156)
      - 160
      - 60 samples and 12 drift runs
      - the CI run below, ngspice CPU of each of its 72 runs
    * - edge
-     - 4.5 to 5.1
+     - 4.3 to 5.2
      - 60
      - 3
-     - ``make crossings``
+     - ``make crossings`` at commit d7e0a27
    * - iq
-     - 38 to 46
+     - 48 to 54
      - 60
      - 1
-     - ``make crossings``
+     - ``make crossings`` at commit d7e0a27
    * - powerup
-     - 22.5 to 26.2 (100 us ramp)
+     - 22.7 to 26.8 (100 us ramp)
      - 60
      - 3
-     - ``make crossings``; the CI ramp of 1 us runs as many steps
+     - ``make crossings`` at commit d7e0a27; the CI ramp of 1 us runs as
+       many steps
    * - por
      - 5.2
      - none

@@ -236,7 +236,9 @@ under the Metal1 minimum area. A 0.46 by 0.26 um pad was added to each.
 ==================================================
 
 The first model bench ran the one-shot at all eight widths. At width 6
-(2 uA) at ff and 0 C the pulse never ended. The discharge switch on Ct
+(2 uA) at ff and 0 C the pulse never ended (``signoff sim
+signoff/channel.toml model --corner fast`` before commit 7d03e41, read in
+a transient of the one-shot, level shifter and driver). The discharge switch on Ct
 was driven by the latch's own qb node, so as Ct reached the trip qb rose
 only partly and the half-on switch sank the charging current, holding Ct
 at 0.64 V with the latch unflipped. The discharge, dump and steering
@@ -258,11 +260,14 @@ fixed loads never meet this order.
 ======================================
 
 The first model took g(trim) as the ratio of the bias currents at the
-operating point and solved a from code 0 at trims 16 and 31. It agreed with
-the whole channel within 0.005 LSB at trim 16, but missed it by 0.26 LSB at
-trim 0, code 31, at slow (0.18 LSB at tt), because the delay element's span
+operating point and solved a from code 0 at trims 16 and 31. In ``signoff
+sim signoff/channel.toml model`` at tt and slow before commit 7d03e41 (model
+against the extracted core) it agreed with the whole channel within
+0.005 LSB at trim 16, but missed it by 0.26 LSB at trim 0, code 31, at slow
+(0.18 LSB at tt), because the delay element's span
 moves about 0.5 % less with the trim than the bias current does. The model
 bench now also runs the delay element at code 31 at trim 31, and the
 starving current of the law is the bias current plus the offset (0.57 uA at
 tt, 0.84 uA at slow) that gives the span ratio of trims 31 and 16. The
-largest error fell to 0.09 LSB at tt and 0.13 LSB at slow.
+largest error fell to 0.09 LSB at tt and 0.13 LSB at slow (the
+clean-clone ``.ci/run`` of commit 50d6c85).

@@ -229,8 +229,8 @@ committed bench.
 | `wtv_oneshot` | Ct 0.62 pF (20.3 um square) | the trip sits slightly above 0.6 V |
 | `wtv_oneshot` | the power-on reset releases once vdda exceeds the gate voltages of a PMOS diode and an NMOS detector, both in moderate inversion on an rhigh load, with 60 to 100 mV of hysteresis | the release then moves mainly with process, 0.59 to 0.92 V over the corners, temperatures and crossings, below the 1.04 V bound and far above the 0.17 V at which the latch and the vddh clamp hold their state; the reset draws 1.5 to 1.8 uA |
 | `wtv_oneshot` | the charging current is steered to ground between pulses | the mirror gate never moves, so the first pulse after a long idle is as wide as the next |
-| `wtv_oneshot` | the discharge, dump and steering gates of Ct take the latch's qb through two inverters | gated by qb itself, the half-on discharge switch held Ct at the trip at 2 uA (width 6) at ff and 0 C, and the pulse never ended |
-| model | the starving current of the trim law is the bias current plus a part that no trim sets (0.57 uA at tt), from the delay element's span at trims 16 and 31 | with the bias current alone the law missed the whole channel by 0.26 LSB at trim 0, code 31, at slow; the timing node's discharge gains less from the trim than the mirror's current does |
+| `wtv_oneshot` | the discharge, dump and steering gates of Ct take the latch's qb through two inverters | gated by qb itself, the half-on discharge switch held Ct at the trip at 2 uA (width 6) at ff and 0 C, and the pulse never ended (model bench before commit 7d03e41) |
+| model | the starving current of the trim law is the bias current plus a part that no trim sets (0.57 uA at tt), from the delay element's span at trims 16 and 31 | with the bias current alone the law missed the whole channel by 0.26 LSB at trim 0, code 31, at slow (model bench before commit 7d03e41); the timing node's discharge gains less from the trim than the mirror's current does |
 | `wtv_logic` | a match fires only in the first clock period of a new count | a stopped counter that already shows the loaded count would otherwise fire at load time |
 | `wtv_logic` | the code hold register loads the write data on the write edge while fire and launch are low | a write one period before its match would otherwise fire with the previous code |
 
