@@ -91,7 +91,7 @@ signoff: cosim extracted
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
-test: cosim tcltest signoff
+test: cosim tcltest antenna density signoff
 
 clean:
 	rm -rf build spec
@@ -102,7 +102,7 @@ clean:
 .PHONY: crossings
 
 CROSSINGS        := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
-CROSSING_BENCHES := edge powerup por iq trim latency
+CROSSING_BENCHES := edge powerup por iq trim latency history
 CROSSING_OUT     := build/crossings
 
 crossings: cosim extracted
@@ -121,6 +121,48 @@ crossings: cosim extracted
 	      | tee -a $(CROSSING_OUT)/figures.txt; \
 	  done; \
 	done
+
+# Code-0 latency over the mismatch samples with every block's mismatch on,
+# then one block at a time, outside CI. The netlists are copied first and
+# every variant is made from the copies, so a rebuild of build/ during the
+# run cannot mix them. MATCHING_MERGED and MATCHING_EXTRACTED can name a
+# saved copy of the core's netlists. The table is build/matching/table.txt.
+.PHONY: matching
+
+MATCHING_CONFIG    := bench/matching.toml
+MATCHING_OUT       := build/matching
+MATCHING_SAMPLES   ?= 20
+MATCHING_JOBS      ?= 3
+MATCHING_MERGED    ?= $(MERGED)
+MATCHING_EXTRACTED ?= build/extracted
+MATCHING_STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+matching: cosim
+	@test -x /usr/bin/time || { echo "matching: GNU time (Debian package time) is needed"; exit 1; }
+	@for file in $(MATCHING_MERGED)/wtv_bias.spice $(MATCHING_MERGED)/wtv_vdelay.spice \
+	    $(MATCHING_EXTRACTED)/wtv_bias.spice; do \
+	  test -s $$file || { echo "matching: $$file is missing (make extracted)"; exit 1; }; \
+	done
+	@rm -rf $(MATCHING_OUT)
+	@mkdir -p $(MATCHING_OUT)/runs $(MATCHING_OUT)/source/merged \
+	  $(MATCHING_OUT)/source/extracted $(MATCHING_OUT)/source/analog
+	cp $(MATCHING_MERGED)/wtv_bias.spice $(MATCHING_MERGED)/wtv_vdelay.spice $(MATCHING_OUT)/source/merged/
+	cp $(MATCHING_EXTRACTED)/wtv_bias.spice $(MATCHING_OUT)/source/extracted/
+	cp analog/*.sp $(MATCHING_OUT)/source/analog/
+	tclsh tcl/matching.tcl prepare $(MATCHING_OUT) $(MATCHING_STDCELL)
+	@cd $(MATCHING_OUT)/source && md5sum */* > ../source.md5
+	@status=0; \
+	for config in $$(tclsh tcl/matching.tcl configurations); do \
+	  echo "matching: $$config"; \
+	  /usr/bin/time -a -o $(MATCHING_OUT)/cpu.txt -f "$$config %e %U %S" \
+	    $(SIGNOFF) sim -j $(MATCHING_JOBS) --out $(MATCHING_OUT)/runs/$$config \
+	    $(MATCHING_CONFIG) latency --corner tt --samples $(MATCHING_SAMPLES) \
+	    $$(tclsh tcl/matching.tcl defines $$config) \
+	    > $(MATCHING_OUT)/runs/$$config.txt 2>&1 || status=1; \
+	  grep -e "^latency " $(MATCHING_OUT)/runs/$$config.txt; \
+	done; \
+	tclsh tcl/matching.tcl table $(MATCHING_OUT) $(MATCHING_SAMPLES) || status=1; \
+	exit $$status
 
 # Logic through the kit's stock OpenROAD flow, under build/flow, with its
 # markers and slack; the flow bench reads and times the same routed design
@@ -145,3 +187,34 @@ $(MODEL)/wtv_params_tt.svh: bench/model.tcl tcl/model.tcl $(wildcard analog/*.sp
 
 params: $(MODEL)/wtv_params_tt.svh
 	cp $< model/wtv_params_tt.svh
+
+# Antenna and density of the drawn core in the kit's KLayout deck, one cell
+# at a time on one thread, in make test. The runner's own status is not the
+# test: tcl/klayout.tcl reads each report, and a report that is missing or
+# cannot be read fails. Antenna fails on any violation. Density only
+# reports, since the cells are not finished tiles. The runner's
+# --density_thr sets KLayout's threads for the antenna deck as well.
+.PHONY: antenna density
+
+CORE_CELLS := wtv_bias wtv_vdelay
+KIT_DRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+ANTENNA    := build/antenna
+DENSITY    := build/density
+
+antenna: layout
+	@rm -rf $(ANTENNA) && mkdir -p $(ANTENNA)
+	@for cell in $(CORE_CELLS); do \
+	  $(PYTHON_EXE) $(KIT_DRC) --path=$(LAYOUT)/$$cell.gds --antenna_only --mp=1 --density_thr=1 \
+	    --run_dir=$(CURDIR)/$(ANTENNA)/$$cell > $(ANTENNA)/$$cell.txt 2>&1; \
+	done; \
+	tclsh tcl/klayout.tcl antenna $(ANTENNA) $(CORE_CELLS) > $(ANTENNA)/summary.txt; \
+	status=$$?; cat $(ANTENNA)/summary.txt; exit $$status
+
+density: layout
+	@rm -rf $(DENSITY) && mkdir -p $(DENSITY)
+	@for cell in $(CORE_CELLS); do \
+	  $(PYTHON_EXE) $(KIT_DRC) --path=$(LAYOUT)/$$cell.gds --density_only --mp=1 --density_thr=1 \
+	    --run_dir=$(CURDIR)/$(DENSITY)/$$cell > $(DENSITY)/$$cell.txt 2>&1; \
+	done; \
+	tclsh tcl/klayout.tcl density $(DENSITY) $(CORE_CELLS) > $(DENSITY)/summary.txt; \
+	status=$$?; cat $(DENSITY)/summary.txt; exit $$status

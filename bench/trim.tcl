@@ -23,6 +23,9 @@ set trimVdd      1.2
 set trimVddh     3.3
 set maxStep      20
 set longestStop  48.0
+set sweepOption  auto
+set drawLimit    1e-4
+set chainLimit   2e-3
 
 # ----------------------------------------------------------------------------
 # Run folder and inputs
@@ -35,11 +38,30 @@ proc fail {message} {
 foreach {option value} $argv {
     switch -- $option {
         --max-step { set maxStep $value }
+        --sweep    { set sweepOption $value }
         default    { fail "unknown option $option" }
     }
 }
 if {![string is double -strict $maxStep] || $maxStep <= 0} {
     fail "maximum step '$maxStep' is not a positive number of ps"
+}
+
+# Sweep on a mismatch sample only
+# A drift run (nominal die, empty seed) is judged on its span alone, so
+# auto leaves out the 32 codes and the dout edge runs there.
+switch -- $sweepOption {
+    always {
+        set sweep 1
+    }
+    auto {
+        if {![info exists env(SIGNOFF_SEED)]} {
+            fail "SIGNOFF_SEED is not set, so --sweep auto cannot tell a sample from a drift run"
+        }
+        set sweep [expr {$env(SIGNOFF_SEED) ne ""}]
+    }
+    default {
+        fail "sweep '$sweepOption' is not auto or always"
+    }
 }
 
 if {[catch {spice::bench {}} inputs]} {
@@ -73,26 +95,54 @@ set conditions [dict create \
     own  [list $ownTemp $ownVdd $ownVddh]]
 log "conditions: trim at $trimTemp C, $trimVdd V, $trimVddh V; own $ownTemp C, $ownVdd V, $ownVddh V"
 log "maximum step $maxStep ps"
+if {$sweep} {
+    log "sweep: 32 codes and the dout edge runs (--sweep $sweepOption)"
+    log "runs named _dout end at dout in the deck without level shifter and driver,\
+        _fine the same at half the step"
+} else {
+    log "sweep: none, span at the own conditions only (--sweep $sweepOption, no mismatch seed)"
+}
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 # Decks differ only in their .temp and .param lines, so every ngspice process
 # draws the same mismatch from the header's seed. Trim and code are altered
-# between transients within a session.
-proc deck {path condition} {
-    global header netlist conditions launchAt launchEdge launchWidth
+# between transients within a session. The dout deck ends at the one-shot,
+# which stays as the load of dout. The level shifter and driver come last in
+# the whole deck, so every device ahead of them draws the same mismatch in
+# both decks.
+proc deck {path condition node} {
+    global header netlist conditions launchAt launchEdge launchWidth guesses
     lassign [dict get $conditions $condition] temp vdd vddh
+    set highSide [expr {$node eq "out"}]
+    set guess {}
+    if {!$highSide && [dict exists $guesses [key $condition 0 0]]} {
+        set guess [dict get $guesses [key $condition 0 0]]
+    }
     set text "* wimtransmitvernier trim bench\n"
     append text [spice::conditions $header $temp $vdd $vddh] \n
     append text ".include \"$netlist\"\n"
     append text [format {
 .param tlaunch=%gn tedge=%gp twidth=%gn
+}   $launchAt [expr {$launchEdge * 1000}] $launchWidth]
 
-* supplies
-vdda      vdda    0       {vdd}
-vddh      vddh    0       {vddh}
+    # operating point
+    # From no guess, Newton fails on this circuit and gives up after 100
+    # iterations, so gmin stepping starts at once. The dout deck takes the
+    # whole deck's operating point at its condition as a guess, from which
+    # Newton converges in a few dozen.
+    if {$guess eq ""} {
+        append text "\n* operating point\n.option noopiter\n"
+    } else {
+        append text "\n* operating point guess, from the whole deck\n$guess\n"
+    }
 
+    append text "\n* supplies\nvdda      vdda    0       {vdd}\n"
+    if {$highSide} {
+        append text "vddh      vddh    0       {vddh}\n"
+    }
+    append text {
 * reference, Norton from vdda
 iref      vdda    iref    10u
 rref      vdda    iref    10meg
@@ -128,10 +178,14 @@ rlaunch   lsource launch  2k
 xbias     iref istv ios trim0 trim1 trim2 trim3 trim4 vdda 0 wtv_bias
 xdelay    launch istv c0 c1 c2 c3 c4 dout vdda 0 wtv_vdelay
 xshot     dout ios 0 0 0 pulse porb vdda 0 wtv_oneshot
-xshift    pulse porb hvin vdda vddh 0 wtv_lshv
+}
+    if {$highSide} {
+        append text {xshift    pulse porb hvin vdda vddh 0 wtv_lshv
 xdriver   hvin out vddh 0 wtv_driver
 cload     out     0       2.5p
-
+}
+    }
+    append text {
 * latch as the power-on reset leaves it
 * An operating point cannot settle the one-shot latch, because a set latch
 * charges Ct until its own trip resets it. The powerup bench shows the
@@ -139,7 +193,7 @@ cload     out     0       2.5p
 .ic v(xshot.q)=0
 
 .end
-} $launchAt [expr {$launchEdge * 1000}] $launchWidth]
+}
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -147,6 +201,7 @@ cload     out     0       2.5p
 
 set sessions [dict create]
 set sessionCount 0
+set guesses [dict create]
 
 set simulatorSeconds 0.0
 
@@ -157,19 +212,19 @@ proc finish {session} {
     spice::close $session
 }
 
-# Session for a condition, opened on first use
-proc session {condition {fresh 0}} {
+# Session for a condition and deck (out or dout), opened on first use
+proc session {condition node {fresh 0}} {
     global sessions sessionCount work conditions
-    set values [dict get $conditions $condition]
-    if {!$fresh && [dict exists $sessions $values]} {
-        return [dict get $sessions $values]
+    set name [list [dict get $conditions $condition] $node]
+    if {!$fresh && [dict exists $sessions $name]} {
+        return [dict get $sessions $name]
     }
     incr sessionCount
-    set path [file join $work [format "session%d_%s.sp" $sessionCount $condition]]
-    deck $path $condition
+    set path [file join $work [format "session%d_%s_%s.sp" $sessionCount $condition $node]]
+    deck $path $condition $node
     set session [spice::open $path $work]
     if {!$fresh} {
-        dict set sessions $values $session
+        dict set sessions $name $session
     }
     return $session
 }
@@ -177,21 +232,26 @@ proc session {condition {fresh 0}} {
 # ----------------------------------------------------------------------------
 # One simulation
 # ----------------------------------------------------------------------------
-# Delays in ns from launch 50 % to dout 50 % of vdd and to out 50 % of vddh,
-# and the 10-90 % edge of dout.
-proc measure {raw condition {target out}} {
+# Delays in ns from launch 50 % to dout 50 % of vdd and, for a run to out,
+# to out 50 % of vddh, and the 10-90 % edge of dout. A dout run has no out
+# vector.
+proc measure {raw condition {node out}} {
     global conditions
     lassign [dict get $conditions $condition] temp vdd vddh
     set plot [rawfile::read $raw]
     set time   [rawfile::vector $plot time]
     set launch [list $time [rawfile::vector $plot launch] [expr {$vdd / 2.0}] rise]
     set dout   [rawfile::vector $plot dout]
-    set out    [rawfile::vector $plot out]
+    set idle   [list dout $dout $vdd]
+    if {$node eq "out"} {
+        set out [rawfile::vector $plot out]
+        lappend idle out $out $vddh
+    }
 
     # idle before launch
     # A chain that wakes up fired has no rising edge to measure; this is
     # named here instead of as a missing crossing.
-    foreach {name vector level} [list dout $dout $vdd out $out $vddh] {
+    foreach {name vector level} $idle {
         if {[lindex $vector 0] > $level / 2.0} {
             error [format "%s is high before launch (%.3f V at the operating point)" \
                 $name [lindex $vector 0]]
@@ -200,7 +260,7 @@ proc measure {raw condition {target out}} {
     set toDout [waveform::delay $launch [list $time $dout [expr {$vdd / 2.0}] rise]]
     set edge   [waveform::edge $time $dout 0.0 $vdd]
     set toOut  {}
-    if {$target eq "out"} {
+    if {$node eq "out"} {
         set toOut [expr {1e9 * [waveform::delay $launch [list $time $out [expr {$vddh / 2.0}] rise]]}]
     }
     return [dict create out $toOut dout [expr {$toDout * 1e9}] \
@@ -219,150 +279,72 @@ proc key {condition trimCode code} {
     return [list $values $trimCode $code]
 }
 
-# Expected out delay from launch and the margin past it, in ns, from the
-# runs already made, to end the transient just past the edge
-proc predict {condition trimCode code} {
-    global results
-    set here [lindex [key $condition $trimCode $code] 0]
-    set same [dict create]
-    set other [dict create]
-    dict for {knownKey result} $results {
-        lassign $knownKey values knownTrim knownCode
-        if {[dict get $result out] eq ""} continue
-        if {$values eq $here} {
-            dict set same $knownTrim $knownCode [dict get $result out]
-        } else {
-            dict set other $knownTrim $knownCode [dict get $result out]
-        }
+# Commands that set the trim and code pins
+proc pins {trimCode code vdd} {
+    set commands {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend commands "alter vtrim$bit dc=[expr {($trimCode >> $bit) & 1 ? $vdd : 0}]"
+        lappend commands "alter vcode$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]"
     }
-
-    # Code 0 of the nearest trim for the start and the nearest full span for
-    # the step, this condition first; guesses from another condition are
-    # stretched by 20 % and generous guesses stand where nothing is known.
-    lassign [nearest $same $trimCode 0] base baseTrim
-    set baseFactor 1.0
-    if {$base eq ""} {
-        lassign [nearest $other $trimCode 0] base baseTrim
-        set baseFactor 1.2
-    }
-    lassign [nearest $same $trimCode 31] step stepTrim
-    set stepFactor 1.0
-    if {$step eq ""} {
-        lassign [nearest $other $trimCode 31] step stepTrim
-        set stepFactor 1.2
-    }
-    if {$base eq ""} {
-        set base 9.0
-        set baseTrim none
-    }
-    if {$step eq ""} {
-        set step 0.45
-        set stepTrim none
-    }
-    set exact [expr {$baseTrim eq $trimCode && $stepTrim eq $trimCode
-        && $baseFactor == 1.0 && $stepFactor == 1.0}]
-    set delay [expr {$baseFactor * $base + $stepFactor * $step * $code}]
-    return [list $delay [expr {$exact ? 0.6 : 1.5}]]
+    return $commands
 }
 
-# From a table trim -> code -> delay, the code-0 delay (code 0) or the step
-# scaled to the trim (code 31) of the nearest trim that has it, and that trim
-proc nearest {table trimCode code} {
-    set best {}
-    set bestTrim {}
-    dict for {knownTrim codes} $table {
-        if {![dict exists $codes 0] || ($code == 31 && ![dict exists $codes 31])} continue
-        if {$bestTrim ne "" && abs($knownTrim - $trimCode) >= abs($bestTrim - $trimCode)} continue
-        set bestTrim $knownTrim
-        if {$code == 0} {
-            set best [dict get $codes 0]
-        } else {
-            set best [expr {([dict get $codes 31] - [dict get $codes 0]) / 31.0
-                * (56.0 + $knownTrim) / (56.0 + $trimCode)}]
-        }
-    }
-    return [list $best $bestTrim]
-}
-
-# Shortest dout-to-out delay seen at a condition, 0 when none is known
-proc chainDelay {condition} {
-    global results
-    set here [lindex [key $condition 0 0] 0]
-    set shortest {}
-    dict for {knownKey result} $results {
-        if {[lindex $knownKey 0] ne $here || [dict get $result out] eq ""} continue
-        set chain [expr {[dict get $result out] - [dict get $result dout]}]
-        if {$shortest eq "" || $chain < $shortest} {
-            set shortest $chain
-        }
-    }
-    return [expr {$shortest eq "" ? 0.0 : $shortest}]
-}
-
-# One transient, cached by condition, trim and code. Runs for the dout edge
-# take half the maximum step, because dout switches in about 60 ps, and end
-# just past dout.
+# One transient, cached by condition, trim, code, step and deck. A run to
+# out takes the whole deck, a run to dout the dout deck, and a fine run (for
+# the dout edge, which switches in about 60 ps) the dout deck at half the
+# maximum step.
+#
+# Every run is set to the longest stop time and pauses at the first time
+# point past its edge (out at half of vddh, or dout at 90 % of vdd for its
+# 10-90 % edge). The time points up to there do not depend on the stop time.
+# At the pause ngspice logs "condition met", then "Too many iterations
+# without convergence" and "tran simulation interrupted", which here mean
+# no failure. A run that fails ends without its edge and is caught as a
+# missing crossing.
 proc simulate {condition trimCode code args} {
-    global results runs work launchAt longestStop conditions maxStep
-    set options [dict merge {-stop {} -fresh 0 -fine 0} $args]
-    set fresh [dict get $options -fresh]
-    set fine  [dict get $options -fine]
-    set stop  [dict get $options -stop]
-    set step  [expr {$fine ? $maxStep / 2.0 : $maxStep}]
-    set key [list {*}[key $condition $trimCode $code] $fine]
+    global results runs work longestStop conditions maxStep
+    set options [dict merge {-fresh 0 -fine 0 -node out} $args]
+    set fresh  [dict get $options -fresh]
+    set fine   [dict get $options -fine]
+    set node   [expr {$fine ? "dout" : [dict get $options -node]}]
+    set step   [expr {$fine ? $maxStep / 2.0 : $maxStep}]
+    set key [list {*}[key $condition $trimCode $code] $fine $node]
     if {!$fresh && [dict exists $results $key]} {
         return [dict get $results $key]
     }
-    if {$stop eq ""} {
-        lassign [predict $condition $trimCode $code] delay margin
-        if {$fine} {
-            set delay [expr {$delay - [chainDelay $condition]}]
-            set margin 0.5
-        }
-        set stop [expr {min($longestStop, $launchAt + $delay + $margin)}]
-    }
 
-    set session [session $condition $fresh]
-    set vdd [lindex [dict get $conditions $condition] 1]
-    set alters {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend alters "alter vtrim$bit dc=[expr {($trimCode >> $bit) & 1 ? $vdd : 0}]"
-        lappend alters "alter vcode$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]"
+    lassign [dict get $conditions $condition] temp vdd vddh
+    if {$node eq "out"} {
+        set vectors {v(launch) v(dout) v(out)}
+        set pause "stop when v(out) > [expr {$vddh / 2.0}]"
+    } else {
+        set vectors {v(launch) v(dout)}
+        set pause "stop when v(dout) > [expr {0.9 * $vdd}]"
     }
+    set commands [list "delete all" $pause {*}[pins $trimCode $code $vdd]]
 
-    # A run that ends before the edge is repeated with the stop time doubled,
-    # up to the longest stop time.
-    while {1} {
-        spice::command $session [join $alters \n]
-        incr runs
-        set name [format "run%03d_%s_t%02d_c%02d%s" $runs $condition $trimCode $code \
-            [expr {$fine ? "_fine" : ""}]]
-        set raw [file join $work $name.raw]
-        set started [clock milliseconds]
-        spice::transient $session [expr {$stop * 1e-9}] [expr {$step * 1e-12}] $raw \
-            {v(launch) v(dout) v(out)}
-        set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-        if {[catch {measure $raw $condition [expr {$fine ? "dout" : "out"}]} result]} {
-            if {[string match "crossing:*" $result] && $stop < $longestStop} {
-                set longer [expr {min($longestStop, 2.0 * $stop)}]
-                log [format "%s: no edge before %.2f ns, rerun to %.2f ns" $name $stop $longer]
-                set stop $longer
-                continue
-            }
-            error "$name: $result"
-        }
-        break
+    set session [session $condition $node $fresh]
+    spice::command $session [join $commands \n]
+    incr runs
+    set name [format "run%03d_%s_t%02d_c%02d%s" $runs $condition $trimCode $code \
+        [expr {$fine ? "_fine" : ($node eq "dout" ? "_dout" : "")}]]
+    set raw [file join $work $name.raw]
+    set started [clock milliseconds]
+    set cpuStart [spice::cpu $session]
+    spice::transient $session [expr {$longestStop * 1e-9}] [expr {$step * 1e-12}] $raw $vectors
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set cpu [expr {[spice::cpu $session] - $cpuStart}]
+    if {[catch {measure $raw $condition $node} result]} {
+        error "$name: $result"
     }
     if {$fresh} {
         finish $session
     }
-    if {[dict get $result end] < $stop - 0.001} {
-        error [format "%s: transient ended at %.3f of %.3f ns" $name [dict get $result end] $stop]
-    }
-    dict set result stop $stop
-    set outText [expr {$fine ? "not run" : [format %.4f [dict get $result out]]}]
-    log [format "%s: out %s ns, dout %.4f ns, dout edge %.4f ns, stop %.2f ns, %.1f s" \
-        $name $outText [dict get $result dout] [dict get $result edge] $stop $seconds]
+
+    set outText [expr {$node eq "dout" ? "not run" : [format %.4f [dict get $result out]]}]
+    log [format "%s: out %s ns, dout %.4f ns, dout edge %.4f ns, end %.2f ns, %.1f s, CPU %.2f s" \
+        $name $outText [dict get $result dout] [dict get $result edge] [dict get $result end] \
+        $seconds $cpu]
     if {!$fresh} {
         dict set results $key $result
     }
@@ -390,39 +372,89 @@ if {[catch {
 # Vernier with the trim held, own conditions
 # ----------------------------------------------------------------------------
 if {[catch {
-    # The end codes go first, so that every other stop time is interpolated.
-    set order {0 31}
-    for {set code 1} {$code < 31} {incr code} {
-        lappend order $code
-    }
-    set delays [lrepeat 32 {}]
-    foreach code $order {
-        lset delays $code [dict get [simulate own $trimCode $code] out]
-    }
-    set dnl [linearity::dnl $delays]
-    log "delays at trim $trimCode, ns: [join [lmap delay $delays {format %.4f $delay}]]"
-    log "dnl, LSB: [join [lmap value $dnl {format %+.4f $value}]]"
-    set ownSpan  [linearity::span $delays]
+    set ownSpan  [span own $trimCode]
     set trimSpan [span trim $trimCode]
-    set margin31 [dict get [simulate own $middleTrim 31 -fine 1] dout]
-    set edge0    [dict get [simulate own $trimCode 0 -fine 1] edge]
-    set edge31   [dict get [simulate own $trimCode 31 -fine 1] edge]
+    set t0  [dict get [simulate own $trimCode 0] out]
+    set t31 [dict get [simulate own $trimCode 31] out]
+
+    if {$sweep} {
+        # codes 0, 16 and 31 to out
+        set outs  [lrepeat 32 {}]
+        set douts [lrepeat 32 {}]
+        foreach code {0 31 16} {
+            set result [simulate own $trimCode $code]
+            lset outs  $code [dict get $result out]
+            lset douts $code [dict get $result dout]
+        }
+
+        # operating point guess for the dout deck
+        # The level shifter, driver and high supply are not in that deck.
+        set pinCommands [pins $trimCode 16 $ownVdd]
+        set listing [spice::command [session own out] \
+            [join [list {*}$pinCommands op "print all" "destroy all"] \n]]
+        dict set guesses [key own 0 0] \
+            [trim::nodeset $listing {xshift.* xdriver.* hvin out vddh}]
+        log "dout deck: operating point guess from the whole deck, trim $trimCode code 16"
+
+        # same dout in both decks
+        # Code 0 is run again in the dout deck. A different dout means that
+        # the deck drew other mismatch, or that its load or its operating
+        # point moved dout.
+        set check [simulate own $trimCode 0 -node dout]
+        set difference [expr {abs([dict get $check dout] - [lindex $douts 0])}]
+        log [format "dout deck: trim %d code 0 dout %.6f ns, %.6f ns in the whole deck" \
+            $trimCode [dict get $check dout] [lindex $douts 0]]
+        if {$difference > $drawLimit} {
+            error [format "dout differs by %.4f ps between the decks" [expr {$difference * 1000}]]
+        }
+
+        # other codes to dout
+        for {set code 1} {$code < 31} {incr code} {
+            if {[lindex $outs $code] eq ""} {
+                lset douts $code [dict get [simulate own $trimCode $code -node dout] dout]
+            }
+        }
+
+        # Nothing after dout moves before dout crosses, so a code that ends
+        # at dout fires after its dout delay plus the chain delay, taken on
+        # the line through codes 0 and 31. Code 16 checks the line within
+        # 2 ps, about twice the scatter that the 20 ps step leaves on the
+        # chain delay of a code.
+        set firing [trim::firing $outs $douts]
+        set delays [dict get $firing times]
+        set deviation [dict get $firing deviation]
+        log [format "chain dout to out at trim %d: %.4f ns at code 0, %.4f ns at code 31,\
+            code 16 %+.3f ps off the line" $trimCode \
+            [expr {[lindex $outs 0] - [lindex $douts 0]}] \
+            [expr {[lindex $outs 31] - [lindex $douts 31]}] [expr {$deviation * 1000}]]
+        if {abs($deviation) > $chainLimit} {
+            error [format "chain delay at code 16 is %.3f ps off the line through codes 0 and 31" \
+                [expr {$deviation * 1000}]]
+        }
+        set dnl [linearity::dnl $delays]
+        log "delays at trim $trimCode, ns: [join [lmap delay $delays {format %.4f $delay}]]"
+        log "dnl, LSB: [join [lmap value $dnl {format %+.4f $value}]]"
+
+        set margin31 [dict get [simulate own $middleTrim 31 -fine 1] dout]
+        set edge0    [dict get [simulate own $trimCode 0 -fine 1] edge]
+        set edge31   [dict get [simulate own $trimCode 31 -fine 1] edge]
+    }
 
     # same mismatch draw
     # The shortest run at the trim conditions is repeated in a new ngspice
-    # process with the same stop time; any difference means that the two
-    # processes drew different mismatch.
+    # process; any difference means that the two processes drew different
+    # mismatch.
     set shortest {}
     dict for {knownKey result} $results {
-        lassign $knownKey values knownTrim knownCode fine
-        if {$values ne [lindex [key trim 0 0] 0] || $fine} continue
-        if {$shortest eq "" || [dict get $result stop] < [dict get $shortest stop]} {
+        lassign $knownKey values knownTrim knownCode knownFine knownNode
+        if {$values ne [lindex [key trim 0 0] 0] || $knownFine || $knownNode ne "out"} continue
+        if {$shortest eq "" || [dict get $result end] < [dict get $shortest end]} {
             set shortest $result
             set repeatTrim $knownTrim
             set repeatCode $knownCode
         }
     }
-    set again [simulate trim $repeatTrim $repeatCode -stop [dict get $shortest stop] -fresh 1]
+    set again [simulate trim $repeatTrim $repeatCode -fresh 1]
     set difference [expr {abs([dict get $again out] - [dict get $shortest out])}]
     log [format "repeat: trim %d code %d measured twice, %.6f and %.6f ns" \
         $repeatTrim $repeatCode [dict get $shortest out] [dict get $again out]]
@@ -437,7 +469,7 @@ if {[catch {
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-dict for {values session} $sessions {
+dict for {name session} $sessions {
     finish $session
 }
 set elapsed [expr {([clock milliseconds] - $benchStart) / 1000.0}]
@@ -448,15 +480,26 @@ close $logChannel
 set figures [list \
     span_pre_err_lsb [expr {abs([dict get $search pre_span] - $target) / $lsb}] \
     span_err_lsb     [expr {abs([dict get $search error]) / $lsb}] \
-    trim_code        $trimCode \
-    dnl_lsb          [expr {abs([linearity::worst $dnl])}] \
-    monotonic        [linearity::monotonic $delays] \
+    trim_code        $trimCode]
+if {$sweep} {
+    lappend figures \
+        dnl_lsb          [expr {abs([linearity::worst $dnl])}] \
+        monotonic        [linearity::monotonic $delays]
+}
+lappend figures \
     drift_pct        [expr {($ownSpan / $trimSpan - 1.0) * 100.0}] \
     wrap_lsb         [expr {($wrapPeriod - $ownSpan) / $lsb}] \
-    t0_ns            [lindex $delays 0] \
-    edge0_ns         $edge0 \
-    edge31_ns        $edge31 \
-    launch_margin_ns [expr {$launchWidth - $margin31}]]
+    t0_ns            $t0
+if {$sweep} {
+    lappend figures t16_ns [lindex $delays 16]
+}
+lappend figures t31_ns $t31
+if {$sweep} {
+    lappend figures \
+        edge0_ns         $edge0 \
+        edge31_ns        $edge31 \
+        launch_margin_ns [expr {$launchWidth - $margin31}]
+}
 foreach {name value} $figures {
     if {[string is integer -strict $value]} {
         puts "$name = $value"

@@ -47,7 +47,22 @@ The benches and their circuits are listed below.
      - ``wtv_bias``, ``wtv_vdelay``, ``wtv_oneshot``, ``wtv_lshv``,
        ``wtv_driver`` into 2.5 pF, launch through 2 kOhm
      - Tcl command (``bench/trim.tcl``): trim at 27 C, 1.2 V and 3.3 V, then
-       32 codes with the trim held at the run's own temperature and supplies.
+       32 codes with the trim held at the run's own temperature and
+       supplies on a mismatch sample, or codes 0 and 31 alone on the
+       nominal die of a drift run (``--sweep always`` keeps the 32 codes,
+       as the crossings do). Prints the span errors, trim code, DNL,
+       drift and wrap, and the firing times after trim at codes 0, 16 and
+       31 (``t0_ns``, ``t16_ns``, ``t31_ns``).
+   * - history
+     - as trim, launch through 2 kOhm, code bits switched together
+       through 2 kOhm
+     - Five firings at codes 0, 0, 31, 31 and 0 at the row's spacing
+       (100 ns or 1 us), and code 31 from the operating point. Prints
+       ``history_lsb``, the largest change of a firing time against the
+       same code from the operating point, the four shifts, the mirror
+       gate at each launch against its operating point (``vbn_kick_mv``)
+       and the one-shot width at code 31 against code 0
+       (``width_code_pct``).
    * - edge
      - ``wtv_lshv`` and ``wtv_driver`` into 2.5 pF
      - Prints ``rise_ns`` and ``fall_ns`` (10 to 90 % of vddh).
@@ -130,6 +145,15 @@ changed, during their design.
      - 20 ps, 10 ps for the dout edge runs
      - Every figure moved under 1 ps from 20 to 10 ps (largest
        ``launch_margin_ns``, 0.95 ps, and ``t0_ns``, 0.85 ps).
+   * - history
+     - 62.5 ps
+     - ``history_lsb`` 0.0056 at 62.5 ps against 0.0095 LSB at 31.25 ps
+       (1.2 ps), at tt at 100 ns on the extracted core. The firing times
+       themselves moved by up to 5 ps between steps of 250, 125, 62.5 and
+       31.25 ps, with no trend, so the bench holds only differences of
+       firings within one run. A step of 62.5 ps is kept because the 1 us
+       run at 31.25 ps would take about 450 s; the 1.2 ps change is a
+       tenth of the row's 15.6 ps.
    * - edge
      - 10 ps
      - At slow, ``rise_ns`` 1.66750 against 1.66743 ns and ``fall_ns``
@@ -259,12 +283,21 @@ keeps the device count near the schematic's (16 MOS in ``wtv_bias`` and 40
 in ``wtv_vdelay`` against 388 and 118 drawn), so the 99 MIM units and the
 wire capacitors cost little.
 
-The trim bench holds 46 transients a run. Its worst run in the CI run below
-(170 s, under a full load) is 6 % over the budget of 160 s, and its mean
-(156 s) is under it. Stopping the inner codes at dout, with the chain delay
-taken from codes 0 and 31, was tried on one run at tt: every figure stayed
-within 0.0002 LSB, but the run saved only 1 % of its ngspice CPU (139.4
-against 140.6 s), so it was not kept.
+The trim bench runs the 32 codes and the dout edge runs only on a mismatch
+sample, so a drift run measures only its span at its own conditions.
+Codes 0, 16 and 31 run to out. Every other code ends at dout in a deck
+without the level shifter and driver (the one-shot stays as the load of
+dout), and fires after its dout delay plus the chain delay on the line
+through codes 0 and 31. Code 16 checks that line (0.01 to 0.17 ps off in
+the runs below; the bench fails beyond 2 ps), and code 0 is run again in
+the lean deck, which must agree within 0.1 ps. Every transient pauses just
+past its edge, and the operating point skips the first Newton attempt,
+which never converged here. On the same header and netlist, a sample run
+at tt fell from 143.6 to 84.3 s of ngspice CPU on the extracted core, a
+sample run at slow from 137.4 to 67.3 s and a drift run at tt from 118.2
+to 40.0 s on the schematic. No figure moved by more than 0.0006 LSB
+(``dnl_lsb``, 0.18 ps), and every other figure was identical to five
+decimals. A 40 ps step was tried and dropped: it moved ``t0_ns`` by 3 ps.
 
 The whole ``.ci/run`` of a clean clone with an empty home folder and a copy
 of the shared folder beside it, at commit 50d6c85, took 2,298 s (38 min

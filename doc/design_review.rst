@@ -16,8 +16,11 @@ of the plan added cases 11 and 12, which were then run on the logic
 testbench. A review of the revised plan for the drawn core, the model and
 the budgets added cases 13 to 17: 13 and 14 belong to the drawn core, 15
 and 16 to the model, and 17 to the reset, with the reset's window as case
-18. Every finding below changed the plan, and each is covered by a
-bench, a test or a recorded run of this project.
+18. A review of the drawn core and of the whole-channel waveforms of a
+five-firing run added cases 19 to 25. Every finding below changed the
+plan. Each of cases 1 to 19, 21 and 24 is covered by a bench, a test or a
+recorded run of this project, and cases 20, 22, 23 and 25 are covered in
+part, as their rows say, and stay open in ``signoff/pending``.
 
 2. Findings
 ===========
@@ -189,3 +192,73 @@ or run that covers it.
        latch holds its state and the vddh clamp keeps the output low.
      - ``por`` bench, rows por_release and por_reassert at every corner,
        0 and 85 C, 20 samples; ``doc/crossings.rst``
+   * - 19
+     - Each firing kicked the mirror gate. After the trip the timing node
+       and the steering node fell to ground for the rest of the 30 ns
+       launch, the output cascode left saturation and vbn moved by tens of
+       mV, still 1.7 mV high at a launch 100 ns later. Code 31 fired up to
+       193 ps early after a code-0 firing (0.62 LSB), and the one-shot
+       width moved 6 % with the code.
+     - Matching and linearity depend on the firing before
+     - The current goes back to the dummy branch once the second
+       restoring stage has switched (xmstop under the steering device,
+       the dummy gated by the NAND of launch and y2), and a pull-down
+       gated by y3 and launch finishes the timing node.
+     - ``history`` bench, rows history (100 ns, every corner) and
+       history_long (1 us, tt); failure note 28
+   * - 20
+     - Nothing controlled metal fill over the switched MIM array. Metal1
+       to Metal4 lay at 0 to 11 % over it with no fill-blocking shape, so
+       a chip filler would put unequal floating tiles under the units.
+     - Unextracted fill moves the DNL in silicon
+     - A fill block (the kit's NoMetFiller) covers the array, the links and
+       the timing-node bus. Active and poly fill are not yet blocked, and
+       no vss-tied pattern yet meets the density inside the cell.
+     - ``make density`` in CI reports every metal layer of both cells;
+       the kit's filler on a copy places no metal fill under the block;
+       open items layout_fill_active and layout_fill_pattern
+   * - 21
+     - The kit draws a width and length error once per instance, not
+       scaled by m, so a merged group or an m copy carries one unit's
+       width error over the whole group (0.8 % for a 0.5 um unit against
+       0.15 % for 30 drawn units), and the merged core showed more
+       current mismatch than silicon would.
+     - Matching figures pessimistic, design aimed at the wrong block
+     - The mismatch budget runs wtv_bias from its unmerged extraction
+       beside the merged one, and every matching figure says which.
+     - ``make matching``, the budget table of the datasheet
+   * - 22
+     - The switched units were made equal to Magic's extractor with
+       links lengthened by 1.4 to 12 um and bridge sides that differ by
+       bit. With the neighbouring bits on, bit 0 is 2.2 % light (9.80
+       against 10.02 fF), which predicts 0.065 LSB at the 15 to 16 step.
+     - DNL margin, and a claim of equal units that is not true
+     - Self-contained units (own plate, switch and keeper, no links or
+       bridges, vss between units), to be drawn with the 32nd unit.
+     - Open: layout_equal_units in ``signoff/pending``
+   * - 23
+     - Antennas were never checked. The c0 line carries about 45 um2 of
+       Metal3 over 0.29 um2 of gate and no diffusion, 175:1 against the
+       kit's 200:1, so a top-level route on Metal2 or Metal3 can tip it.
+     - Gate damage at the LSB switch
+     - The kit's antenna deck runs on both cells as the project's own
+       check, and a missing or unread report fails. Diodes where the code
+       lines enter are still to be drawn.
+     - ``make antenna`` in CI (0 violations in both cells); open item
+       layout_antenna_diodes
+   * - 24
+     - The rppd body of the bias resistor extracts as a floating node
+       with 3.75 fF.
+     - Suspected stray coupling onto vbn
+     - None needed. The model already carries the body's capacitance to
+       vss on its third terminal, so the extracted node duplicates it, and
+       its largest coupling is 0.08 fF to trim3 and 0.055 fF to vbn.
+     - Reading of ``build/merged/wtv_bias.spice`` and of the kit's rppd
+       model in ngspice, ``doc/layout.rst``
+   * - 25
+     - The vss frame returns through single-cut via stacks, and dout,
+       istv, launch and the trim pins lie inside the cells.
+     - Robustness and integration
+     - Multi-cut frame ties and pins at the cell edges, to be drawn with
+       the 32nd unit.
+     - Open: layout_frame_and_pins in ``signoff/pending``

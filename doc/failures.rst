@@ -271,3 +271,48 @@ starving current of the law is the bias current plus the offset (0.57 uA at
 tt, 0.84 uA at slow) that gives the span ratio of trims 31 and 16. The
 largest error fell to 0.09 LSB at tt and 0.13 LSB at slow (the
 clean-clone ``.ci/run`` of commit 50d6c85).
+
+28. Firing memory through the mirror gate
+=========================================
+
+A firing moved the next one. With the bench ``bench/history.sp`` on the
+drawn core of commit 7ad288f (``signoff sim signoff/channel.toml history
+--corner tt``, extracted core, parallel units merged), code 31 fired
+193 ps early after a code-0 firing 100 ns before it and 78 ps early after
+a code-31 firing, 0.62 LSB in all, and the one-shot pulse at code 31 was
+6.1 % shorter than at code 0. After the trip the timing node and the
+steering node fell to ground while launch stayed high for the rest of its
+30 ns. The mirror's output cascode then left saturation, and its output
+node's fall kicked the mirror gate vbn, which still stood 1.7 mV high at
+the next launch. The one-shot leg hangs on the same gate, so its width
+followed the time the node spent at ground, which is longest at code 0.
+The current now goes back to the dummy branch once the second restoring
+stage has switched: xmstop, gated by y2, sits under the steering device,
+and the dummy's gate is the NAND of launch and y2. A pull-down on the
+timing node, gated by y3 and launch, then takes the node to ground, which
+closes a loop of positive feedback through the first three stages, so the
+node never rests near the trip with the stages half on. On the same bench
+the history is now 0.006 LSB at 100 ns and 0.004 LSB at 1 us, the mirror
+gate moves by 0.013 mV, and the width moves by 0.1 % with the code. The
+rows history and history_long hold it.
+
+29. A list of signed numbers read as one sum
+============================================
+
+The first history deck gathered its four shifts with ngspice's ``compose
+NAME values`` and took the largest magnitude. ngspice read the list
+``-1.538 -1.47 -1.06 -1.756`` as one expression and gave a single value
+of -5.8, so the bench printed 0.019 LSB for shifts of at most 1.8 ps. The
+deck now gathers the magnitudes, which have no signs between them.
+
+30. Per-layer no-fill read back as shields
+==========================================
+
+The first fill block over the delay element's MIM array was drawn in
+Magic's obstruction layers obsm1 to obsm7, which Magic writes as the kit's
+per-layer no-fill datatypes. Read back from the GDS they became obstruction
+types again, which Magic's extraction treats as shields, and the cell's
+wire capacitance fell from 557 to 292 fF (one plate's capacitance to vss
+from 33.3 to 2.6 fF). The block is now one fillblock rectangle, written as
+the kit's NoMetFiller layer, which the kit's metal filler honours on every
+metal and which leaves the extraction byte for byte as it was.

@@ -20,8 +20,9 @@ writes is committed. ``doc/core_layout.png`` is drawn from that GDS by
 
 .. image:: core_layout.png
 
-The cell figures below come from ``signoff run signoff/core.toml`` and from
-``make extracted`` on the commit that adds this file.
+The cell figures below come from ``signoff run signoff/core.toml --only
+drc,lvs,pex`` and from ``make extracted`` on the drawn cells of the delay
+element with the firing-memory fix (failure note 28).
 
 .. list-table::
    :header-rows: 1
@@ -40,14 +41,17 @@ The cell figures below come from ``signoff run signoff/core.toml`` and from
      - 16, and the rppd
      - 594.7
    * - ``wtv_vdelay``
-     - 179.3 x 25.9
-     - 4650.9
-     - 118 (none)
-     - 40, and 99 MIM units
-     - 545.1
+     - 182.5 x 26.0
+     - 4735.2
+     - 123 (none)
+     - 45, and 99 MIM units
+     - 556.8
 
 Both cells show zero DRC errors in the kit's KLayout deck and match their
-schematics in LVS (17 and 45 devices after parallel devices are merged).
+schematics in LVS (17 and 50 devices after parallel devices are merged).
+The kit's antenna deck finds no violation in either cell (``make
+antenna``, which CI runs, and which fails on a violation or on a report
+that is missing or cannot be read).
 
 2. Trim mirror
 ==============
@@ -103,6 +107,59 @@ Metal2 link above the row, and the links are lengthened so that every bit
 carries the same link and riser a unit. The timing node x runs as a Metal3
 bus under the islands, and the code lines lie 2.5 um below it.
 
+The steering pair, the stop device under it, the pull-down of x, the five
+restoring stages, the NAND that drives the dummy and the code complements
+sit in one row to the right of the array, in the order of the signal. The
+stop device fills the gap left of the steering pair, and the pull-down sits
+between the steering pair and the first stage, so that x gains 0.29 fF of
+wire in all (42.7 fF of fixed wire on x, against 42.4 fF before). y2 runs
+as one Metal2 line above the PMOS row to the stop device and the NAND.
+
+A fill block (the kit's NoMetFiller layer, drawn as Magic's fillblock)
+covers the MIM array, the links and the x bus, so that a chip filler puts
+no metal tile under a unit. The kit's filler, run on a copy of the cell in
+a seal frame, placed metal fill outside the block and none inside it. It
+still places active and poly fill under the units (98.8 and 47.9 um2),
+which the kit marks with layers that Magic's extraction reads as shields,
+so they are not blocked yet. The metal density of each cell, from the
+kit's deck (``make density``, which CI runs and which only reports), is
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Cell
+     - Metal1 (%)
+     - Metal2 (%)
+     - Metal3 (%)
+     - Metal4 (%)
+     - Metal5 (%)
+     - TopMetal1 (%)
+     - TopMetal2 (%)
+   * - ``wtv_bias``
+     - 25.2
+     - 7.8
+     - 5.9
+     - 0.6
+     - 0.0
+     - 0.0
+     - 0.0
+   * - ``wtv_vdelay``
+     - 6.8
+     - 6.9
+     - 10.8
+     - 0.1
+     - 41.2
+     - 35.4
+     - 0.0
+
+Metal1 to Metal4 lie below the kit's 35 % minimum in both cells. The
+minimum is a chip rule over 800 um windows, which the filler meets around
+the cells, and the fill block covers 0.5 % of one window. A vss-tied
+pattern, identical in every unit, that meets the density inside the cell
+is not drawn yet.
+
 4. Switched capacitance
 =======================
 
@@ -153,11 +210,16 @@ same in every unit and come from their own models.
      - 2.462
      - 5.881 to x
 
-The wire a unit agrees within 0.013 fF across the bits, 0.1 % of the
-switched unit. The coupling from a plate to x counts only while that bit is
-off, and is the same a unit for every bit. Coupling between two bits is
-0.13 fF at most (bits 0 and 1). The timing node carries 42.4 fF of fixed
-wire.
+The wire a unit agrees within 0.013 fF across the bits only when every
+coupling is counted. The coupling from a plate to x counts only while that
+bit is off, and coupling to a plate of another bit that is switched on
+moves with x and loads nothing. With the other bits on, a unit therefore
+carries its wire to the supplies and the static nets, 2.249 fF for bit 0
+against 2.462 fF for bit 4. That is about 2 % of the 10 fF unit and
+predicts about 0.065 LSB at the 15 to 16 step. Units of their own (plate, switch and keeper, with no links or
+bridges and vss between units) would remove it, and are not drawn yet.
+Coupling between two bits is 0.13 fF at most (bits 0 and 1). The timing
+node carries 42.7 fF of fixed wire.
 
 The drawn wire of about 3.1 fF a unit is three times the 1 fF that was
 budgeted. The starving current was raised from 20 to 24 uA at trim 16 to
@@ -184,3 +246,10 @@ units merged".
 The estimated wire capacitors left the schematic of ``wtv_vdelay`` when it
 was drawn. ``wtv_bias`` never had any. The wire estimates at the top level
 (``analog/wtv_channel.sp``) stay.
+
+The rppd of the cascode bias extracts with its poly body as a node of its
+own (``net_33_2_45_45``, 4.1 fF, 3.75 fF of it to vss), which no device
+drives. The kit's rppd model already carries the body's capacitance to its
+third terminal, which is on vss, so the node repeats it. Its largest
+couplings are 0.081 fF to trim3 and 0.055 fF to vbn, under 0.1 % of the
+wire on vbn, so it is left as it is.

@@ -66,7 +66,7 @@ set gate0    -2.5
 set xleft    -1.2
 set xend     [expr {$pitch * $columns}]
 set xs       [expr {$xend + 3.5}]
-set xright   [expr {$xs + 26.0}]
+set xright   [expr {$xs + 29.25}]
 
 # Active row centred on the switch row. The bottom dummy row is kept
 # 2.24 um below it and the top dummy row above the links, which trims the
@@ -81,7 +81,7 @@ set ytop     [expr {$yhigh + $half + 2.0}]
 set gapbot   [expr {$ylow + $half}]
 set gaptop   [expr {$yhigh - $half}]
 
-set mos {l 0.13 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0}
+set mos {nf 1 viasrc 0 viadrn 0 viagate 0 botc 0}
 
 proc bit_of {column} {
     global centre
@@ -94,33 +94,37 @@ proc column_x {column} {
     return [expr {$pitch * ($column + 0.5)}]
 }
 
-# N below and P above with one gate, contacted on the left at ymid
-proc pair {xn nw pw} {
+# N below and P above with one gate of length l, contacted on the left at ymid
+proc pair {xn nw pw {l 0.13}} {
     global mos ymid ntop pbottom
+    set e  [expr {$l / 2.0}]
     set yn [expr {$ntop - $nw / 2.0}]
-    place sg13_lv_nmos $xn $yn w $nw {*}$mos topc 0
+    place sg13_lv_nmos $xn $yn w $nw l $l {*}$mos topc 0
     if {$pw > 0} {
         set yp [expr {$pbottom + $pw / 2.0}]
-        place sg13_lv_pmos $xn $yp w $pw {*}$mos topc 0
-        rect poly [expr {$xn - 0.065}] $ntop [expr {$xn + 0.065}] $pbottom
+        place sg13_lv_pmos $xn $yp w $pw l $l {*}$mos topc 0
+        rect poly [expr {$xn - $e}] $ntop [expr {$xn + $e}] $pbottom
     } else {
-        rect poly [expr {$xn - 0.065}] $ntop [expr {$xn + 0.065}] [expr {$ymid + 0.15}]
+        rect poly [expr {$xn - $e}] $ntop [expr {$xn + $e}] [expr {$ymid + 0.15}]
     }
-    rect poly [expr {$xn - 0.745}] [expr {$ymid - 0.15}] [expr {$xn + 0.065}] [expr {$ymid + 0.15}]
-    rect m1 [expr {$xn - 0.995}] [expr {$ymid - 0.13}] [expr {$xn - 0.445}] [expr {$ymid + 0.13}]
-    rect pc [expr {$xn - 0.675}] [expr {$ymid - 0.08}] [expr {$xn - 0.515}] [expr {$ymid + 0.08}]
+    rect poly [expr {$xn - $e - 0.68}] [expr {$ymid - 0.15}] [expr {$xn + $e}] [expr {$ymid + 0.15}]
+    rect m1 [expr {$xn - $e - 0.93}] [expr {$ymid - 0.13}] [expr {$xn - $e - 0.38}] [expr {$ymid + 0.13}]
+    rect pc [expr {$xn - $e - 0.61}] [expr {$ymid - 0.08}] [expr {$xn - $e - 0.45}] [expr {$ymid + 0.08}]
 }
 
-proc left_down {xn nw ybottom} {
+proc left_down {xn nw ybottom {l 0.13}} {
     global ntop
-    rect m1 [expr {$xn - 0.385}] $ybottom [expr {$xn - 0.125}] [expr {$ntop - $nw / 2.0}]
+    set e [expr {$l / 2.0}]
+    rect m1 [expr {$xn - $e - 0.32}] $ybottom [expr {$xn - $e - 0.06}] [expr {$ntop - $nw / 2.0}]
 }
-proc left_up {xn pw ytop} {
+proc left_up {xn pw ytop {l 0.13}} {
     global pbottom
-    rect m1 [expr {$xn - 0.385}] [expr {$pbottom + $pw / 2.0}] [expr {$xn - 0.125}] $ytop
+    set e [expr {$l / 2.0}]
+    rect m1 [expr {$xn - $e - 0.32}] [expr {$pbottom + $pw / 2.0}] [expr {$xn - $e - 0.06}] $ytop
 }
-proc right_strip {xn y1 y2} {
-    rect m1 [expr {$xn + 0.125}] $y1 [expr {$xn + 0.385}] $y2
+proc right_strip {xn y1 y2 {l 0.13}} {
+    set e [expr {$l / 2.0}]
+    rect m1 [expr {$xn + $e + 0.06}] $y1 [expr {$xn + $e + 0.32}] $y2
 }
 
 # ----------------------------------------------------------------------------
@@ -297,50 +301,109 @@ rect m2 -0.745 [expr {($vss1 + $vss2) / 2.0}] -0.455 [expr {[slot_y 4] + $slotst
 # ----------------------------------------------------------------------------
 # Timing node, launch and restoring stages
 # ----------------------------------------------------------------------------
-# steering pair and precharge: istv below, vdda above, x between
+# steering pair and precharge: nstop below, vdda above, x between
 pair $xs 1.2 0.8
 left_up $xs 0.8 [lindex $vddrail 0]
-left_down $xs 1.2 5.98
-via via1 [expr {$xs - 0.255}] 6.125
-rect m2 [expr {$xs - 0.355}] 5.4 [expr {$xs - 0.155}] 6.27
 right_strip $xs 6.105 [expr {$pbottom + 0.4}]
 via {via1 via2} [expr {$xs + 0.255}] 6.25 0.29 0.5
 
+# stop switch on y2: istv on the left, nstop to the steering source
+set xst [expr {$xs - 1.4}]
+pair $xst 2.4 0
+left_down $xst 2.4 5.98
+via via1 [expr {$xst - 0.255}] 6.125
+rect m2 [expr {$xst - 0.355}] 5.4 [expr {$xst - 0.155}] 6.27
+rect m1 [expr {$xst + 0.385}] 7.3 [expr {$xs - 0.385}] 7.6
+
+# pull-down on x: xmpd1 drain on the x strip, xmpd2 source on vss
+# The x link to stage 1 crosses both gates at ymid, so they are contacted
+# below the N row, y3 through Metal2 and launch in poly from the steering
+# gate.
+set ypd [expr {$ntop - 0.15}]
+set xp1 [expr {$xs + 1.02}]
+set xp2 [expr {$xp1 + 1.05}]
+place sg13_lv_nmos $xp1 $ypd w 0.3 l 0.13 {*}$mos topc 0
+place sg13_lv_nmos $xp2 $ypd w 0.3 l 0.13 {*}$mos topc 0
+rect m1 [expr {$xs + 0.385}] [expr {$ntop - 0.23}] [expr {$xp1 - 0.385}] [expr {$ntop - 0.07}]
+rect m1 [expr {$xp1 + 0.385}] [expr {$ntop - 0.23}] [expr {$xp2 - 0.385}] [expr {$ntop - 0.07}]
+right_strip $xp2 [lindex $vssrail 1] $ypd
+
+rect poly [expr {$xp1 - 0.065}] 7.35 [expr {$xp1 + 0.065}] [expr {$ntop - 0.3}]
+rect poly [expr {$xp1 - 0.15}] 7.35 [expr {$xp1 + 0.15}] 7.65
+rect pc [expr {$xp1 - 0.08}] 7.42 [expr {$xp1 + 0.08}] 7.58
+rect m1 [expr {$xp1 - 0.145}] 6.85 [expr {$xp1 + 0.145}] 7.63
+via via1 $xp1 7.1 0.29 0.5
+
+rect poly [expr {$xs - 0.065}] 6.45 [expr {$xs + 0.065}] 7.0
+rect poly [expr {$xs - 0.065}] 6.45 [expr {$xp2 + 0.065}] 6.65
+rect poly [expr {$xp2 - 0.065}] 6.45 [expr {$xp2 + 0.065}] [expr {$ntop - 0.3}]
+
 # restoring stages: x, y1, y2, y3, y4, dout
-set stages {{0.6 0.3} {0.5 1.0} {0.5 1.0} {0.5 1.0} {1.0 2.0}}
+# The first stage has 0.4 um gates for its trip matching.
+set stages {{0.45 1.1 0.4} {0.5 1.0 0.13} {0.5 1.0 0.13} {0.5 1.0 0.13} {1.0 2.0 0.13}}
+set xstage {}
 set xprev $xs
-set xr [expr {$xs + 2.0}]
+set eprev 0.065
+set xr [expr {$xs + 3.25}]
 foreach size $stages {
-    lassign $size nw pw
-    pair $xr $nw $pw
-    left_down $xr $nw [lindex $vssrail 1]
-    left_up $xr $pw [lindex $vddrail 0]
-    right_strip $xr [expr {$ntop - $nw / 2.0}] [expr {$pbottom + $pw / 2.0}]
-    rect m1 [expr {$xprev + 0.385}] [expr {$ymid - 0.13}] [expr {$xr - 0.995}] [expr {$ymid + 0.13}]
+    lassign $size nw pw l
+    set e [expr {$l / 2.0}]
+    pair $xr $nw $pw $l
+    left_down $xr $nw [lindex $vssrail 1] $l
+    left_up $xr $pw [lindex $vddrail 0] $l
+    right_strip $xr [expr {$ntop - $nw / 2.0}] [expr {$pbottom + $pw / 2.0}] $l
+    rect m1 [expr {$xprev + $eprev + 0.32}] [expr {$ymid - 0.13}] [expr {$xr - $e - 0.93}] [expr {$ymid + 0.13}]
+    lappend xstage $xr
     set xprev $xr
+    set eprev $e
     set xr [expr {$xr + 2.0}]
 }
 set xdout $xprev
 
-# launch complement, then the dummy branch on launchb
-set xl $xr
-pair $xl 0.3 0.6
-left_down $xl 0.3 [lindex $vssrail 1]
-left_up $xl 0.6 [lindex $vddrail 0]
-right_strip $xl [expr {$ntop - 0.15}] [expr {$pbottom + 0.3}]
-set xd [expr {$xl + 2.0}]
+# y3 back to xmpd1 under the N row
+set x3 [lindex $xstage 2]
+rect m1 [expr {$x3 + 0.125}] 6.85 [expr {$x3 + 0.385}] [expr {$ntop - 0.25}]
+via via1 [expr {$x3 + 0.255}] 7.1 0.29 0.5
+rect m2 $xp1 7.0 [expr {$x3 + 0.255}] 7.2
+
+# dummy gate, nand of y2 and launch: series N, parallel P
+set xb $xr
+set xa [expr {$xb + 2.0}]
+pair $xb 0.5 0.6
+pair $xa 0.5 0.6
+left_down $xb 0.5 [lindex $vssrail 1]
+left_up $xb 0.6 [lindex $vddrail 0]
+left_up $xa 0.6 [lindex $vddrail 0]
+right_strip $xa [expr {$ntop - 0.25}] [expr {$pbottom + 0.3}]
+rect m1 [expr {$xb + 0.385}] 7.8 [expr {$xa - 0.385}] 8.1
+via via1 [expr {$xb + 0.255}] 9.4 0.29 0.5
+via via1 [expr {$xa + 0.255}] 9.4 0.29 0.5
+rect m2 [expr {$xb + 0.255}] 9.3 [expr {$xa + 0.255}] 9.5
+
+# dummy branch on gdummy
+set xd [expr {$xa + 2.0}]
 pair $xd 1.2 0
-rect m1 [expr {$xl + 0.385}] [expr {$ymid - 0.13}] [expr {$xd - 0.995}] [expr {$ymid + 0.13}]
+rect m1 [expr {$xa + 0.385}] [expr {$ymid - 0.13}] [expr {$xd - 0.995}] [expr {$ymid + 0.13}]
 left_down $xd 1.2 5.98
 via via1 [expr {$xd - 0.255}] 6.125
 rect m2 [expr {$xd - 0.355}] 5.4 [expr {$xd - 0.155}] 6.27
 right_strip $xd [expr {$ntop - 0.6}] [lindex $vddrail 0]
 
+# y2 over the P row to the stop switch and the nand
+set x2 [lindex $xstage 1]
+rect m1 [expr {$x2 + 0.125}] [expr {$pbottom + 0.5}] [expr {$x2 + 0.385}] 11.0
+via via1 [expr {$x2 + 0.255}] 10.75 0.29 0.5
+rect m2 [expr {$xst - 1.095}] 10.65 [expr {$xb - 0.895}] 10.85
+foreach xg [list $xst $xb] {
+    via via1 [expr {$xg - 0.995}] $ymid 0.29 0.5
+    rect m2 [expr {$xg - 1.095}] $ymid [expr {$xg - 0.895}] 10.85
+}
+
 # istv and launch lines
-rect m2 [expr {$xs - 0.355}] 5.4 [expr {$xd - 0.155}] 5.7
+rect m2 [expr {$xst - 0.355}] 5.4 [expr {$xd - 0.155}] 5.7
 via {via1 via2} [expr {$xs - 0.995}] $ymid 0.29 0.5
-via {via1 via2} [expr {$xl - 0.995}] $ymid 0.29 0.5
-rect m3 [expr {$xs - 1.14}] [expr {$ymid - 0.145}] [expr {$xl - 0.85}] [expr {$ymid + 0.145}]
+via {via1 via2} [expr {$xa - 0.995}] $ymid 0.29 0.5
+rect m3 [expr {$xs - 1.14}] [expr {$ymid - 0.145}] [expr {$xa - 0.85}] [expr {$ymid + 0.145}]
 
 # code complements
 for {set k 0} {$k < 5} {incr k} {
@@ -358,6 +421,15 @@ for {set k 0} {$k < 5} {incr k} {
     rect m2 [expr {$xc + 0.155}] [expr {$ykb - 0.145}] [expr {$xc + 0.355}] 8.195
     via via2 [expr {$xc + 0.255}] $ykb
 }
+
+# ----------------------------------------------------------------------------
+# Fill block
+# ----------------------------------------------------------------------------
+# The kit's NoMetFiller (160/0) keeps metal fill of every level off the MIM
+# array, its links and the x bus, so that no floating tile sits under a
+# unit. The per-layer nofill types (obsm1 to obsm7) are not used, because
+# Magic reads them back as shields and drops half of the wire capacitance.
+rect fillblock $xleft $ybottom [expr {$xs + 0.5}] $ytop
 
 # ----------------------------------------------------------------------------
 # Ports

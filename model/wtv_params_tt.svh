@@ -11,86 +11,86 @@
 
 // Supply, launch, chain and edges
 localparam real WTV_VDDH_V     = 3.3;
-localparam real WTV_T_CQ_NS    = 0.1754;
+localparam real WTV_T_CQ_NS    = 0.1795;
 localparam real WTV_T_CHAIN_NS = 2.4552;
-localparam real WTV_A_NS       = 0.2842;
+localparam real WTV_A_NS       = 0.4025;
 localparam real WTV_RISE_NS    = 1.1404;
 localparam real WTV_FALL_NS    = 0.8892;
 
 // Delay element at trim 16, launch 50 % to dout 50 %
 function automatic real wtv_tvd16_ns(input int code);
   case (code)
-     0: return 3.0350;
-     1: return 3.3423;
-     2: return 3.6469;
-     3: return 3.9443;
-     4: return 4.2570;
-     5: return 4.5584;
-     6: return 4.8589;
-     7: return 5.1520;
-     8: return 5.4640;
-     9: return 5.7636;
-    10: return 6.0654;
-    11: return 6.3565;
-    12: return 6.6655;
-    13: return 6.9619;
-    14: return 7.2609;
-    15: return 7.5497;
-    16: return 7.8615;
-    17: return 8.1591;
-    18: return 8.4588;
-    19: return 8.7492;
-    20: return 9.0579;
-    21: return 9.3533;
-    22: return 9.6510;
-    23: return 9.9385;
-    24: return 10.2471;
-    25: return 10.5416;
-    26: return 10.8414;
-    27: return 11.1289;
-    28: return 11.4360;
-    29: return 11.7289;
-    30: return 12.0268;
-    31: return 12.3120;
+     0: return 3.3371;
+     1: return 3.6477;
+     2: return 3.9559;
+     3: return 4.2568;
+     4: return 4.5733;
+     5: return 4.8787;
+     6: return 5.1830;
+     7: return 5.4797;
+     8: return 5.7958;
+     9: return 6.0994;
+    10: return 6.4052;
+    11: return 6.7006;
+    12: return 7.0134;
+    13: return 7.3140;
+    14: return 7.6169;
+    15: return 7.9101;
+    16: return 8.2259;
+    17: return 8.5277;
+    18: return 8.8313;
+    19: return 9.1248;
+    20: return 9.4377;
+    21: return 9.7366;
+    22: return 10.0379;
+    23: return 10.3294;
+    24: return 10.6411;
+    25: return 10.9393;
+    26: return 11.2427;
+    27: return 11.5335;
+    28: return 11.8442;
+    29: return 12.1400;
+    30: return 12.4414;
+    31: return 12.7300;
     default: return 0.0;
   endcase
 endfunction
 
-// Starving current, the bias current plus 0.5687 uA that no trim sets
+// Starving current, the bias current plus 0.6861 uA that no trim sets
 function automatic real wtv_istv_ua(input int trim);
   case (trim)
-     0: return 19.49952;
-     1: return 19.83265;
-     2: return 20.16564;
-     3: return 20.49848;
-     4: return 20.83119;
-     5: return 21.16376;
-     6: return 21.49619;
-     7: return 21.82847;
-     8: return 22.16061;
-     9: return 22.49261;
-    10: return 22.82446;
-    11: return 23.15616;
-    12: return 23.48772;
-    13: return 23.81914;
-    14: return 24.15040;
-    15: return 24.48151;
-    16: return 24.81247;
-    17: return 25.14329;
-    18: return 25.47394;
-    19: return 25.80445;
-    20: return 26.13479;
-    21: return 26.46499;
-    22: return 26.79502;
-    23: return 27.12489;
-    24: return 27.45461;
-    25: return 27.78416;
-    26: return 28.11355;
-    27: return 28.44277;
-    28: return 28.77183;
-    29: return 29.10072;
-    30: return 29.42944;
-    31: return 29.75799;
+     0: return 19.61696;
+     1: return 19.95009;
+     2: return 20.28308;
+     3: return 20.61592;
+     4: return 20.94863;
+     5: return 21.28120;
+     6: return 21.61363;
+     7: return 21.94591;
+     8: return 22.27805;
+     9: return 22.61005;
+    10: return 22.94190;
+    11: return 23.27360;
+    12: return 23.60516;
+    13: return 23.93658;
+    14: return 24.26784;
+    15: return 24.59895;
+    16: return 24.92991;
+    17: return 25.26073;
+    18: return 25.59138;
+    19: return 25.92189;
+    20: return 26.25223;
+    21: return 26.58243;
+    22: return 26.91246;
+    23: return 27.24233;
+    24: return 27.57205;
+    25: return 27.90160;
+    26: return 28.23099;
+    27: return 28.56021;
+    28: return 28.88927;
+    29: return 29.21816;
+    30: return 29.54688;
+    31: return 29.87543;
     default: return 0.0;
   endcase
 endfunction
@@ -99,13 +99,13 @@ endfunction
 function automatic real wtv_width_ns(input int width);
   case (width)
      0: return 50.755;
-     1: return 57.877;
-     2: return 67.336;
+     1: return 57.878;
+     2: return 67.335;
      3: return 80.519;
      4: return 100.214;
-     5: return 132.924;
-     6: return 198.163;
-     7: return 393.444;
+     5: return 132.923;
+     6: return 198.165;
+     7: return 393.442;
     default: return 0.0;
   endcase
 endfunction

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# trim.test   trim search on synthetic span tables
+# trim.test   trim search and firing times on synthetic tables
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -129,5 +129,127 @@ test trim-3.3 {a span that is not a number fails} -body {
 test trim-3.4 {an error in the span command is passed on} -body {
     trim::search {error "simulation failed at"} 9.6875
 } -returnCodes error -result {simulation failed at}
+
+# ----------------------------------------------------------------------------
+# Firing times from dout and the chain delay
+# ----------------------------------------------------------------------------
+# dout at 2 ns plus 312.5 ps a code; the chain delay grows from 2.35 ns at
+# code 0 by 10 ps a code to 2.66 ns at code 31, so code 10 fires at
+# 5.125 + 2.45 ns.
+proc douts {} {
+    set delays {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend delays [expr {2.0 + 0.3125 * $code}]
+    }
+    return $delays
+}
+
+proc ends {} {
+    set outs [lrepeat 32 {}]
+    lset outs 0 [expr {2.0 + 2.35}]
+    lset outs 31 [expr {2.0 + 0.3125 * 31 + 2.66}]
+    return $outs
+}
+
+test trim-4.1 {inner codes take the chain delay on the line} -body {
+    set times [dict get [trim::firing [ends] [douts]] times]
+    list [llength $times] [near [lindex $times 10] 7.575] [near [lindex $times 1] 4.6725] \
+        [near [lindex $times 30] 14.025]
+} -result {32 1 1 1}
+
+test trim-4.2 {codes run to out keep their out delay} -body {
+    set outs [ends]
+    lset outs 16 [expr {2.0 + 5.0 + 2.51 + 0.0004}]
+    set result [trim::firing $outs [douts]]
+    list [near [lindex [dict get $result times] 0] 4.35] \
+        [near [lindex [dict get $result times] 31] 14.3475] \
+        [near [lindex [dict get $result times] 16] 9.5104] \
+        [near [dict get $result deviation] 0.0004]
+} -result {1 1 1 1}
+
+test trim-4.3 {largest deviation kept with its sign, either order} -body {
+    # chain line 2.43 ns at code 8 and 2.55 ns at code 20
+    set first [ends]
+    lset first 8 [expr {2.0 + 2.5 + 2.43 + 0.0003}]
+    lset first 20 [expr {2.0 + 6.25 + 2.55 - 0.0005}]
+    set second [ends]
+    lset second 8 [expr {2.0 + 2.5 + 2.43 - 0.0005}]
+    lset second 20 [expr {2.0 + 6.25 + 2.55 + 0.0003}]
+    list [near [dict get [trim::firing $first [douts]] deviation] -0.0005] \
+        [near [dict get [trim::firing $second [douts]] deviation] -0.0005]
+} -result {1 1}
+
+test trim-4.4 {positive deviation larger than a negative one} -body {
+    set outs [ends]
+    lset outs 8 [expr {2.0 + 2.5 + 2.43 - 0.0002}]
+    lset outs 20 [expr {2.0 + 6.25 + 2.55 + 0.0007}]
+    near [dict get [trim::firing $outs [douts]] deviation] 0.0007
+} -result 1
+
+test trim-4.5 {no inner code to out gives no deviation} -body {
+    dict get [trim::firing [ends] [douts]] deviation
+} -result 0.0
+
+test trim-4.6 {a missing end code fails} -body {
+    set outs [ends]
+    lset outs 31 {}
+    trim::firing $outs [douts]
+} -returnCodes error -result {trim: code 31 has no out delay, so the chain delay has no line}
+
+test trim-4.7 {a garbled dout delay fails} -body {
+    set values [douts]
+    lset values 12 6.0x
+    trim::firing [ends] $values
+} -returnCodes error -result {trim: dout delay '6.0x' is not a number}
+
+test trim-4.8 {a garbled out delay fails} -body {
+    set outs [ends]
+    lset outs 16 none
+    trim::firing $outs [douts]
+} -returnCodes error -result {trim: out delay 'none' is not a number}
+
+test trim-4.9 {unequal lengths fail} -body {
+    trim::firing [lrange [ends] 0 30] [douts]
+} -returnCodes error -result {trim: 31 out delays against 32 dout delays}
+
+# ----------------------------------------------------------------------------
+# Operating point guess
+# ----------------------------------------------------------------------------
+# Listing as ngspice prints it for "op" then "print all" in a session
+set listing {ngspice 188 -> print all
+Note: Starting dynamic gmin stepping
+No. of Data Rows : 1
+c0 = 2.080036e-08
+dout = 8.736013e-08
+hvin = 3.300000e+00
+ios = 6.458221e-01
+n.xbias.xmbase.nsg13_lv_nmos#gp = 3.599484e-01
+vddh#branch = -1.49883e-06
+xdelay.x = 1.200000e+00
+xshift.na = 3.300000e+00
+ngspice 189 -> echo $endmark}
+
+test trim-5.1 {node voltages become nodeset lines, the rest is passed over} -body {
+    trim::nodeset $listing {xshift.* hvin}
+} -result {.nodeset v(c0)=2.080036e-08
+.nodeset v(dout)=8.736013e-08
+.nodeset v(ios)=6.458221e-01
+.nodeset v(xdelay.x)=1.200000e+00}
+
+test trim-5.2 {nothing skipped keeps the high side} -body {
+    llength [split [trim::nodeset $listing {}] \n]
+} -result 6
+
+test trim-5.3 {a value that is not a number fails} -body {
+    trim::nodeset "c0 = 2.08e-08\ndout = 8.7e-08x" {}
+} -returnCodes error -result {trim: operating point of dout is '8.7e-08x', not a voltage}
+
+test trim-5.4 {a NaN from a failed operating point fails} -body {
+    trim::nodeset "c0 = nan" {}
+} -returnCodes error -result {trim: operating point of c0 is 'nan', not a voltage}
+
+test trim-5.5 {a listing without node voltages fails} -body {
+    trim::nodeset "ngspice 12 -> print all\nError: no such vector" {}
+} -returnCodes error -result {trim: no node voltage in the operating point listing}
 
 cleanupTests

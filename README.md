@@ -221,10 +221,12 @@ committed bench.
 | `wtv_bias` | istv = 10 uA (56 + trim) / 30, 24 uA at trim 16 | the drawn switched unit carries about 3.1 fF of wire against the 1 fF first allowed for it; 24 uA carries it over the timing node's swing in one step, and the trim keeps its reach of -22 % to +21 % |
 | `wtv_bias` | the one-shot leg is six mirror units (2.0 uA) | every mirror device is then one drawn unit in one common-centroid array |
 | `wtv_bias` | the cascode gates sit one 15 kOhm rppd drop (about 0.15 V) above the mirror gate, in the iref path | the high-swing cascode then needs no bias branch of its own and two devices fewer; istv holds within 1 % down to 0.25 V on the steering node |
-| `wtv_vdelay` | the switched node is on the MIM bottom plates (Metal5 islands), every top plate on vss, each unit's switch and keeper drawn under its own island | each unit then carries the same wire (3.06 fF, equal across the bits within 0.013 fF) and no switched wire runs on TopMetal1 |
+| `wtv_vdelay` | the switched node is on the MIM bottom plates (Metal5 islands), every top plate on vss, each unit's switch and keeper drawn under its own island | each unit then carries about the same wire (3.06 fF with every coupling counted) and no switched wire runs on TopMetal1; with the other bits on, bit 0 carries 2 % less than bit 4 (`doc/layout.rst`), which units of their own are to remove |
 | `wtv_vdelay` | MIM unit 2.06 um square | with its switch, keeper and wire the unit gives a span of 9.28 ns at trim 16 at tt on the extracted core, 4 % short, well inside the trim's reach at every corner |
 | `wtv_vdelay` | NMOS-heavy bank switch (1.3 um against 0.3 um) | Ron x Cu, taken as the lag of a plate behind the timing node where the first restoring stage trips, is 72 ps at slow (0.49 V) on the extracted core; above the trip the lag no longer moves the edge |
 | `wtv_vdelay` | five restoring stages, the first tripping near 0.45 vdda | three stages gave a 0.17 ns edge at code 31 at slow; five give 0.07 ns, so the one-shot delay does not move with the code |
+| `wtv_vdelay` | the first restoring stage is 0.45/0.4 um NMOS and 1.1/0.4 um PMOS | its trip sets the code-0 spread: about 5 mV of trip sigma for about 6 fF on the timing node, against about 9 mV for the first cut's 0.6/0.13 and 0.3/0.13 um, with the trip kept at 0.54 V at tt |
+| `wtv_vdelay` | the starving current goes back to the dummy branch once the second restoring stage has switched (xmstop under the steering device, gated by y2, and the dummy gated by the NAND of launch and y2), and a pull-down gated by y3 and launch takes the timing node to ground | with the current left on the node until launch fell, the node and the mirror's output sat at ground for up to 27 ns and kicked the mirror gate, so a firing moved the next one by up to 0.62 LSB and the one-shot width moved 6 % with the code (failure note 28); the pull-down closes a loop of positive feedback, so the node never rests near the trip |
 | `wtv_vdelay` | a PMOS keeper a bit holds a disengaged plate at vdda | a floating plate failed the operating point at ss and 0 C, and a held plate joins the node with no charge step |
 | `wtv_oneshot` | Ct 0.62 pF (20.3 um square) | the trip sits slightly above 0.6 V |
 | `wtv_oneshot` | the power-on reset releases once vdda exceeds the gate voltages of a PMOS diode and an NMOS detector, both in moderate inversion on an rhigh load, with 60 to 100 mV of hysteresis | the release then moves mainly with process, 0.59 to 0.92 V over the corners, temperatures and crossings, below the 1.04 V bound and far above the 0.17 V at which the latch and the vddh clamp hold their state; the reset draws 1.5 to 1.8 uA |
