@@ -19,15 +19,17 @@ xmgdp2    gdummy  y2      vdda vdda sg13_lv_pmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.20
 * xmdummy while xmpre holds x at vdda. With launch high it moves to xmsteer
 * and discharges x. Both steering gates swing to vdda, so the common source
 * stays put and no charge is shared at the launch edge.
-* xmpre 0.8 um returns x to 90 % within 3.5 ns at code 31 at slow. The
-* steering pair at 1.2 um keeps the common source at 0.4 V or more until
-* the trip at slow, and adds under 2 fF to x.
-* xmstop sits below xmsteer, so x carries no more than before. At 2.4 um
-* it drops about 35 mV at tt.
+* xmpre 0.8 um returns x to 90 % within 3.5 ns at code 31 at slow.
+* The steering pair is 2.0/0.4 um for matching. A Vth offset between
+* xmsteer and xmdummy moves the common source at the hand-over, and its
+* charge comes off x; at 1.2/0.13 um the pair held 30 ps of the code-0
+* spread. The longer gate also lifts the common source by 0.1 V at slow.
+* xmstop sits below xmsteer, so x does not carry it. At 2.4 um it drops
+* about 35 mV at tt.
 xmpre     x       launch  vdda vdda sg13_lv_pmos w=0.8e-6 l=0.13e-6 ng=1 ad=0.272e-12 as=0.272e-12 pd=2.28e-6 ps=2.28e-6 m=1
-xmsteer   x       launch  nstop vss sg13_lv_nmos w=1.2e-6 l=0.13e-6 ng=1 ad=0.408e-12 as=0.408e-12 pd=3.08e-6 ps=3.08e-6 m=1
+xmsteer   x       launch  nstop vss sg13_lv_nmos w=2e-6   l=0.4e-6  ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
 xmstop    nstop   y2      istv vss  sg13_lv_nmos w=2.4e-6 l=0.13e-6 ng=1 ad=0.816e-12 as=0.816e-12 pd=5.48e-6 ps=5.48e-6 m=1
-xmdummy   vdda    gdummy  istv vss  sg13_lv_nmos w=1.2e-6 l=0.13e-6 ng=1 ad=0.408e-12 as=0.408e-12 pd=3.08e-6 ps=3.08e-6 m=1
+xmdummy   vdda    gdummy  istv vss  sg13_lv_nmos w=2e-6   l=0.4e-6  ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
 
 * x pulled to ground after the trip
 * Once the steering has stopped, x would rest near the trip with the
@@ -89,13 +91,13 @@ xcu3      vss     plate3  cap_cmim w=2.06e-6 l=2.06e-6 m=8
 xcu4      vss     plate4  cap_cmim w=2.06e-6 l=2.06e-6 m=16
 
 * restoring stages
-* The first stage sets the trip, so it is sized for matching: 0.62 um2 of
-* gate at 0.4 um gives about 5 mV of trip sigma for about 6 fF on x, and
-* the 1.1 / 0.45 ratio keeps the trip near 0.45 vdda, where the switches
-* are strong. The four stages after it restore the edge, 0.07 ns at code
-* 31 at slow, so the one-shot delay does not move with the code.
-xmr1n     y1      x       vss  vss  sg13_lv_nmos w=0.45e-6 l=0.4e-6 ng=1 ad=0.153e-12 as=0.153e-12 pd=1.58e-6 ps=1.58e-6 m=1
-xmr1p     y1      x       vdda vdda sg13_lv_pmos w=1.1e-6  l=0.4e-6 ng=1 ad=0.374e-12 as=0.374e-12 pd=2.88e-6 ps=2.88e-6 m=1
+* The first stage sets the trip, so it is sized for matching: 1.25 um2 of
+* gate at 0.5 um gives about 3.5 mV of trip sigma for about 12 fF on x,
+* and the 1.8 / 0.7 ratio keeps the trip near 0.45 vdda, where the
+* switches are strong. The four stages after it restore the edge, 0.07 ns
+* at code 31 at slow, so the one-shot delay does not move with the code.
+xmr1n     y1      x       vss  vss  sg13_lv_nmos w=0.7e-6  l=0.5e-6 ng=1 ad=0.238e-12 as=0.238e-12 pd=2.08e-6 ps=2.08e-6 m=1
+xmr1p     y1      x       vdda vdda sg13_lv_pmos w=1.8e-6  l=0.5e-6 ng=1 ad=0.612e-12 as=0.612e-12 pd=4.28e-6 ps=4.28e-6 m=1
 xmr2n     y2      y1      vss  vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=0.17e-12  as=0.17e-12  pd=1.68e-6 ps=1.68e-6 m=1
 xmr2p     y2      y1      vdda vdda sg13_lv_pmos w=1e-6   l=0.13e-6 ng=1 ad=0.34e-12  as=0.34e-12  pd=2.68e-6 ps=2.68e-6 m=1
 xmr3n     y3      y2      vss  vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=0.17e-12  as=0.17e-12  pd=1.68e-6 ps=1.68e-6 m=1

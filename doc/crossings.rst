@@ -70,7 +70,10 @@ differences:
   and the maximum step grows with it to 200 ns.
 - por runs 20 mismatch samples (seeds 1 to 20).
 - trim and latency run once on the nominal devices, since signoff draws
-  either no mismatch sample or at least two.
+  either no mismatch sample or at least two. trim runs its 32-code sweep
+  there all the same (``--sweep always``), which CI keeps for mismatch
+  samples.
+- history runs at 100 ns, the spacing that every corner of CI holds.
 
 3. Results
 ==========
@@ -78,9 +81,10 @@ differences:
 The results below come from one run of ``make crossings``, with the drawn
 core from its extraction with parallel units merged and the other blocks
 from their schematics (transistors with junction areas and estimated wire
-loads, the logic as RTL through d_cosim), at commit d7e0a27, which has the
-one-shot with its discharge gates behind two inverters. A limit is the specification's unless the row is marked as the
-project's own. Every row was met.
+loads, the logic as RTL through d_cosim), at commit d0ad53a, which has the
+delay element that hands its current back at the trip and its first
+restoring stage sized for matching. A limit is the specification's unless
+the row is marked as the project's own. Every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -173,49 +177,69 @@ project's own. Every row was met.
      - met
    * - trim
      - slow_cold
-     - span error 0.007 LSB (0.41 before trim, code 17), DNL 0.046 LSB, monotonic, drift -4.7 %
+     - span error 0.011 LSB (0.42 before trim, code 17), DNL 0.050 LSB, monotonic, drift -5.1 %
      - 0.5 LSB, 0.5 LSB, monotonic, 10 %
      - met
    * - trim
      - fast_hot_low
-     - span error 0.063 LSB (2.89 before trim, code 9), DNL 0.050 LSB, monotonic, drift -4.1 %
+     - span error 0.090 LSB (2.42 before trim, code 10), DNL 0.051 LSB, monotonic, drift -4.9 %
      - as above
      - met
    * - trim
      - slow_fast_passives
-     - span error 0.215 LSB (3.06 before trim, code 8), DNL 0.053 LSB, monotonic, drift -4.0 %
+     - span error 0.225 LSB (3.05 before trim, code 8), DNL 0.053 LSB, monotonic, drift -4.2 %
      - as above
      - met
    * - trim
      - fast_slow_passives
-     - span error 0.168 LSB (0.66 before trim, code 18), DNL 0.042 LSB, monotonic, drift 4.8 %
+     - span error 0.075 LSB (1.17 before trim, code 19), DNL 0.045 LSB, monotonic, drift 4.6 %
      - as above
      - met
    * - latency
      - slow_cold
-     - 6.08 ns
+     - 6.19 ns
      - 12 ns (own, the channel bench's T0 bound)
      - met
    * - latency
      - fast_hot_low
-     - 5.77 ns
+     - 6.12 ns
      - 12 ns
      - met
    * - latency
      - slow_fast_passives
-     - 6.92 ns
+     - 7.18 ns
      - 12 ns
      - met
    * - latency
      - fast_slow_passives
-     - 5.09 ns
+     - 5.43 ns
      - 12 ns
+     - met
+   * - history
+     - slow_cold
+     - 0.0088 LSB at 100 ns
+     - 0.05 LSB (own)
+     - met
+   * - history
+     - fast_hot_low
+     - 0.0113 LSB
+     - 0.05 LSB
+     - met
+   * - history
+     - slow_fast_passives
+     - 0.0118 LSB
+     - 0.05 LSB
+     - met
+   * - history
+     - fast_slow_passives
+     - 0.0109 LSB
+     - 0.05 LSB
      - met
 
 The trim drift at the crossings is taken at the crossing's own temperature
 and supplies with the trim held from 27 C, 1.2 V and 3.3 V of the same
 process and passives. The untrimmed span stays within 3.1 LSB of 9.6875 ns
-at every crossing, so the trim code never comes near a clamp. The release
+at every crossing, so the trim code (8 to 19) never comes near a clamp. The release
 of the power-on reset is highest with slow devices and fast passives, where
 rhigh is smallest (0.918 V, 122 mV under its bound). Slow devices at 0 C
 with fast passives, which is neither a corner nor a crossing, released at
@@ -226,8 +250,8 @@ sized, 68 mV under the bound.
 ===========
 
 The CPU time of each run, from ``build/crossings/cpu.txt`` of the same run,
-is listed below. The whole target took 1,537 CPU s and 22 min on two
-cores a bench.
+is listed below. The whole target took 1,664 CPU s and 24 min on two
+cores a bench, beside a ``make matching`` run on four.
 
 .. list-table::
    :header-rows: 1
@@ -236,14 +260,16 @@ cores a bench.
    * - Bench
      - CPU time a run (s)
    * - edge
-     - 4.3 to 5.2
+     - 4.9 to 5.5
    * - powerup
-     - 22.7 to 26.8
+     - 27.7 to 30.4
    * - por (20 samples)
-     - 110 to 120
+     - 123.5 to 131.9
    * - iq
-     - 48 to 54
-   * - trim
-     - 145 to 167
+     - 55.0 to 59.5
+   * - trim (32-code sweep)
+     - 107.6 to 120.4
    * - latency
-     - 32 to 38
+     - 35.0 to 38.9
+   * - history (100 ns)
+     - 42.1 to 47.5

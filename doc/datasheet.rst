@@ -340,13 +340,10 @@ The same run gave the following figures, which no row holds.
      - 47.8 and 371.1
      - schematic
 
-The one-shot width falls slightly with the code in the whole channel. At tt
-and width 0 it is 54.3 ns at code 0 and 51.0 ns at code 31 (``make run``
-with its default loads at commit 623a05c, which has the same circuits,
-extracted core), against 50.8 ns in the one-shot's own run. No row holds the
-width, and the channel bench allows 25 %. The width table of the model comes
-from the one-shot's own runs with the delay element idle, which lie within
-0.3 ns of the code-31 firings.
+The one-shot width no longer moves with the code. The history bench at tt,
+100 ns apart, gives the width at code 31 within 0.1 % of the width at code
+0 (``width_code_pct``), where the delay element before its current was
+handed back at the trip gave 6.1 % (failure note 28).
 
 5. Timing
 =========
@@ -559,11 +556,15 @@ The drawn core is the trim mirror ``wtv_bias`` and the delay element
 (``layout/``). Every mirror device is one 0.5/6 um unit in a
 common-centroid array inside a ring of dummies. Each MIM unit (2.06 um
 square) carries its own bank switch and keeper beneath it, the switched
-node is on the bottom plates and every top plate sits on one vss sheet, so
-every unit carries the same wire (3.06 fF, equal across the bits within
-0.013 fF). Both cells show zero DRC errors in the kit's deck and match
-their schematics in LVS (``signoff run signoff/core.toml``). The floor
-plans are described in ``doc/layout.rst``.
+node is on the bottom plates and every top plate sits on one vss sheet. A
+unit carries 3.06 fF of wire with every coupling counted, and with the
+other bits switched on bit 0 carries 2 % less than bit 4
+(``doc/layout.rst``). A fill block keeps a chip's metal fill off the MIM
+array. Both cells show zero DRC errors in the kit's deck and match their
+schematics in LVS (``signoff run signoff/core.toml``), and the kit's
+antenna deck finds no violation in either (``make antenna``). The floor
+plans, densities and open layout items are described in
+``doc/layout.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -578,9 +579,9 @@ plans are described in ``doc/layout.rst``.
      - 3519.5
      - 388 (126)
    * - ``wtv_vdelay``
-     - 179.3 x 25.9
-     - 4650.9
-     - 118, and 99 MIM units (68 dummies)
+     - 182.5 x 26.0
+     - 4735.2
+     - 123, and 99 MIM units (68 dummies)
 
 .. image:: core_layout.png
 

@@ -316,3 +316,20 @@ wire capacitance fell from 557 to 292 fF (one plate's capacitance to vss
 from 33.3 to 2.6 fF). The block is now one fillblock rectangle, written as
 the kit's NoMetFiller layer, which the kit's metal filler honours on every
 metal and which leaves the extraction byte for byte as it was.
+
+31. Code-0 spread, first attempt at 30 ps
+=========================================
+
+The first attempt at a code-0 spread of 30 ps sized the first restoring
+stage for its trip (0.45/0.4 and 1.1/0.4 um, about 5 mV) and removed the
+firing memory. ``make matching`` on that design (20 samples at tt,
+extracted core) gave 42.6 ps with ``wtv_bias`` merged and 43.7 ps
+unmerged, against 64.1 ps before. The delay element alone still gave
+47.4 ps. Runs with the mismatch of one group of its devices on at a time
+(the same bench and samples) put 22.1 ps on the first stage, 30.1 ps on the
+steering pair, its dummy, the NAND and the precharge, and 0.02 ps on the
+MIM units, which no code-0 firing engages. A Vth offset between xmsteer
+and xmdummy (1.2/0.13 um, about 10 mV each) moves the common source at the
+hand-over, and that charge comes off the timing node. The second attempt
+draws both at 2.0/0.4 um and the first stage at 0.7/0.5 and 1.8/0.5 um
+(about 3.5 mV).

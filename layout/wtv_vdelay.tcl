@@ -95,15 +95,19 @@ proc column_x {column} {
 }
 
 # N below and P above with one gate of length l, contacted on the left at ymid
-proc pair {xn nw pw {l 0.13}} {
+# A shorter P gate (lp) keeps the right edge of the N gate, so both drains
+# sit on one strip. The wide poly stops one end cap short of the P active.
+proc pair {xn nw pw {l 0.13} {lp {}}} {
     global mos ymid ntop pbottom
+    if {$lp eq ""} { set lp $l }
     set e  [expr {$l / 2.0}]
     set yn [expr {$ntop - $nw / 2.0}]
     place sg13_lv_nmos $xn $yn w $nw l $l {*}$mos topc 0
     if {$pw > 0} {
         set yp [expr {$pbottom + $pw / 2.0}]
-        place sg13_lv_pmos $xn $yp w $pw l $l {*}$mos topc 0
-        rect poly [expr {$xn - $e}] $ntop [expr {$xn + $e}] $pbottom
+        place sg13_lv_pmos [expr {$xn + $e - $lp / 2.0}] $yp w $pw l $lp {*}$mos topc 0
+        rect poly [expr {$xn - $e}] $ntop [expr {$xn + $e}] [expr {$pbottom - 0.18}]
+        rect poly [expr {$xn + $e - $lp}] $ntop [expr {$xn + $e}] $pbottom
     } else {
         rect poly [expr {$xn - $e}] $ntop [expr {$xn + $e}] [expr {$ymid + 0.15}]
     }
@@ -302,10 +306,11 @@ rect m2 -0.745 [expr {($vss1 + $vss2) / 2.0}] -0.455 [expr {[slot_y 4] + $slotst
 # Timing node, launch and restoring stages
 # ----------------------------------------------------------------------------
 # steering pair and precharge: nstop below, vdda above, x between
-pair $xs 1.2 0.8
-left_up $xs 0.8 [lindex $vddrail 0]
-right_strip $xs 6.105 [expr {$pbottom + 0.4}]
-via {via1 via2} [expr {$xs + 0.255}] 6.25 0.29 0.5
+pair $xs 2.0 0.8 0.4 0.13
+set xpre [expr {$xs + 0.2 - 0.065}]
+left_up $xpre 0.8 [lindex $vddrail 0]
+right_strip $xs 6.105 [expr {$pbottom + 0.4}] 0.4
+via {via1 via2} [expr {$xs + 0.39}] 6.25 0.29 0.5
 
 # stop switch on y2: istv on the left, nstop to the steering source
 set xst [expr {$xs - 1.4}]
@@ -313,18 +318,18 @@ pair $xst 2.4 0
 left_down $xst 2.4 5.98
 via via1 [expr {$xst - 0.255}] 6.125
 rect m2 [expr {$xst - 0.355}] 5.4 [expr {$xst - 0.155}] 6.27
-rect m1 [expr {$xst + 0.385}] 7.3 [expr {$xs - 0.385}] 7.6
+rect m1 [expr {$xst + 0.385}] 7.3 [expr {$xs - 0.39}] 7.6
 
 # pull-down on x: xmpd1 drain on the x strip, xmpd2 source on vss
 # The x link to stage 1 crosses both gates at ymid, so they are contacted
 # below the N row, y3 through Metal2 and launch in poly from the steering
 # gate.
 set ypd [expr {$ntop - 0.15}]
-set xp1 [expr {$xs + 1.02}]
+set xp1 [expr {$xs + 1.16}]
 set xp2 [expr {$xp1 + 1.05}]
 place sg13_lv_nmos $xp1 $ypd w 0.3 l 0.13 {*}$mos topc 0
 place sg13_lv_nmos $xp2 $ypd w 0.3 l 0.13 {*}$mos topc 0
-rect m1 [expr {$xs + 0.385}] [expr {$ntop - 0.23}] [expr {$xp1 - 0.385}] [expr {$ntop - 0.07}]
+rect m1 [expr {$xs + 0.52}] [expr {$ntop - 0.23}] [expr {$xp1 - 0.385}] [expr {$ntop - 0.07}]
 rect m1 [expr {$xp1 + 0.385}] [expr {$ntop - 0.23}] [expr {$xp2 - 0.385}] [expr {$ntop - 0.07}]
 right_strip $xp2 [lindex $vssrail 1] $ypd
 
@@ -334,17 +339,17 @@ rect pc [expr {$xp1 - 0.08}] 7.42 [expr {$xp1 + 0.08}] 7.58
 rect m1 [expr {$xp1 - 0.145}] 6.85 [expr {$xp1 + 0.145}] 7.63
 via via1 $xp1 7.1 0.29 0.5
 
-rect poly [expr {$xs - 0.065}] 6.45 [expr {$xs + 0.065}] 7.0
-rect poly [expr {$xs - 0.065}] 6.45 [expr {$xp2 + 0.065}] 6.65
-rect poly [expr {$xp2 - 0.065}] 6.45 [expr {$xp2 + 0.065}] [expr {$ntop - 0.3}]
+rect poly [expr {$xs - 0.2}] 5.75 [expr {$xs + 0.2}] 6.2
+rect poly [expr {$xs + 0.2}] 5.75 [expr {$xp2 + 0.065}] 5.95
+rect poly [expr {$xp2 - 0.065}] 5.75 [expr {$xp2 + 0.065}] [expr {$ntop - 0.3}]
 
 # restoring stages: x, y1, y2, y3, y4, dout
-# The first stage has 0.4 um gates for its trip matching.
-set stages {{0.45 1.1 0.4} {0.5 1.0 0.13} {0.5 1.0 0.13} {0.5 1.0 0.13} {1.0 2.0 0.13}}
+# The first stage has 0.5 um gates for its trip matching.
+set stages {{0.7 1.8 0.5} {0.5 1.0 0.13} {0.5 1.0 0.13} {0.5 1.0 0.13} {1.0 2.0 0.13}}
 set xstage {}
 set xprev $xs
-set eprev 0.065
-set xr [expr {$xs + 3.25}]
+set eprev 0.2
+set xr [expr {$xs + 3.45}]
 foreach size $stages {
     lassign $size nw pw l
     set e [expr {$l / 2.0}]
@@ -382,12 +387,12 @@ rect m2 [expr {$xb + 0.255}] 9.3 [expr {$xa + 0.255}] 9.5
 
 # dummy branch on gdummy
 set xd [expr {$xa + 2.0}]
-pair $xd 1.2 0
-rect m1 [expr {$xa + 0.385}] [expr {$ymid - 0.13}] [expr {$xd - 0.995}] [expr {$ymid + 0.13}]
-left_down $xd 1.2 5.98
-via via1 [expr {$xd - 0.255}] 6.125
-rect m2 [expr {$xd - 0.355}] 5.4 [expr {$xd - 0.155}] 6.27
-right_strip $xd [expr {$ntop - 0.6}] [lindex $vddrail 0]
+pair $xd 2.0 0 0.4
+rect m1 [expr {$xa + 0.385}] [expr {$ymid - 0.13}] [expr {$xd - 1.13}] [expr {$ymid + 0.13}]
+left_down $xd 2.0 5.98 0.4
+via via1 [expr {$xd - 0.39}] 6.125
+rect m2 [expr {$xd - 0.49}] 5.4 [expr {$xd - 0.29}] 6.27
+right_strip $xd [expr {$ntop - 0.6}] [lindex $vddrail 0] 0.4
 
 # y2 over the P row to the stop switch and the nand
 set x2 [lindex $xstage 1]
@@ -400,14 +405,14 @@ foreach xg [list $xst $xb] {
 }
 
 # istv and launch lines
-rect m2 [expr {$xst - 0.355}] 5.4 [expr {$xd - 0.155}] 5.7
+rect m2 [expr {$xst - 0.355}] 5.4 [expr {$xd - 0.29}] 5.7
 via {via1 via2} [expr {$xs - 0.995}] $ymid 0.29 0.5
 via {via1 via2} [expr {$xa - 0.995}] $ymid 0.29 0.5
 rect m3 [expr {$xs - 1.14}] [expr {$ymid - 0.145}] [expr {$xa - 0.85}] [expr {$ymid + 0.145}]
 
 # code complements
 for {set k 0} {$k < 5} {incr k} {
-    set xc [expr {$xd + 2.5 + 2.0 * $k}]
+    set xc [expr {$xd + 2.3 + 2.0 * $k}]
     pair $xc 0.3 0.3
     left_down $xc 0.3 [lindex $vssrail 1]
     left_up $xc 0.3 [lindex $vddrail 0]

@@ -11,86 +11,86 @@
 
 // Supply, launch, chain and edges
 localparam real WTV_VDDH_V     = 3.3;
-localparam real WTV_T_CQ_NS    = 0.1795;
-localparam real WTV_T_CHAIN_NS = 2.4552;
-localparam real WTV_A_NS       = 0.4025;
+localparam real WTV_T_CQ_NS    = 0.1844;
+localparam real WTV_T_CHAIN_NS = 2.4560;
+localparam real WTV_A_NS       = 0.3929;
 localparam real WTV_RISE_NS    = 1.1404;
 localparam real WTV_FALL_NS    = 0.8892;
 
 // Delay element at trim 16, launch 50 % to dout 50 %
 function automatic real wtv_tvd16_ns(input int code);
   case (code)
-     0: return 3.3371;
-     1: return 3.6477;
-     2: return 3.9559;
-     3: return 4.2568;
-     4: return 4.5733;
-     5: return 4.8787;
-     6: return 5.1830;
-     7: return 5.4797;
-     8: return 5.7958;
-     9: return 6.0994;
-    10: return 6.4052;
-    11: return 6.7006;
-    12: return 7.0134;
-    13: return 7.3140;
-    14: return 7.6169;
-    15: return 7.9101;
-    16: return 8.2259;
-    17: return 8.5277;
-    18: return 8.8313;
-    19: return 9.1248;
-    20: return 9.4377;
-    21: return 9.7366;
-    22: return 10.0379;
-    23: return 10.3294;
-    24: return 10.6411;
-    25: return 10.9393;
-    26: return 11.2427;
-    27: return 11.5335;
-    28: return 11.8442;
-    29: return 12.1400;
-    30: return 12.4414;
-    31: return 12.7300;
+     0: return 3.9450;
+     1: return 4.2574;
+     2: return 4.5672;
+     3: return 4.8703;
+     4: return 5.1896;
+     5: return 5.4982;
+     6: return 5.8049;
+     7: return 6.1048;
+     8: return 6.4245;
+     9: return 6.7315;
+    10: return 7.0407;
+    11: return 7.3394;
+    12: return 7.6556;
+    13: return 7.9597;
+    14: return 8.2659;
+    15: return 8.5621;
+    16: return 8.8826;
+    17: return 9.1872;
+    18: return 9.4940;
+    19: return 9.7909;
+    20: return 10.1075;
+    21: return 10.4097;
+    22: return 10.7144;
+    23: return 11.0087;
+    24: return 11.3246;
+    25: return 11.6260;
+    26: return 11.9327;
+    27: return 12.2265;
+    28: return 12.5412;
+    29: return 12.8401;
+    30: return 13.1448;
+    31: return 13.4361;
     default: return 0.0;
   endcase
 endfunction
 
-// Starving current, the bias current plus 0.6861 uA that no trim sets
+// Starving current, the bias current plus 0.7223 uA that no trim sets
 function automatic real wtv_istv_ua(input int trim);
   case (trim)
-     0: return 19.61696;
-     1: return 19.95009;
-     2: return 20.28308;
-     3: return 20.61592;
-     4: return 20.94863;
-     5: return 21.28120;
-     6: return 21.61363;
-     7: return 21.94591;
-     8: return 22.27805;
-     9: return 22.61005;
-    10: return 22.94190;
-    11: return 23.27360;
-    12: return 23.60516;
-    13: return 23.93658;
-    14: return 24.26784;
-    15: return 24.59895;
-    16: return 24.92991;
-    17: return 25.26073;
-    18: return 25.59138;
-    19: return 25.92189;
-    20: return 26.25223;
-    21: return 26.58243;
-    22: return 26.91246;
-    23: return 27.24233;
-    24: return 27.57205;
-    25: return 27.90160;
-    26: return 28.23099;
-    27: return 28.56021;
-    28: return 28.88927;
-    29: return 29.21816;
-    30: return 29.54688;
-    31: return 29.87543;
+     0: return 19.68071;
+     1: return 20.01458;
+     2: return 20.34832;
+     3: return 20.68194;
+     4: return 21.01543;
+     5: return 21.34879;
+     6: return 21.68202;
+     7: return 22.01513;
+     8: return 22.34811;
+     9: return 22.68095;
+    10: return 23.01367;
+    11: return 23.34626;
+    12: return 23.67872;
+    13: return 24.01105;
+    14: return 24.34324;
+    15: return 24.67530;
+    16: return 25.00723;
+    17: return 25.33902;
+    18: return 25.67068;
+    19: return 26.00220;
+    20: return 26.33359;
+    21: return 26.66484;
+    22: return 26.99595;
+    23: return 27.32692;
+    24: return 27.65775;
+    25: return 27.98843;
+    26: return 28.31898;
+    27: return 28.64938;
+    28: return 28.97963;
+    29: return 29.30974;
+    30: return 29.63970;
+    31: return 29.96952;
     default: return 0.0;
   endcase
 endfunction
@@ -99,13 +99,13 @@ endfunction
 function automatic real wtv_width_ns(input int width);
   case (width)
      0: return 50.755;
-     1: return 57.878;
+     1: return 57.876;
      2: return 67.335;
-     3: return 80.519;
-     4: return 100.214;
+     3: return 80.518;
+     4: return 100.213;
      5: return 132.923;
-     6: return 198.165;
-     7: return 393.442;
+     6: return 198.164;
+     7: return 393.441;
     default: return 0.0;
   endcase
 endfunction
