@@ -122,6 +122,19 @@ crossings: cosim extracted
 	  done; \
 	done
 
+# Firing memory at 100 ns and 1 us spacing at every corner, outside CI,
+# which holds 100 ns alone
+.PHONY: history
+
+HISTORY_OUT := build/history
+
+history: extracted
+	@rm -rf $(HISTORY_OUT)
+	@status=0; \
+	$(SIGNOFF) sim -j 3 --out $(HISTORY_OUT) $(CONFIG) history --corner tt,slow,fast \
+	  --at spacing=100n,1u > $(HISTORY_OUT).txt 2>&1 || status=1; \
+	cat $(HISTORY_OUT).txt; exit $$status
+
 # Code-0 latency over the mismatch samples with every block's mismatch on,
 # then one block at a time, outside CI. The netlists are copied first and
 # every variant is made from the copies, so a rebuild of build/ during the

@@ -223,10 +223,18 @@ machine full.
      - 20 samples at tt
      - ``make crossings`` at commit d7e0a27
    * - trim
-     - 127 to 170 (mean 156)
+     - 108 to 147 (mean 120) a sample, 52 to 61 a drift run
      - 160
      - 60 samples and 12 drift runs
-     - the CI run below, ngspice CPU of each of its 72 runs
+     - the CI run below, ngspice CPU of each of its 72 runs (7,899 s in
+       all, against 11,500 s before the sweep was kept to samples and the
+       inner codes ended at dout)
+   * - history
+     - 41 to 47 at 100 ns; about 190 at 1 us
+     - 60
+     - 3 (100 ns); 1 us in ``make history``
+     - ``make crossings`` at commit 9f9bab3; ``signoff sim`` of the 1 us
+       run at tt
    * - edge
      - 4.3 to 5.2
      - 60
@@ -255,13 +263,12 @@ machine full.
      - 3, in ``signoff/core.toml``, and 3 more for a planted fault
      - ``signoff sim signoff/core.toml vernier --corner tt``
    * - model
-     - 375 to 384 (ngspice), 3.1 to 3.3 (Icarus array)
+     - 461 to 478 (ngspice), 2.9 to 3.0 (Icarus array)
      - 480
      - 3, and 3 more for a planted fault; the block runs at tt once more
        before the sign-off run (``make params``)
      - the CI run below, the bench's own ``spice_cpu_s`` and
-       ``array_cpu_s``; its three sessions run side by side, so a run took
-       263 to 276 s of wall time beside the other benches
+       ``array_cpu_s``; its three sessions run side by side
    * - rtl
      - 2
      -
@@ -300,17 +307,22 @@ to 40.0 s on the schematic. No figure moved by more than 0.0006 LSB
 decimals. A 40 ps step was tried and dropped: it moved ``t0_ns`` by 3 ps.
 
 The whole ``.ci/run`` of a clean clone with an empty home folder and a copy
-of the shared folder beside it, at commit 50d6c85, took 2,298 s (38 min
-18 s) on eight cores against a budget of 40 min, and ended SIGNOFF PASS for
-both ``signoff/core.toml`` and ``signoff/channel.toml``. The build, the
-tests and the core's configuration with its two planted faults took 225 s,
-while the model's tt parameters and the stock flow were made beside it.
-The channel's spec check then took 1,848 s and its two planted faults
-224 s. The trim bench fills the eight cores for most of the spec check;
-the model bench runs its three sessions side by side once the trim runs
-have started, and the flow bench only reads the routed design. The run
-before it, at commit 5c29ed4, which still ran the flow inside its bench
-and the bit-4 fault on the channel bench, took 2,416 s and gave the same
-``spec/values.csv``. The run after it, at commit 96c9ae6 (documents and a
-comment in the model since), took 2,275 s, ended SIGNOFF PASS for both
-configurations and gave the same ``spec/values.csv`` again.
+of the shared folder beside it, at commit 9f9bab3, took 2,302 s (38 min
+22 s) on eight cores and 14,563 CPU s (GNU time, user and system), and
+ended SIGNOFF PASS for both ``signoff/core.toml`` and
+``signoff/channel.toml``. ``make crossings`` ran beside it on two cores for
+the first 21 minutes. That is over the budget of 12,000 CPU s and 35 min,
+and over the 13,500 CPU s in which a two-core machine finishes inside CI's
+120 min. The trim bench took 7,899 s of it, the model bench about 2,900 s
+(three corners and three more for its planted fault) and its parameter
+run at tt about 250 s, and the 1 us history run at tt about 190 s, which
+has since moved to ``make history``. @CI3@
+
+Besides ``signoff``, ``make test`` runs two checks of the project's own on
+the drawn core: ``make antenna``, the kit's antenna deck on both cells,
+which fails on a violation or on a report that is missing or cannot be
+read (``tcl/klayout.tcl``), and ``make density``, which prints each metal
+layer's density and gates nothing. Together they take about 25 CPU s. The
+mismatch budget of the code-0 latency (``make matching``, about 9,200 CPU
+s) and the firing memory at both spacings at every corner (``make
+history``) are make targets outside CI, recorded in the datasheet.

@@ -81,9 +81,9 @@ differences:
 The results below come from one run of ``make crossings``, with the drawn
 core from its extraction with parallel units merged and the other blocks
 from their schematics (transistors with junction areas and estimated wire
-loads, the logic as RTL through d_cosim), at commit d0ad53a, which has the
-delay element that hands its current back at the trip and its first
-restoring stage sized for matching. A limit is the specification's unless
+loads, the logic as RTL through d_cosim), at commit 9f9bab3, which has the
+delay element that hands its current back at the trip, with its steering
+pair and first restoring stage sized for matching. A limit is the specification's unless
 the row is marked as the project's own. Every row was met.
 
 .. list-table::
@@ -167,79 +167,79 @@ the row is marked as the project's own. Every row was met.
      - met
    * - iq
      - slow_fast_passives
-     - 47.9 uA
+     - 48.0 uA
      - 150 uA (stated at typical)
      - met
    * - iq
      - fast_slow_passives
-     - 47.7 uA
+     - 47.8 uA
      - 150 uA (stated at typical)
      - met
    * - trim
      - slow_cold
-     - span error 0.011 LSB (0.42 before trim, code 17), DNL 0.050 LSB, monotonic, drift -5.1 %
+     - span error 0.033 LSB (0.87 before trim, code 18), DNL 0.043 LSB, monotonic, drift -5.0 %
      - 0.5 LSB, 0.5 LSB, monotonic, 10 %
      - met
    * - trim
      - fast_hot_low
-     - span error 0.090 LSB (2.42 before trim, code 10), DNL 0.051 LSB, monotonic, drift -4.9 %
+     - span error 0.169 LSB (2.23 before trim, code 11), DNL 0.051 LSB, monotonic, drift -5.1 %
      - as above
      - met
    * - trim
      - slow_fast_passives
-     - span error 0.225 LSB (3.05 before trim, code 8), DNL 0.053 LSB, monotonic, drift -4.2 %
+     - span error 0.173 LSB (2.69 before trim, code 9), DNL 0.051 LSB, monotonic, drift -4.3 %
      - as above
      - met
    * - trim
      - fast_slow_passives
-     - span error 0.075 LSB (1.17 before trim, code 19), DNL 0.045 LSB, monotonic, drift 4.6 %
+     - span error 0.134 LSB (1.39 before trim, code 19), DNL 0.044 LSB, monotonic, drift 4.8 %
      - as above
      - met
    * - latency
      - slow_cold
-     - 6.19 ns
+     - 6.69 ns
      - 12 ns (own, the channel bench's T0 bound)
      - met
    * - latency
      - fast_hot_low
-     - 6.12 ns
+     - 6.73 ns
      - 12 ns
      - met
    * - latency
      - slow_fast_passives
-     - 7.18 ns
+     - 7.72 ns
      - 12 ns
      - met
    * - latency
      - fast_slow_passives
-     - 5.43 ns
+     - 6.12 ns
      - 12 ns
      - met
    * - history
      - slow_cold
-     - 0.0088 LSB at 100 ns
+     - 0.0108 LSB at 100 ns
      - 0.05 LSB (own)
      - met
    * - history
      - fast_hot_low
-     - 0.0113 LSB
+     - 0.0168 LSB
      - 0.05 LSB
      - met
    * - history
      - slow_fast_passives
-     - 0.0118 LSB
+     - 0.0092 LSB
      - 0.05 LSB
      - met
    * - history
      - fast_slow_passives
-     - 0.0109 LSB
+     - 0.0114 LSB
      - 0.05 LSB
      - met
 
 The trim drift at the crossings is taken at the crossing's own temperature
 and supplies with the trim held from 27 C, 1.2 V and 3.3 V of the same
 process and passives. The untrimmed span stays within 3.1 LSB of 9.6875 ns
-at every crossing, so the trim code (8 to 19) never comes near a clamp. The release
+at every crossing, so the trim code (9 to 19) never comes near a clamp. The release
 of the power-on reset is highest with slow devices and fast passives, where
 rhigh is smallest (0.918 V, 122 mV under its bound). Slow devices at 0 C
 with fast passives, which is neither a corner nor a crossing, released at
@@ -250,8 +250,8 @@ sized, 68 mV under the bound.
 ===========
 
 The CPU time of each run, from ``build/crossings/cpu.txt`` of the same run,
-is listed below. The whole target took 1,664 CPU s and 24 min on two
-cores a bench, beside a ``make matching`` run on four.
+is listed below. The whole target took 1,666 CPU s and 28 min on two
+cores a bench, beside a ``.ci/run`` of the same commit on eight.
 
 .. list-table::
    :header-rows: 1
@@ -260,16 +260,16 @@ cores a bench, beside a ``make matching`` run on four.
    * - Bench
      - CPU time a run (s)
    * - edge
-     - 4.9 to 5.5
+     - 4.6 to 5.2
    * - powerup
-     - 27.7 to 30.4
+     - 26.1 to 33.9
    * - por (20 samples)
-     - 123.5 to 131.9
+     - 106.5 to 128.7
    * - iq
-     - 55.0 to 59.5
+     - 47.0 to 55.2
    * - trim (32-code sweep)
-     - 107.6 to 120.4
+     - 115.4 to 134.9
    * - latency
-     - 35.0 to 38.9
+     - 35.5 to 40.5
    * - history (100 ns)
-     - 42.1 to 47.5
+     - 43.3 to 45.8

@@ -137,7 +137,7 @@ the loaded count fires with the new code.
 =============================
 
 The figures below come from one ``.ci/run`` of a clean clone at commit
-50d6c85, which ran ``signoff run signoff/core.toml`` (SIGNOFF PASS) and
+9f9bab3, which ran ``signoff run signoff/core.toml`` (SIGNOFF PASS) and
 ``signoff run signoff/channel.toml`` (SIGNOFF PASS). The corners are tt
 (27 C, vdda 1.2 V, vddh 3.3 V), slow (ss, 85 C, 1.14 V, 3.0 V, wcs
 passives) and fast (ff, 0 C, 1.26 V, 3.6 V, bcs passives). Trim, DNL and
@@ -167,15 +167,15 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
      - extracted core
    * - Span error after trim, LSB (trim)
      - 0.5
+     - 0.25
      - 0.20
-     - 0.19
-     - 0.22
+     - 0.23
      - extracted core
    * - Vernier DNL with trim, LSB (trim)
      - 0.5, stretch 0.25
-     - 0.099
+     - 0.102
      - 0.094
-     - 0.108
+     - 0.119
      - extracted core
    * - Monotonic with trim (trim)
      - yes
@@ -185,9 +185,9 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
      - extracted core
    * - Span drift with the trim held, % (trim)
      - -10 to 10
-     - -5.8 to 6.9
-     - -4.7 to 6.2
-     - -6.1 to 6.9
+     - -4.8 to 4.5
+     - -5.0 to 4.6
+     - -5.1 to 4.8
      - extracted core
    * - Output rise 10-90 % into 2.5 pF, ns (edge)
      - 3
@@ -209,9 +209,9 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
      - extracted core
    * - Model against the whole channel, LSB (model)
      - 0.25
-     - 0.092
-     - 0.134
-     - 0.078
+     - 0.130
+     - 0.151
+     - 0.120
      - model against extracted core
    * - Array channels that misfire, of 256 (model)
      - 0, own
@@ -219,6 +219,12 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
      - 0
      - 0
      - model
+   * - Firing memory at 100 ns, LSB (history)
+     - 0.05, own
+     - 0.013
+     - 0.020
+     - 0.017
+     - extracted core
    * - Output peak while the supplies ramp, V (powerup)
      - 0.3
      - 0.0075
@@ -246,12 +252,12 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
    * - Core DNL at trim 16, LSB (vernier, core.toml)
      - 0.5
      - 0.048
-     - 0.048
-     - 0.048
+     - 0.046
+     - 0.049
      - extracted core, no mismatch
    * - Code-0 latency sigma over 20 samples, ps (latency)
      - stretch 50
-     - 64.1, missed
+     - 40.9
      - 
      - 
      - extracted core
@@ -280,57 +286,57 @@ The same run gave the following figures, which no row holds.
      - fast
      - From
    * - T0, clock edge to out at code 0, trim 16, ns (channel)
-     - 5.66
-     - 6.92
-     - 5.09
+     - 6.58
+     - 7.70
+     - 6.12
      - extracted core
    * - Code-0 latency over 20 samples, ns (latency)
-     - 5.53 to 5.76
+     - 6.53 to 6.69
      - 
      - 
      - extracted core
    * - Span error at trim 16 before the trim, LSB (trim)
-     - 0.14 to 2.04
-     - 0.07 to 1.71
-     - 1.82 to 3.53
+     - 0.01 to 1.28
+     - 0.05 to 1.76
+     - 1.57 to 2.75
      - extracted core
    * - Trim code (trim)
-     - 11 to 16
-     - 15 to 20
-     - 8 to 12
+     - 13 to 16
+     - 16 to 20
+     - 9 to 13
      - extracted core
    * - Wrap step with the trim from 27 C, LSB (trim)
-     - 0.81 to 1.20
-     - 2.02 to 2.41
-     - -0.68 to -0.23
+     - 0.78 to 1.25
+     - 2.13 to 2.52
+     - -0.68 to -0.21
      - extracted core
    * - Restoring edge at code 31, 10-90 %, ns (trim)
      - 0.046 to 0.050
-     - 0.058 to 0.063
+     - 0.057 to 0.062
      - 0.037 to 0.040
      - extracted core
    * - Launch high after the trip at code 31, trim 16, ns (trim)
-     - 17.2 to 18.1
-     - 16.9 to 17.8
-     - 17.2 to 18.0
+     - 16.3 to 16.9
+     - 16.3 to 16.9
+     - 16.2 to 16.7
      - extracted core
    * - Core span at trim 16, ns (vernier)
-     - 9.275
-     - 9.427
-     - 9.204
+     - 9.488
+     - 9.522
+     - 9.418
      - extracted core, no mismatch
    * - Lag of a plate behind the timing node at the trip (Ron x Cu), ps (vernier)
-     - 41
-     - 72
-     - 22
+     - 40
+     - 76
+     - 21
      - extracted core, no mismatch
    * - Launch flop clock to Q, ns (model)
-     - 0.175
-     - 0.242
-     - 0.130
+     - 0.184
+     - 0.254
+     - 0.136
      - kit cell netlist
    * - dout to out, ns (model)
-     - 2.455
+     - 2.456
      - 3.537
      - 1.858
      - schematic
@@ -344,6 +350,140 @@ The one-shot width no longer moves with the code. The history bench at tt,
 100 ns apart, gives the width at code 31 within 0.1 % of the width at code
 0 (``width_code_pct``), where the delay element before its current was
 handed back at the trip gave 6.1 % (failure note 28).
+
+Matching between channels
+-------------------------
+
+A die is always trimmed, so the spread that smears a focus is the
+channel-to-channel spread of the firing time after trim, at every code. The
+table gives its standard deviation over the 20 mismatch samples of each
+corner at codes 0, 16 and 31, from the delays of the trim bench in the same
+run (extracted core, parallel units merged; ``make plots`` prints the
+table). That
+bench launches the delay element directly, so the launch flop and the clock
+path are not in these figures. The latency bench's whole channel, at trim
+16 from the clock edge, is given beside it. At code 31 the trim's
+quantisation (steps of 0.36 to 0.55 LSB, about 0.13 LSB of sigma) adds about
+as much as the mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Sigma of the firing time, ps
+     - code 0
+     - code 16
+     - code 31
+     - whole channel, code 0, trim 16
+   * - tt
+     - 31.3
+     - 49.1
+     - 68.6
+     - 40.9 (latency)
+   * - slow
+     - 25.1
+     - 37.8
+     - 52.5
+     -
+   * - fast
+     - 26.9
+     - 46.4
+     - 66.1
+     -
+
+The budget of the code-0 spread by block comes from ``make matching``
+(``bench/matching.toml``, ``tcl/matching.tcl``): the latency bench's 20
+samples at tt with the kit's mismatch on every block, then on one block at
+a time with ``mm_ok=0`` on every other device. The kit draws a device's
+width and length error once per instance and does not scale it by m, so a
+merged group carries one unit's width error over the whole group. The
+budget therefore runs ``wtv_bias`` both merged, as sign-off does, and from
+Magic's unmerged extraction, in which every drawn unit draws its own, which
+is the faithful statistic. With 20 samples a sigma has a relative standard
+error of about 16 %, and a run with some blocks switched off draws other
+samples than the run with all on, so only the statistics compare.
+
+The table gives the sigma of the code-0 latency by block for three states
+of the delay element: the one of commit 7ad288f, the first matching
+attempt (commit d0ad53a: the firing memory removed, the first restoring
+stage at 0.45/0.4 and 1.1/0.4 um) and the second (commit 9f9bab3, the one
+of this datasheet: the steering pair at 2.0/0.4 um and the first stage at
+0.7/0.5 and 1.8/0.5 um). Each column is one ``make matching`` run on that
+commit's netlists, 20 samples at tt, extracted core, the other blocks from
+their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 14 14 14
+
+   * - Mismatch on (view of ``wtv_bias``)
+     - 
+     - 7ad288f, ps
+     - d0ad53a, ps
+     - 9f9bab3, ps
+   * - every block
+     - merged
+     - 64.1
+     - 42.6
+     - 40.9
+   * - every block
+     - unmerged
+     - 53.7
+     - 43.7
+     - 29.1
+   * - launch flop
+     - 
+     - 2.1
+     - 1.9
+     - 2.1
+   * - ``wtv_bias``
+     - merged
+     - 35.2
+     - 37.5
+     - 45.7
+   * - ``wtv_bias``
+     - unmerged
+     - 18.0
+     - 19.1
+     - 23.3
+   * - ``wtv_vdelay``
+     - 
+     - 60.1
+     - 47.4
+     - 24.3
+   * - ``wtv_oneshot``
+     - 
+     - 3.3
+     - 3.3
+     - 3.2
+   * - ``wtv_lshv``
+     - 
+     - 8.7
+     - 8.7
+     - 8.7
+   * - ``wtv_driver``
+     - 
+     - 4.6
+     - 4.6
+     - 4.6
+
+Runs with the mismatch of one group of the delay element's devices on at a
+time (the same bench and samples, commit d0ad53a) put 22.1 ps on the first
+restoring stage, 30.1 ps on the steering pair, its dummy, the NAND and the
+precharge, and 0.02 ps on the MIM units, which no code-0 firing engages. A
+Vth offset between the steering device and its dummy moves the common
+source at the hand-over, and that charge comes off the timing node, which
+is why the second attempt drew both at 2.0/0.4 um. With the steering pair and first stage sized for matching, the delay
+element alone gives 24.3 ps against 60.1 ps at commit 7ad288f, and the
+faithful figure with every block on is 29.1 ps, inside the goal of 30 ps
+(run of 2026-12-21, 9,388 CPU s). With ``wtv_bias`` merged, as sign-off
+simulates it, the same samples give 40.9 ps, because the merged reference
+and base groups each carry one unit's width error over 30 and 56 units:
+the bias alone gives 45.7 ps merged against 23.3 ps unmerged. The level
+shifter (8.7 ps), the driver (4.6 ps), the one-shot (3.2 ps) and the
+launch flop (2.1 ps) stay under 11 ps together. The root-sum-square of the
+blocks lies 21 to 29 % above the run with every block on, inside what 20
+samples can resolve.
 
 5. Timing
 =========
@@ -375,25 +515,25 @@ the counter period is exact.
      - slow
      - fast
    * - Trim of the law
-     - 13
      - 14
-     - 12
+     - 15
+     - 14
    * - T0, ns
-     - 5.780
-     - 6.996
-     - 5.261
+     - 6.682
+     - 7.744
+     - 6.231
    * - Span, code 0 to 31, ns
-     - 9.664
-     - 9.682
-     - 9.728
+     - 9.750
+     - 9.653
+     - 9.676
    * - Wrap step, LSB
-     - 1.075
-     - 1.018
-     - 0.870
+     - 0.800
+     - 1.110
+     - 1.037
    * - Deviation from T0 + N x 10 ns + code x 312.5 ps, LSB
-     - -0.075 to 0.102
-     - -0.018 to 0.150
-     - 0.000 to 0.192
+     - 0.000 to 0.259
+     - -0.110 to 0.083
+     - -0.037 to 0.090
 
 .. image:: delay_law.png
 
@@ -502,8 +642,7 @@ those of the nominal circuit at the corner.
 The model bench compares the model with the whole channel on 36 cases at
 each corner, in the ``.ci/run`` of section 4. The largest difference lies
 at code 31 and trim 0 at every corner, where the trim law is furthest from
-its calibration points. At trim 16 the model agrees within 0.011 LSB at
-every code and corner.
+its calibration points.
 
 .. list-table::
    :header-rows: 1
@@ -514,29 +653,29 @@ every code and corner.
      - slow
      - fast
    * - Largest difference from the whole channel, LSB (code, trim)
-     - 0.092 (31, 0)
-     - 0.134 (31, 0)
-     - 0.078 (31, 0)
+     - 0.130 (31, 0)
+     - 0.151 (31, 0)
+     - 0.120 (31, 0)
    * - Starving current offset, uA
-     - 0.569
-     - 0.840
-     - 0.447
+     - 0.722
+     - 0.820
+     - 0.667
    * - Fixed part a of the delay, ns
-     - 0.284
-     - 0.444
-     - 0.141
+     - 0.393
+     - 0.579
+     - 0.255
    * - 256-channel array: misfires, largest error
      - 0, 0.5 ps
      - 0, 0.5 ps
      - 0, 0.5 ps
    * - ngspice CPU of the bench, s (budget 480)
-     - 394
-     - 392
-     - 395
+     - 475
+     - 461
+     - 478
    * - Icarus CPU of the array, s
-     - 3.6
-     - 4.0
-     - 3.8
+     - 2.9
+     - 3.0
+     - 3.0
 
 The array places a 16 x 16 array at 300 um pitch under a focus 3 mm and
 -2 mm off axis at 20 mm depth (sound at 1540 m/s). Each element's
@@ -597,19 +736,21 @@ use the flow's one nominal extraction.
 9. Open items
 =============
 
-The open items are listed in ``signoff/pending``, which CI prints.
+The open items are listed in ``signoff/pending``, which CI prints. Every
+row of the specification is met, the stretch rows included. The items
+still open are the project's own:
 
-* The stretch row sigma_code0 is missed: 64.1 ps against 50 ps over 20
-  samples at tt. The drawn timing node carries 42 fF of fixed wire, so more
-  of the code-0 delay follows the mismatch of the bias mirror. It gates
-  nothing.
+* The layout repairs of ``doc/layout.rst``: units of their own with vss
+  between them, a 32nd unit on its own switch pin, antenna diodes where
+  the code lines enter, active and poly fill blocked under the array, a
+  density pattern inside the cell, multi-cut frame ties and pins at the
+  cell edges.
 
 The crossings of the specification's ranges (``make crossings``, outside
-CI) were run at commit d7e0a27, and every row was met there
+CI) were run at commit 9f9bab3, and every row was met there
 (``doc/crossings.rst``). The following are not covered by a row:
 
-* The one-shot width in the whole channel moves with the code by about 6 %
-  (section 4), and the model's width table, from the one-shot's own runs,
-  lies within 0.3 ns of the code-31 firings. No row judges the width.
+* The firing memory at 1 us spacing runs in ``make history``, at every
+  corner, outside CI.
 * The model holds no mismatch, and its slow and fast parameters are left
   in the run folders rather than committed.

@@ -204,8 +204,8 @@ or run that covers it.
        restoring stage has switched (xmstop under the steering device,
        the dummy gated by the NAND of launch and y2), and a pull-down
        gated by y3 and launch finishes the timing node.
-     - ``history`` bench, rows history (100 ns, every corner) and
-       history_long (1 us, tt); failure note 28
+     - ``history`` bench, row history (100 ns, every corner); ``make
+       history`` (100 ns and 1 us, every corner); failure note 28
    * - 20
      - Nothing controlled metal fill over the switched MIM array. Metal1
        to Metal4 lay at 0 to 11 % over it with no fill-blocking shape, so

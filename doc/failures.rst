@@ -294,7 +294,8 @@ closes a loop of positive feedback through the first three stages, so the
 node never rests near the trip with the stages half on. On the same bench
 the history is now 0.006 LSB at 100 ns and 0.004 LSB at 1 us, the mirror
 gate moves by 0.013 mV, and the width moves by 0.1 % with the code. The
-rows history and history_long hold it.
+row history holds it at 100 ns at every corner, and ``make history``
+runs 100 ns and 1 us at every corner.
 
 29. A list of signed numbers read as one sum
 ============================================

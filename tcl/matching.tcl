@@ -6,6 +6,9 @@
 #        tclsh tcl/matching.tcl defines CONFIGURATION
 #        tclsh tcl/matching.tcl table OUT SAMPLES
 
+source [file join [file dirname [file normalize [info script]]] plots.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval matching {
     namespace export switched subcircuit samples statistics worst rss cpu \
         configuration defines prepare table
@@ -56,21 +59,11 @@ namespace eval matching {
 proc matching::switched {text} {
     variable devices
 
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp {^\+(.*)$} $line -> rest]} {
-            if {[llength $lines] == 0 || [lindex $lines end 2]} {
-                error "line $number continues no element"
-            }
-            lset lines end 1 "[lindex $lines end 1] $rest"
-        } else {
-            set trimmed [string trim $line]
-            set plain [expr {$trimmed eq "" || [string index $trimmed 0] eq "*"}]
-            lappend lines [list $number $line $plain]
-        }
-    }
+    set lines [lmap entry [spice::lines $text] {
+        lassign $entry number line
+        set trimmed [string trim $line]
+        list $number $line [expr {$trimmed eq "" || [string index $trimmed 0] eq "*"}]
+    }]
 
     set defined {}
     foreach entry $lines {
@@ -176,41 +169,6 @@ proc matching::subcircuit {text name} {
 # Figures
 # ----------------------------------------------------------------------------
 
-# Fields of one CSV line, with quoted fields
-proc matching::Fields {line number} {
-    set fields {}
-    set field ""
-    set quoted 0
-    set length [string length $line]
-    for {set index 0} {$index < $length} {incr index} {
-        set character [string index $line $index]
-        if {$quoted} {
-            if {$character eq "\""} {
-                if {[string index $line [expr {$index + 1}]] eq "\""} {
-                    append field "\""
-                    incr index
-                } else {
-                    set quoted 0
-                }
-            } else {
-                append field $character
-            }
-        } elseif {$character eq "\""} {
-            set quoted 1
-        } elseif {$character eq ","} {
-            lappend fields $field
-            set field ""
-        } else {
-            append field $character
-        }
-    }
-    if {$quoted} {
-        error "values line $number, '$line': a quote is not closed"
-    }
-    lappend fields $field
-    return $fields
-}
-
 # Values of a row over samples 1 to count, from signoff's spec/values.csv
 proc matching::samples {text row count} {
     set lines [split [string trimright $text \n] \n]
@@ -221,7 +179,7 @@ proc matching::samples {text row count} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [Fields $line $number]
+        set fields [plots::CsvFields values $number $line]
         if {[llength $fields] != 5} {
             error "values line $number, '$line': [llength $fields] fields, 5 expected"
         }

@@ -97,18 +97,8 @@ proc merge::netlist {text} {
     variable mosModel
 
     # continuation lines joined
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp {^\+(.*)$} $line -> rest]} {
-            if {[llength $lines] == 0} {
-                error "merge: line $number continues nothing"
-            }
-            lset lines end 1 "[lindex $lines end 1] $rest"
-        } else {
-            lappend lines [list $number $line]
-        }
+    if {[catch {spice::lines $text} lines]} {
+        error "merge: $lines"
     }
 
     set output {}

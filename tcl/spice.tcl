@@ -4,7 +4,28 @@
 
 namespace eval spice {
     variable buffered
-    namespace export number conditions header_value bench spiceinit open command send receive ready transient start finish cpu close
+    namespace export number lines conditions header_value bench spiceinit open command send receive ready transient start finish cpu close
+}
+
+# Lines of a netlist with continuation lines ("+ ...") joined to the line
+# they continue, each as {number text} with the number of its first line.
+# A continuation of nothing, or of a comment or blank line, is refused.
+proc spice::lines {text} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\+(.*)$} $line -> rest]} {
+            set last [string trim [lindex $lines end 1]]
+            if {[llength $lines] == 0 || $last eq "" || [string index $last 0] eq "*"} {
+                error "line $number continues no element"
+            }
+            lset lines end 1 "[lindex $lines end 1] $rest"
+        } else {
+            lappend lines [list $number $line]
+        }
+    }
+    return $lines
 }
 
 # SPICE number with an optional scale (f p n u m k meg g t) and an optional

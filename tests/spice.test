@@ -43,6 +43,18 @@ test spice-0.3 {garbled numbers give nothing} -body {
 # ----------------------------------------------------------------------------
 # Header conditions
 # ----------------------------------------------------------------------------
+test spice-0.4 {continuation lines join the element they continue} -body {
+    spice::lines "* title\nxm1 a b\n+ c d w=1u\n+ l=2u\n\nr1 a 0 1k"
+} -result {{1 {* title}} {2 {xm1 a b  c d w=1u  l=2u}} {5 {}} {6 {r1 a 0 1k}}}
+
+test spice-0.5 {a continuation of nothing is refused} -body {
+    spice::lines "+ l=2u\nr1 a 0 1k"
+} -returnCodes error -result {line 1 continues no element}
+
+test spice-0.6 {a continuation of a comment is refused} -body {
+    spice::lines "r1 a 0 1k\n* note\n+ l=2u"
+} -returnCodes error -result {line 3 continues no element}
+
 test spice-1.1 {values read from the header} -body {
     list [spice::header_value $header temp] [spice::header_value $header vdd] \
         [spice::header_value $header vddh]

@@ -42,7 +42,7 @@ the capacitors, so the trim leaves the vernier linearity alone.
 ## 2. Results
 
 Every figure below comes from one `.ci/run` of a clean clone at commit
-50d6c85 (2,298 s on 8 cores), which ran `signoff run signoff/core.toml` and
+9f9bab3 (2,302 s on 8 cores), which ran `signoff run signoff/core.toml` and
 `signoff run signoff/channel.toml`, both ending SIGNOFF PASS, unless the
 text names another run. The column "from" says what was simulated.
 "Extracted core" means `wtv_bias` and `wtv_vdelay` from Magic's extraction
@@ -55,63 +55,71 @@ that the model bench made at the same corner. The corners are tt (27 C,
 0 C, 1.26 V, 3.6 V, bcs passives). Trim figures span 20 mismatch samples a
 corner, and drift spans four runs a corner at 0 and 85 C with 1.14 and
 1.26 V. The datasheet, `doc/datasheet.rst`, gives these and the timing,
-trim, model and layout in full, with its plots.
+trim, matching, model and layout in full, with its plots.
 
 | figure (bench) | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
 | misfires (channel) | 0 | 0 | 0 | 0 | extracted core, parallel units merged | met |
-| span error after trim, LSB (trim) | 0.5 | 0.20 | 0.19 | 0.22 | extracted core, parallel units merged | met |
-| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.099 | 0.094 | 0.108 | extracted core, parallel units merged | met |
+| span error after trim, LSB (trim) | 0.5 | 0.25 | 0.20 | 0.23 | extracted core, parallel units merged | met |
+| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.102 | 0.094 | 0.119 | extracted core, parallel units merged | met |
 | monotonic (trim) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
-| span drift, % (trim) | -10 to 10 | -5.8 to 6.9 | -4.7 to 6.2 | -6.1 to 6.9 | extracted core, parallel units merged | met |
-| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 2.04 | 1.71 | 3.53 | extracted core, parallel units merged | met |
-| trim code (trim) | below 31 | 11 to 16 | 15 to 20 | 8 to 12 | extracted core, parallel units merged | met |
-| core DNL at trim 16, LSB (vernier, `core.toml`) | 0.5 | 0.048 | 0.048 | 0.048 | extracted core, parallel units merged, no mismatch | met |
+| span drift, % (trim) | -10 to 10 | -4.8 to 4.5 | -5.0 to 4.6 | -5.1 to 4.8 | extracted core, parallel units merged | met |
+| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 1.28 | 1.76 | 2.75 | extracted core, parallel units merged | met |
+| trim code (trim) | below 31 | 13 to 16 | 16 to 20 | 9 to 13 | extracted core, parallel units merged | met |
+| core DNL at trim 16, LSB (vernier, `core.toml`) | 0.5 | 0.048 | 0.046 | 0.049 | extracted core, parallel units merged, no mismatch | met |
 | core DRC errors, LVS (`core.toml`) | 0, match | 0, match | | | drawn core | met |
+| antenna violations, both cells (`make antenna`) | 0, own check | 0 | | | drawn core | met |
 | output rise 10-90 %, ns (edge) | 3 | 1.14 | 1.67 | 0.84 | schematic | met |
 | output fall 90-10 %, ns (edge) | 3 | 0.89 | 1.19 | 0.73 | schematic | met |
 | analog core idle current at code 31, uA (iq) | 150 | 47.7 | | | extracted core, parallel units merged | met |
-| model against the whole channel, LSB (model) | 0.25 | 0.092 | 0.134 | 0.078 | model against the extracted core, parallel units merged | met |
+| model against the whole channel, LSB (model) | 0.25 | 0.130 | 0.151 | 0.120 | model against the extracted core, parallel units merged | met |
 | 256-channel focal law, misfiring channels (model) | 0, own row | 0 | 0 | 0 | model | met |
+| firing memory at 100 ns, LSB (history) | 0.05, own row | 0.013 | 0.020 | 0.017 | extracted core, parallel units merged | met |
 | output peak during power-up, V (powerup) | 0.3 | 0.0075 | 0.0081 | 0.0068 | extracted core, parallel units merged | met |
 | first launch after power-up fires (powerup) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
 | power-on reset release, V (por, 20 samples at 0 and 85 C) | 1.04, own row | 0.684 to 0.799 | 0.779 to 0.887 | 0.595 to 0.720 | schematic | met |
 | power-on reset reassert, V (por, 20 samples at 0 and 85 C) | above 0.4, own row | 0.612 to 0.735 | 0.705 to 0.824 | 0.529 to 0.655 | schematic | met |
-| code-0 latency sigma, ps (latency, 20 samples) | stretch 50 | 64.1 | | | extracted core, parallel units merged | missed (stretch) |
+| code-0 latency sigma, ps (latency, 20 samples) | stretch 50 | 40.9 | | | extracted core, parallel units merged | met (stretch) |
 | logic testbench failures, reset unknown bits (rtl) | 0, 0 | 0, 0 | | | RTL inside the model | met |
 | router markers (flow) | 0 | 0 | | | routed logic | met |
 | worst setup and hold slack at slow and fast, 5 % derate, ns (flow) | 0, 0 | 5.001, 0.109 | | | routed logic | met |
 
-The code-0 latency sigma is 64.1 ps against 47.6 ps on the first cut's
-schematic. The part of the code-0 delay that the starving current sets grew
-with the drawn fixed load on the timing node (42 fF of wire), and the
-reference of the mirror shrank from 36 to 30 units. The stretch row gates
-nothing and is listed in `signoff/pending`.
+The code-0 latency sigma is 40.9 ps against 64.1 ps before the delay
+element handed its current back at the trip and sized its first restoring
+stage and steering pair for matching. Sign-off simulates `wtv_bias` with
+its parallel units merged, so each merged group carries one unit's width
+error over the whole group. With its drawn units kept as units, the
+faithful statistic, the same 20 samples give 29.1 ps (`make matching` on
+the same netlists, datasheet section 4), inside the project's goal of
+30 ps. The same run ran the firing memory at 1 us at tt (0.0073 LSB), a
+row that has since moved to `make history`.
 
 The same runs gave these datasheet figures, with no row of their own.
 
 | figure | tt | slow | fast | from |
 |---|---|---|---|---|
-| T0, clock edge to output at code 0, ns (channel) | 5.66 | 6.92 | 5.09 | extracted core, parallel units merged |
-| code-0 latency over 20 samples, ns (latency) | 5.53 to 5.76 | | | extracted core, parallel units merged |
-| delay element and chain at code 0, launch to output, ns (trim) | 5.43 to 5.58 | 6.39 to 6.56 | 5.11 to 5.27 | extracted core, parallel units merged |
-| restoring edge at code 31, 10-90 %, ns (trim) | 0.050 | 0.063 | 0.040 | extracted core, parallel units merged |
-| launch high after the trip at code 31, trim 16, ns (trim) | 17.2 | 16.9 | 17.2 | extracted core, parallel units merged |
-| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.81 to 1.20 | 2.02 to 2.41 | -0.68 to -0.23 | extracted core, parallel units merged |
-| core span at trim 16, ns (vernier) | 9.275 | 9.427 | 9.204 | extracted core, parallel units merged |
-| Ron x Cu, lag of a plate behind the timing node at the trip, ps (vernier) | 41 | 72 | 22 | extracted core, parallel units merged |
-| model clock to launch and dout to out, ns (model) | 0.175, 2.455 | 0.242, 3.537 | 0.130, 1.858 | kit cell netlist, schematic |
-| delay-element span at trim 16, block run, ns (model) | 9.277 | 9.429 | 9.205 | extracted core, parallel units merged, no mismatch |
-| wrap step of the model at the trim closest to 31 LSB, LSB (model) | 1.075 | 1.018 | 0.870 | model |
+| T0, clock edge to output at code 0, ns (channel) | 6.58 | 7.70 | 6.12 | extracted core, parallel units merged |
+| code-0 latency over 20 samples, ns (latency) | 6.53 to 6.69 | | | extracted core, parallel units merged |
+| delay element and chain at code 0, launch to output, ns (trim) | 6.30 to 6.41 | 7.13 to 7.21 | 6.17 to 6.25 | extracted core, parallel units merged |
+| restoring edge at code 31, 10-90 %, ns (trim) | 0.050 | 0.062 | 0.040 | extracted core, parallel units merged |
+| launch high after the trip at code 31, trim 16, ns (trim) | 16.3 to 16.9 | 16.3 to 16.9 | 16.2 to 16.7 | extracted core, parallel units merged |
+| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.78 to 1.25 | 2.13 to 2.52 | -0.68 to -0.21 | extracted core, parallel units merged |
+| core span at trim 16, ns (vernier) | 9.488 | 9.522 | 9.418 | extracted core, parallel units merged |
+| Ron x Cu, lag of a plate behind the timing node at the trip, ps (vernier) | 40 | 76 | 21 | extracted core, parallel units merged |
+| model clock to launch and dout to out, ns (model) | 0.184, 2.456 | 0.254, 3.537 | 0.136, 1.858 | kit cell netlist, schematic |
+| delay-element span at trim 16, block run, ns (model) | 9.491 | 9.525 | 9.418 | extracted core, parallel units merged, no mismatch |
+| wrap step of the model at the trim closest to 31 LSB, LSB (model) | 0.800 | 1.110 | 1.037 | model |
 | one-shot width at width 0 and 7, ns (model) | 50.8, 393.4 | 54.0, 417.3 | 47.8, 371.1 | schematic |
-| core area, um2 (`core.toml`) | `wtv_bias` 3519.5, `wtv_vdelay` 4650.9 | | | drawn core |
+| firing time after trim, sigma at codes 0, 16 and 31, ps (trim, 20 samples) | 31, 49, 69 | 25, 38, 53 | 27, 46, 66 | extracted core, parallel units merged |
+| one-shot width at code 31 against code 0, % (history, 100 ns) | -0.10 | | | extracted core, parallel units merged |
+| core area, um2 (`core.toml`) | `wtv_bias` 3519.5, `wtv_vdelay` 4735.2 | | | drawn core |
 
 The wrap step is taken at each run's own temperature and supply with the trim
 from 27 C and 1.2 V held, so it carries the drift of the span. At fast it is
 negative: code 31 of a count fires up to 0.21 ns after code 0 of the next
 count. This lies inside the drift limit and is a property of the channel,
 not a missed row. The lag of a plate is taken at code 31 where the first
-restoring stage trips (0.52, 0.49 and 0.55 V), and is the larger of bits 0
+restoring stage trips (0.52, 0.49 and 0.54 V), and is the larger of bits 0
 and 4. The layout, its switched capacitance a unit by bit and its
 extraction are described in `doc/layout.rst`, and the crossings of the
 specification's ranges in `doc/crossings.rst`.
@@ -146,7 +154,7 @@ Two commands do all the work on a fresh machine with the tools of section 5:
 | command | what it does |
 |---|---|
 | `make run` | builds the logic for d_cosim and the drawn core, and fires the whole channel at tt at the loads (2, 0), (2, 31), (3, 0), (3, 10) and (4, 21), printing each firing time against the ideal scale |
-| `make test` | what CI runs: builds everything from source (logic, core layout, its extraction with parallel units merged), runs the tcltest suite (`tests/all.tcl`), makes the model's tt parameters and the routed logic beside `signoff run signoff/core.toml`, then runs `signoff run signoff/channel.toml`, whole |
+| `make test` | what CI runs: builds everything from source (logic, core layout, its extraction with parallel units merged), runs the tcltest suite (`tests/all.tcl`) and the antenna and density decks on the core, makes the model's tt parameters and the routed logic beside `signoff run signoff/core.toml`, then runs `signoff run signoff/channel.toml`, whole |
 
 `make run` also takes loads of the user's own, for example
 `make run LOADS="3,10 7,31" TRIM=16 WIDTH=0`, with `CORNER` set to tt, slow
@@ -169,10 +177,17 @@ flow` (the logic through the kit's stock OpenROAD flow, under
 sign-off run), `make layout` (the core's GDS under `build/layout/`), `make
 extracted` (Magic's extraction through `signoff extract`, then
 `tcl/merge.tcl`, under `build/merged/`), `make plot` (redraws
-`doc/core_layout.png`) and `make crossings` (the shortest benches at the
-crossings of the specification's ranges, outside CI, `doc/crossings.rst`).
+`doc/core_layout.png`), `make crossings` (the shortest benches at the
+crossings of the specification's ranges, outside CI, `doc/crossings.rst`),
+`make matching` (the mismatch budget of the code-0 latency by block, with
+`wtv_bias` merged and unmerged, outside CI, `build/matching/table.txt`),
+`make history` (the firing memory at 100 ns and 1 us at every corner,
+outside CI), and `make antenna` and `make density` (the kit's antenna and
+density decks on the drawn core, which `make test` runs; antenna fails on
+a violation or an unread report, density only reports).
 `.ci/run` installs the Debian packages it needs, calls `make test`, and
-then draws the plots of its own run into `build/plots/`.
+then draws the plots of its own run into `build/plots/`, printing the
+spread of the trimmed firing time at codes 0, 16 and 31.
 
 ## 5. Required tools
 
@@ -199,8 +214,8 @@ The sources are arranged as follows.
 | `rtl/` | `wtv_logic.sv` |
 | `model/` | real-number model `wtv_channel_model.sv` and its tt parameters `wtv_params_tt.svh` (generated by `make params`) |
 | `flow/` | stock OpenROAD flow settings, constraints and run script for `wtv_logic` |
-| `bench/` | ngspice decks, the d_cosim image sources, the trim, model and logic command benches, the model and array testbenches, the user run (`run.tcl`), the crossings configuration |
-| `tcl/` | raw-file reader, crossings, linearity, trim search, misfire checks, firing times, netlist merge, wire capacitance, flow reports, plot data |
+| `bench/` | ngspice decks (among them the firing-memory deck `history.sp`), the d_cosim image sources, the trim, model and logic command benches, the model and array testbenches, the user run (`run.tcl`), the crossings and mismatch-budget configurations |
+| `tcl/` | raw-file reader, crossings, linearity, trim search, misfire checks, firing times, netlist merge, wire capacitance, flow reports, plot data, antenna and density reports, mismatch budget |
 | `tests/` | tcltest files, `cases/` (own inputs), `faults/` (planted-bug patches) |
 | `signoff/` | `channel.toml` and `core.toml`, the locked `channel.limits.toml` and `core.limits.toml`, `pending` |
 | `doc/` | datasheet and its plots (generator `doc/plots.tcl`), design review, design failures, bench notes and run times, core layout, crossings |
