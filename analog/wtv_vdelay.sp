@@ -22,8 +22,9 @@ xmgdp2    gdummy  y2      vdda vdda sg13_lv_pmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.20
 * xmpre 0.8 um returns x to 90 % within 3.5 ns at code 31 at slow.
 * The steering pair is 2.0/0.4 um for matching. A Vth offset between
 * xmsteer and xmdummy moves the common source at the hand-over, and its
-* charge comes off x; at 1.2/0.13 um the pair held 30 ps of the code-0
-* spread. The longer gate also lifts the common source by 0.1 V at slow.
+* charge comes off x; at 1.2/0.13 um the pair, with its NAND and the
+* precharge, held 30 ps of the code-0 spread. The longer gate also lifts
+* the common source by 0.1 V at slow.
 * xmstop sits below xmsteer, so x does not carry it. At 2.4 um it drops
 * about 35 mV at tt.
 xmpre     x       launch  vdda vdda sg13_lv_pmos w=0.8e-6 l=0.13e-6 ng=1 ad=0.272e-12 as=0.272e-12 pd=2.28e-6 ps=2.28e-6 m=1

@@ -333,4 +333,6 @@ MIM units, which no code-0 firing engages. A Vth offset between xmsteer
 and xmdummy (1.2/0.13 um, about 10 mV each) moves the common source at the
 hand-over, and that charge comes off the timing node. The second attempt
 draws both at 2.0/0.4 um and the first stage at 0.7/0.5 and 1.8/0.5 um
-(about 3.5 mV).
+(about 3.5 mV). On that design ``make matching`` gives 24.3 ps for the
+delay element alone and 29.1 ps with every block on and ``wtv_bias``
+unmerged (40.9 ps merged, as sign-off simulates it).

@@ -45,7 +45,7 @@ element with the firing-memory fix (failure note 28).
      - 4735.2
      - 123 (none)
      - 45, and 99 MIM units
-     - 556.8
+     - 557.3
 
 Both cells show zero DRC errors in the kit's KLayout deck and match their
 schematics in LVS (17 and 50 devices after parallel devices are merged).
@@ -111,8 +111,11 @@ The steering pair, the stop device under it, the pull-down of x, the five
 restoring stages, the NAND that drives the dummy and the code complements
 sit in one row to the right of the array, in the order of the signal. The
 stop device fills the gap left of the steering pair, and the pull-down sits
-between the steering pair and the first stage, so that x gains 0.29 fF of
-wire in all (42.7 fF of fixed wire on x, against 42.4 fF before). y2 runs
+between the steering pair and the first stage, so that x gains 0.38 fF of
+wire in all (42.8 fF of fixed wire on x, against 42.4 fF before). The
+steering NMOS (2.0/0.4 um) and the precharge PMOS (0.8/0.13 um) share one
+vertical gate, with the shorter gate set against the longer one's drain
+edge so that both drains meet on one strip. y2 runs
 as one Metal2 line above the PMOS row to the stop device and the NAND.
 
 A fill block (the kit's NoMetFiller layer, drawn as Magic's fillblock)
@@ -219,7 +222,7 @@ against 2.462 fF for bit 4. That is about 2 % of the 10 fF unit and
 predicts about 0.065 LSB at the 15 to 16 step. Units of their own (plate, switch and keeper, with no links or
 bridges and vss between units) would remove it, and are not drawn yet.
 Coupling between two bits is 0.13 fF at most (bits 0 and 1). The timing
-node carries 42.7 fF of fixed wire.
+node carries 42.8 fF of fixed wire.
 
 The drawn wire of about 3.1 fF a unit is three times the 1 fF that was
 budgeted. The starving current was raised from 20 to 24 uA at trim 16 to

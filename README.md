@@ -240,7 +240,8 @@ committed bench.
 | `wtv_vdelay` | MIM unit 2.06 um square | with its switch, keeper and wire the unit gives a span of 9.28 ns at trim 16 at tt on the extracted core, 4 % short, well inside the trim's reach at every corner |
 | `wtv_vdelay` | NMOS-heavy bank switch (1.3 um against 0.3 um) | Ron x Cu, taken as the lag of a plate behind the timing node where the first restoring stage trips, is 72 ps at slow (0.49 V) on the extracted core; above the trip the lag no longer moves the edge |
 | `wtv_vdelay` | five restoring stages, the first tripping near 0.45 vdda | three stages gave a 0.17 ns edge at code 31 at slow; five give 0.07 ns, so the one-shot delay does not move with the code |
-| `wtv_vdelay` | the first restoring stage is 0.45/0.4 um NMOS and 1.1/0.4 um PMOS | its trip sets the code-0 spread: about 5 mV of trip sigma for about 6 fF on the timing node, against about 9 mV for the first cut's 0.6/0.13 and 0.3/0.13 um, with the trip kept at 0.54 V at tt |
+| `wtv_vdelay` | the first restoring stage is 0.7/0.5 um NMOS and 1.8/0.5 um PMOS | its trip sets part of the code-0 spread: about 3.5 mV of trip sigma for about 12 fF on the timing node, against about 9 mV for the first cut's 0.6/0.13 and 0.3/0.13 um, with the trip kept at 0.54 V at tt |
+| `wtv_vdelay` | the steering device and its dummy are 2.0/0.4 um | a Vth offset between them moves the common source at the hand-over, and that charge comes off the timing node; at 1.2/0.13 um they held 30 ps of the code-0 spread with the NAND and precharge (`make matching` split, failure note 31), and the longer gate lifts the common source by 0.1 V at slow |
 | `wtv_vdelay` | the starving current goes back to the dummy branch once the second restoring stage has switched (xmstop under the steering device, gated by y2, and the dummy gated by the NAND of launch and y2), and a pull-down gated by y3 and launch takes the timing node to ground | with the current left on the node until launch fell, the node and the mirror's output sat at ground for up to 27 ns and kicked the mirror gate, so a firing moved the next one by up to 0.62 LSB and the one-shot width moved 6 % with the code (failure note 28); the pull-down closes a loop of positive feedback, so the node never rests near the trip |
 | `wtv_vdelay` | a PMOS keeper a bit holds a disengaged plate at vdda | a floating plate failed the operating point at ss and 0 C, and a held plate joins the node with no charge step |
 | `wtv_oneshot` | Ct 0.62 pF (20.3 um square) | the trip sits slightly above 0.6 V |
