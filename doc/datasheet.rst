@@ -359,12 +359,13 @@ channel-to-channel spread of the firing time after trim, at every code. The
 table gives its standard deviation over the 20 mismatch samples of each
 corner at codes 0, 16 and 31, from the delays of the trim bench in the same
 run (extracted core, parallel units merged; ``make plots`` prints the
-table). That
-bench launches the delay element directly, so the launch flop and the clock
-path are not in these figures. The latency bench's whole channel, at trim
-16 from the clock edge, is given beside it. At code 31 the trim's
-quantisation (steps of 0.36 to 0.55 LSB, about 0.13 LSB of sigma) adds about
-as much as the mismatch.
+table). That bench launches the delay element directly, so the launch flop
+and the clock path are not in these figures. The latency bench's whole
+channel, at trim 16 from the clock edge, is given beside it. The spread
+grows with the code. At code 31 the trim's quantisation (steps of 0.36 to
+0.55 LSB, about 0.13 LSB or 40 ps of sigma) is the largest single part,
+and the design has not yet been aimed at it: a finer trim step would cut
+it.
 
 .. list-table::
    :header-rows: 1
