@@ -316,7 +316,14 @@ and over the 13,500 CPU s in which a two-core machine finishes inside CI's
 120 min. The trim bench took 7,899 s of it, the model bench about 2,900 s
 (three corners and three more for its planted fault) and its parameter
 run at tt about 250 s, and the 1 us history run at tt about 190 s, which
-has since moved to ``make history``. @CI3@
+has since moved to ``make history``. The run of commit 509c43c, alone on
+the machine and without that history run, took 2,235 s (37 min 15 s) and
+15,310 CPU s, ended SIGNOFF PASS for both configurations and gave the same
+``spec/values.csv`` for every row it shares. The trim bench took 8,373 s and
+the model bench 499 to 513 s a corner there: on this machine a run's CPU
+time moves by 5 to 10 % with the load beside it, so neither run is within
+the budget, and the CPU time of CI stays an open item in
+``signoff/pending``.
 
 Besides ``signoff``, ``make test`` runs two checks of the project's own on
 the drawn core: ``make antenna``, the kit's antenna deck on both cells,
