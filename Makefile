@@ -211,23 +211,12 @@ params: $(MODEL)/wtv_params_tt.svh
 
 CORE_CELLS := wtv_bias wtv_vdelay
 KIT_DRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
-ANTENNA    := build/antenna
-DENSITY    := build/density
 
-antenna: layout
-	@rm -rf $(ANTENNA) && mkdir -p $(ANTENNA)
+antenna density: layout
+	@rm -rf build/$@ && mkdir -p build/$@
 	@for cell in $(CORE_CELLS); do \
-	  $(PYTHON_EXE) $(KIT_DRC) --path=$(LAYOUT)/$$cell.gds --antenna_only --mp=1 --density_thr=1 \
-	    --run_dir=$(CURDIR)/$(ANTENNA)/$$cell > $(ANTENNA)/$$cell.txt 2>&1; \
+	  $(PYTHON_EXE) $(KIT_DRC) --path=$(LAYOUT)/$$cell.gds --$@_only --mp=1 --density_thr=1 \
+	    --run_dir=$(CURDIR)/build/$@/$$cell > build/$@/$$cell.txt 2>&1; \
 	done; \
-	tclsh tcl/klayout.tcl antenna $(ANTENNA) $(CORE_CELLS) > $(ANTENNA)/summary.txt; \
-	status=$$?; cat $(ANTENNA)/summary.txt; exit $$status
-
-density: layout
-	@rm -rf $(DENSITY) && mkdir -p $(DENSITY)
-	@for cell in $(CORE_CELLS); do \
-	  $(PYTHON_EXE) $(KIT_DRC) --path=$(LAYOUT)/$$cell.gds --density_only --mp=1 --density_thr=1 \
-	    --run_dir=$(CURDIR)/$(DENSITY)/$$cell > $(DENSITY)/$$cell.txt 2>&1; \
-	done; \
-	tclsh tcl/klayout.tcl density $(DENSITY) $(CORE_CELLS) > $(DENSITY)/summary.txt; \
-	status=$$?; cat $(DENSITY)/summary.txt; exit $$status
+	tclsh tcl/klayout.tcl $@ build/$@ $(CORE_CELLS) > build/$@/summary.txt; \
+	status=$$?; cat build/$@/summary.txt; exit $$status

@@ -37,6 +37,7 @@ xmdummy   vdda    gdummy  istv vss  sg13_lv_nmos w=2e-6   l=0.4e-6  ng=1 ad=0.68
 * first stages half on. y3 pulls it down, which closes a loop of positive
 * feedback through the first three stages, and only while launch is high,
 * so the precharge never fights it.
+* Minimum devices do, since they only finish x after the trip.
 xmpd1     x       y3      npd  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
 xmpd2     npd     launch  vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
 

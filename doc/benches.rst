@@ -311,7 +311,8 @@ of the shared folder beside it, at commit 9f9bab3, took 2,302 s (38 min
 22 s) on eight cores and 14,563 CPU s (GNU time, user and system), and
 ended SIGNOFF PASS for both ``signoff/core.toml`` and
 ``signoff/channel.toml``. ``make crossings`` ran beside it on two cores for
-the first 21 minutes. That is over the budget of 12,000 CPU s and 35 min,
+the first 21 minutes. That is inside 40 min on eight cores but over the budget of 12,000 CPU s
+and 35 min,
 and over the 13,500 CPU s in which a two-core machine finishes inside CI's
 120 min. The trim bench took 7,899 s of it, the model bench about 2,900 s
 (three corners and three more for its planted fault) and its parameter
