@@ -135,26 +135,33 @@ history: extracted
 	  --at spacing=100n,1u > $(HISTORY_OUT).txt 2>&1 || status=1; \
 	cat $(HISTORY_OUT).txt; exit $$status
 
-# Code-0 latency over the mismatch samples with every block's mismatch on,
-# then one block at a time, outside CI. The netlists are copied first and
-# every variant is made from the copies, so a rebuild of build/ during the
-# run cannot mix them. MATCHING_MERGED and MATCHING_EXTRACTED can name a
-# saved copy of the core's netlists. The table is build/matching/table.txt.
+# Latency over the mismatch samples with every block's mismatch on, then one
+# block at a time, outside CI: code 0 at tt, and codes 0 and 31 of one run
+# at tt, slow and fast. The netlists are copied first and every variant is
+# made from the copies, so a rebuild of build/ during the run cannot mix
+# them. MATCHING_MERGED and MATCHING_EXTRACTED can name a saved copy of the
+# core's netlists. MATCHING_LONG_SAMPLES is the sample count of the code-0
+# run with every block on and wtv_bias unmerged, MATCHING_SAMPLES that of
+# every other run. The table is build/matching/table.txt.
 .PHONY: matching
 
-MATCHING_CONFIG    := bench/matching.toml
-MATCHING_OUT       := build/matching
-MATCHING_SAMPLES   ?= 20
-MATCHING_JOBS      ?= 3
-MATCHING_MERGED    ?= $(MERGED)
-MATCHING_EXTRACTED ?= build/extracted
-MATCHING_STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MATCHING_CONFIG       := bench/matching.toml
+MATCHING_OUT          := build/matching
+MATCHING_SAMPLES      ?= 20
+MATCHING_LONG_SAMPLES ?= 100
+MATCHING_JOBS         ?= 3
+MATCHING_MERGED       ?= $(MERGED)
+MATCHING_EXTRACTED    ?= build/extracted
+MATCHING_STDCELL      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 matching: cosim
 	@test -x /usr/bin/time || { echo "matching: GNU time (Debian package time) is needed"; exit 1; }
 	@for file in $(MATCHING_MERGED)/wtv_bias.spice $(MATCHING_MERGED)/wtv_vdelay.spice \
 	    $(MATCHING_EXTRACTED)/wtv_bias.spice; do \
 	  test -s $$file || { echo "matching: $$file is missing (make extracted)"; exit 1; }; \
+	done
+	@for config in $$(tclsh tcl/matching.tcl configurations); do \
+	  tclsh tcl/matching.tcl arguments $$config $(MATCHING_SAMPLES) $(MATCHING_LONG_SAMPLES) > /dev/null || exit 1; \
 	done
 	@rm -rf $(MATCHING_OUT)
 	@mkdir -p $(MATCHING_OUT)/runs $(MATCHING_OUT)/source/merged \
@@ -168,13 +175,12 @@ matching: cosim
 	for config in $$(tclsh tcl/matching.tcl configurations); do \
 	  echo "matching: $$config"; \
 	  /usr/bin/time -a -o $(MATCHING_OUT)/cpu.txt -f "$$config %e %U %S" \
-	    $(SIGNOFF) sim -j $(MATCHING_JOBS) --out $(MATCHING_OUT)/runs/$$config \
-	    $(MATCHING_CONFIG) latency --corner tt --samples $(MATCHING_SAMPLES) \
-	    $$(tclsh tcl/matching.tcl defines $$config) \
+	    $(SIGNOFF) sim -j $(MATCHING_JOBS) --out $(MATCHING_OUT)/runs/$$config $(MATCHING_CONFIG) \
+	    $$(tclsh tcl/matching.tcl arguments $$config $(MATCHING_SAMPLES) $(MATCHING_LONG_SAMPLES)) \
 	    > $(MATCHING_OUT)/runs/$$config.txt 2>&1 || status=1; \
-	  grep -e "^latency " $(MATCHING_OUT)/runs/$$config.txt; \
+	  grep -e "^latency" $(MATCHING_OUT)/runs/$$config.txt; \
 	done; \
-	tclsh tcl/matching.tcl table $(MATCHING_OUT) $(MATCHING_SAMPLES) || status=1; \
+	tclsh tcl/matching.tcl table $(MATCHING_OUT) $(MATCHING_SAMPLES) $(MATCHING_LONG_SAMPLES) || status=1; \
 	exit $$status
 
 # Logic through the kit's stock OpenROAD flow, under build/flow, with its

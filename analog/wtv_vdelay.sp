@@ -5,14 +5,17 @@
 .subckt wtv_vdelay launch istv c0 c1 c2 c3 c4 dout vdda vss
 
 * dummy gate, nand of launch and y2
-* The current goes back to the dummy branch once the first two restoring
-* stages have switched, while launch is still high. The mirror's output
-* then stays in saturation through the whole firing, so its gate line is
-* never kicked and the next firing sees the same current.
+* The current goes back to the dummy branch once y2 has switched, while
+* launch is still high, and xmstop lets go of the steering branch only at
+* y4, so the hand-back makes before it breaks. The 1.2 um PMOS on y2 gives
+* gdummy its lead: it passes 0.9 V 10 to 20 ps before y4 does at code 31
+* (tt, slow at trim 0, fast, single firing on the extracted core), and istv
+* holds within 1 mV over the hand-back. With 0.6 um, y4 led by 20 to 40 ps
+* and istv dipped 12 mV.
 xmgdn1    gdummy  launch  ngd  vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=0.17e-12  as=0.17e-12  pd=1.68e-6 ps=1.68e-6 m=1
 xmgdn2    ngd     y2      vss  vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=0.17e-12  as=0.17e-12  pd=1.68e-6 ps=1.68e-6 m=1
 xmgdp1    gdummy  launch  vdda vdda sg13_lv_pmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
-xmgdp2    gdummy  y2      vdda vdda sg13_lv_pmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
+xmgdp2    gdummy  y2      vdda vdda sg13_lv_pmos w=1.2e-6 l=0.13e-6 ng=1 ad=0.408e-12 as=0.408e-12 pd=3.08e-6 ps=3.08e-6 m=1
 
 * starved inverter and steering pair
 * istv is never switched off. With launch low it flows from vdda through
@@ -23,14 +26,18 @@ xmgdp2    gdummy  y2      vdda vdda sg13_lv_pmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.20
 * The steering pair is 2.0/0.4 um for matching. A Vth offset between
 * xmsteer and xmdummy moves the common source at the hand-over, and its
 * charge comes off x; at 1.2/0.13 um the pair, with its NAND and the
-* precharge, held 30 ps of the code-0 spread. The longer gate also lifts
-* the common source by 0.1 V at slow.
-* xmstop sits below xmsteer, so x does not carry it. At 2.4 um it drops
-* about 35 mV at tt.
+* precharge, held 30 ps of the code-0 spread.
+* xmstop sits below xmsteer, so x does not carry it. It drops 98 mV at tt
+* with its gate at vdda, and xmdstop drops the same in the dummy branch, so
+* istv sits at 0.56 V in both and does not step at launch. Without xmdstop
+* istv stepped from 0.66 to 0.55 V at every launch, and the largest swing
+* of the mirror gate during a firing was 3.0 to 3.5 mV against 1.5 to
+* 2.3 mV with it (history deck, extracted core, every corner).
 xmpre     x       launch  vdda vdda sg13_lv_pmos w=0.8e-6 l=0.13e-6 ng=1 ad=0.272e-12 as=0.272e-12 pd=2.28e-6 ps=2.28e-6 m=1
 xmsteer   x       launch  nstop vss sg13_lv_nmos w=2e-6   l=0.4e-6  ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
-xmstop    nstop   y2      istv vss  sg13_lv_nmos w=2.4e-6 l=0.13e-6 ng=1 ad=0.816e-12 as=0.816e-12 pd=5.48e-6 ps=5.48e-6 m=1
-xmdummy   vdda    gdummy  istv vss  sg13_lv_nmos w=2e-6   l=0.4e-6  ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
+xmstop    nstop   y4      istv vss  sg13_lv_nmos w=2.4e-6 l=0.13e-6 ng=1 ad=0.816e-12 as=0.816e-12 pd=5.48e-6 ps=5.48e-6 m=1
+xmdummy   vdda    gdummy  ndummy vss sg13_lv_nmos w=2e-6 l=0.4e-6  ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
+xmdstop   ndummy  vdda    istv vss  sg13_lv_nmos w=2.4e-6 l=0.13e-6 ng=1 ad=0.816e-12 as=0.816e-12 pd=5.48e-6 ps=5.48e-6 m=1
 
 * x pulled to ground after the trip
 * Once the steering has stopped, x would rest near the trip with the

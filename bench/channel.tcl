@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # channel.tcl   misfires and latency from a whole-channel run
 # ----------------------------------------------------------------------------
-# Usage: tclsh bench/channel.tcl misfires|latency [raw file]
+# Usage: tclsh bench/channel.tcl misfires|latency|latency31 [raw file]
 # The loads below are those of bench/wtv_channel_stim.sv, in its order.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -10,15 +10,16 @@ foreach part {rawfile waveform misfire} {
     source [file join $root tcl $part.tcl]
 }
 
-set loads(misfires) {{2 0} {2 31} {3 0} {3 10} {4 21}}
-set loads(latency)  {{2 0}}
+set loads(misfires)  {{2 0} {2 31} {3 0} {3 10} {4 21}}
+set loads(latency)   {{2 0}}
+set loads(latency31) {{2 0} {2 31}}
 
 # one-shot width at width code 0
 set width 50e-9
 
 lassign $argv mode path
 if {![info exists loads($mode)]} {
-    puts stderr "channel: mode must be misfires or latency"
+    puts stderr "channel: mode must be misfires, latency or latency31"
     exit 1
 }
 if {$path eq ""} {
@@ -63,15 +64,23 @@ if {[catch {
         set result [misfire::judge $loads($mode) $samples $pulses $swing $width]
     } else {
         # The latency run ends once the output is up, so only the rising
-        # edge and the level it reaches are judged here.
-        if {[llength $samples] != 1 || [llength $pulses] != 1} {
-            error "latency: [llength $samples] sampling edges and [llength $pulses] pulses, one each expected"
+        # edges and the level each reaches are judged here.
+        set count [llength $loads($mode)]
+        if {[llength $samples] != $count || [llength $pulses] != $count} {
+            error "$mode: [llength $samples] sampling edges and [llength $pulses] pulses, $count each expected"
         }
-        lassign [lindex $pulses 0] rise fall peak
-        if {$peak < 0.9 * $swing} {
-            error [format "latency: the output reached only %.3f V" $peak]
+        set latencies {}
+        foreach pulse $pulses edge $samples next [lrange $samples 1 end] load $loads($mode) {
+            lassign $pulse rise fall peak
+            if {$rise <= $edge || ($next ne "" && $rise >= $next)} {
+                error [format "$mode: the pulse of load %s rises at %.4f ns, outside its own period" \
+                    [join $load ,] [expr {$rise * 1e9}]]
+            }
+            if {$peak < 0.9 * $swing} {
+                error [format "$mode: the output reached only %.3f V" $peak]
+            }
+            lappend latencies [lindex $load 1] [expr {$rise - $edge}]
         }
-        set latency [expr {$rise - [lindex $samples 0]}]
     }
 } message]} {
     puts stderr "channel: $message"
@@ -79,8 +88,10 @@ if {[catch {
 }
 
 # figures
-if {$mode eq "latency"} {
-    puts [format "t0_ns = %.4f" [expr {$latency * 1e9}]]
+if {$mode ne "misfires"} {
+    foreach {code latency} $latencies {
+        puts [format "t%d_ns = %.4f" $code [expr {$latency * 1e9}]]
+    }
     exit 0
 }
 foreach line [dict get $result strays] {

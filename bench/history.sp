@@ -70,7 +70,7 @@ cload     out     0       2.5p
 set num_threads=1
 set numdgt=10
 set maxstep=62.5p
-save v(launch) v(out) v(xbias.vbn) v(vdda) v(vddh)
+save v(launch) v(out) v(xbias.vbn) v(xbias.nout) v(istv) v(vdda) v(vddh)
 
 * ----------------------------------------------------------------------------
 * Code 31 from the operating point
@@ -113,6 +113,12 @@ meas tran v3 find v(xbias.vbn) at=$&at3
 meas tran v4 find v(xbias.vbn) at=$&at4
 meas tran v5 find v(xbias.vbn) at=$&at5
 
+* mirror gate, output and cascode drain through the firings
+meas tran vbnhi max v(xbias.vbn) from=5n to=$stopv
+meas tran vbnlo min v(xbias.vbn) from=5n to=$stopv
+meas tran noutlo min v(xbias.nout) from=5n to=$stopv
+meas tran istvlo min v(istv) from=5n to=$stopv
+
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
@@ -139,11 +145,18 @@ let size4 = abs(kick4)
 let size5 = abs(kick5)
 compose kicks values $&size2 $&size3 $&size4 $&size5
 let kickmax = vecmax(kicks)
+let swinghi = (vbnhi - vbnop) * 1000
+let swinglo = (vbnop - vbnlo) * 1000
+compose swings values $&swinghi $&swinglo
+let swing = vecmax(swings)
+let noutop = v(xbias.nout)[0]
+let istvop = v(istv)[0]
 let widthcode = (w3 / w1 - 1) * 100
 let t0 = ref0 * 1e9
 let t31 = ref31 * 1e9
 echo "history: spacing $spacingv s"
 echo "history: mirror gate at launches 2 to 5 against its operating point, mV: $&kick2 $&kick3 $&kick4 $&kick5"
+echo "history: mirror output lowest $&noutlo V (operating point $&noutop V), cascode drain istv lowest $&istvlo V (operating point $&istvop V)"
 echo "t0_ns = $&t0"
 echo "t31_ns = $&t31"
 echo "shift_0_after_0_ps = $&shift00"
@@ -152,6 +165,7 @@ echo "shift_31_after_31_ps = $&shift3131"
 echo "shift_0_after_31_ps = $&shift310"
 echo "history_lsb = $&history"
 echo "vbn_kick_mv = $&kickmax"
+echo "vbn_swing_mv = $&swing"
 echo "width_code_pct = $&widthcode"
 .endc
 .end

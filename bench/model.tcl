@@ -18,7 +18,9 @@ set resetAt      0.5
 set maxStep      20
 set widthStep    100
 set trimCases    {{0 0} {31 0} {0 31} {31 31}}
+set firstCases   {{31 16} {1 16} {31 31}}
 set lawCounts    256
+set limits       [file join $root signoff channel.limits.toml]
 
 proc fail {message} {
     puts stderr "model.tcl: $message"
@@ -26,7 +28,7 @@ proc fail {message} {
 }
 
 # A halved step for the step check scales both steps. --params-only stops
-# once the parameter include is written.
+# once the parameter include is written, and runs no whole channel.
 set paramsOnly 0
 if {[lindex $argv 0] eq "--params-only"} {
     set paramsOnly 1
@@ -57,6 +59,16 @@ set corner  $env(SIGNOFF_CORNER)
 set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 if {![file readable $cells]} {
     fail "cannot read $cells"
+}
+
+# The first cases of the whole channel run before most block runs, on an
+# include that holds only what they read. A case past the specification's
+# limit fails the model row whatever the rest gives, so the bench stops
+# there. Code 31 at trim 16 has every code line high and one trim line, so a
+# trim bus out of order, open or tied moves it most. Code 1 shows the order
+# of the code bus, and trim 31 every trim line.
+if {!$paramsOnly && [catch {model::limit $limits model max} stopAbove]} {
+    fail $stopAbove
 }
 
 if {[catch {cd $env(SIGNOFF_DIR)} message]} {
@@ -337,6 +349,12 @@ proc coreJob {code trim stop} {
         vectors {v(clk) v(launch) v(dout)} measure [list $coreMeasure]]
 }
 
+# Delay element runs after the end codes at trim 16, stopped just past dout
+proc coreAfter {code trim} {
+    global clockAt cq first step
+    return [coreJob $code $trim [expr {$clockAt + $cq + $first + $step * $code + 0.6}]]
+}
+
 # One-shot, level shifter and driver: dout to out, out edges, width
 set chainMeasure {{raw} {
     global vdd vddh
@@ -353,114 +371,68 @@ set chainMeasure {{raw} {
         rise $up fall $down]
 }}
 
-# The end codes at trim 16 go first, alone, for every other stop time and
-# for the dout edge that drives the chain. The other delay-element runs
-# then go beside the chain's.
-if {[catch {
-    set longest [expr {$clockAt + 30.0}]
-    set core [run [list [coreJob 0 $middleTrim $longest] [coreJob 31 $middleTrim $longest]]]
-    set first [dict get $core [list 0 $middleTrim] vd]
-    set step [expr {([dict get $core [list 31 $middleTrim] vd] - $first) / 31.0}]
-    set cq [dict get $core [list 0 $middleTrim] cq]
-
-    set chainSession [session chain]
-    set ramp [expr {[dict get $core [list 0 $middleTrim] edge] / 0.8}]
-    spice::command $chainSession [format "alterparam tramp=%gp\nreset" [expr {1000 * $ramp}]]
-    set doutAt [expr {4.0 + $ramp / 2.0}]
-
-    set jobs {}
-    for {set code 1} {$code < 31} {incr code} {
-        lappend jobs [coreJob $code $middleTrim [expr {$clockAt + $cq + $first + $step * $code + 0.6}]]
-    }
-    lappend jobs [coreJob 0 31 [expr {$clockAt + $cq + $first + 0.6}]]
-    lappend jobs [coreJob 31 31 [expr {$clockAt + $cq + $first + 31 * $step + 0.6}]]
-    for {set width 0} {$width < 8} {incr width} {
-        set guess [expr {50.0 * 8.0 / (8 - $width)}]
-        lappend jobs [dict create tag [list width $width] deck chain \
-            settings [list width $width] stop [expr {$doutAt + 4.0 + 1.3 * $guess}] \
-            step [expr {$width == 0 ? $maxStep : $widthStep}] \
-            vectors {v(dout) v(out)} measure [list $chainMeasure]]
-    }
-    set core [dict merge $core [run $jobs]]
-
-    set tvd16 {}
-    set cqAll {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend tvd16 [dict get $core [list $code $middleTrim] vd]
-        lappend cqAll [dict get $core [list $code $middleTrim] cq]
-    }
-    set top [dict get $core {0 31}]
-    set topSpan [expr {[dict get $core {31 31} vd] - [dict get $top vd]}]
-    set cqSpread [expr {[tcl::mathfunc::max {*}$cqAll] - [tcl::mathfunc::min {*}$cqAll]}]
-    if {$cqSpread > 0.002} {
-        error [format "launch clock to Q moves %.1f ps with the code" [expr {1000 * $cqSpread}]]
-    }
-    log "delay element at trim 16, ns: [join [lmap value $tvd16 {format %.4f $value}]]"
-    log [format "delay element at trim 31: code 0 %.4f ns, span %.4f ns" [dict get $top vd] $topSpan]
-    log [format "clock to launch: %.4f ns; dout edge %.4f ns at code 0, %.4f ns at code 31" \
-        $cq [dict get $core [list 0 $middleTrim] edge] [dict get $core [list 31 $middleTrim] edge]]
-
-    set widths {}
-    for {set width 0} {$width < 8} {incr width} {
-        lappend widths [dict get $core [list width $width] width]
-    }
-    set chain    [dict get $core {width 0} chain]
-    set riseTime [dict get $core {width 0} rise]
-    set fallTime [dict get $core {width 0} fall]
-    log [format "dout to out: %.4f ns; out rise %.4f ns, fall %.4f ns" $chain $riseTime $fallTime]
-    log "width_ns: [join [lmap value $widths {format %.3f $value}]]"
-} message]} {
-    fail "block runs: $message"
+proc chainJob {width} {
+    global doutAt maxStep widthStep chainMeasure
+    set guess [expr {50.0 * 8.0 / (8 - $width)}]
+    return [dict create tag [list width $width] deck chain \
+        settings [list width $width] stop [expr {$doutAt + 4.0 + 1.3 * $guess}] \
+        step [expr {$width == 0 ? $maxStep : $widthStep}] \
+        vectors {v(dout) v(out)} measure [list $chainMeasure]]
 }
 
-# Bias: istv at each trim, launch low
-if {[catch {
+# Bias current at each trim, launch low, as a dict trim -> uA
+proc biasCurrents {trims} {
     set session [session core]
-    set istv {}
-    for {set trim 0} {$trim < 32} {incr trim} {
+    set currents [dict create]
+    foreach trim $trims {
         inputs $session trim $trim
         set output [spice::command $session "op\nprint i(vistv)"]
         if {![regexp -line {^\s*i\(vistv\)\s*=\s*(\S+)\s*$} $output -> current]
                 || ![string is double -strict $current]} {
             error "no bias current at trim $trim"
         }
-        lappend istv [expr {1e6 * $current}]
+        dict set currents $trim [expr {1e6 * $current}]
     }
-    if {[tcl::mathfunc::min {*}$istv] <= 0.0} {
-        error "bias current not positive: $istv"
-    }
-    log "bias current, uA: [join [lmap value $istv {format %.5f $value}]]"
-} message]} {
-    fail "bias: $message"
+    return $currents
 }
 
-# ----------------------------------------------------------------------------
-# Parameters
-# ----------------------------------------------------------------------------
-# The timing node discharges at the bias current plus a part that no trim
-# sets (about 0.6 uA at tt), which the span at trims 16 and 31 gives. The
-# model's starving current is the bias current plus that offset, so that
-# g(trim) is the ratio that the delay element itself shows. a is the part
-# of the delay that the starving current does not set, solved from code 0
-# at trims 16 and 31.
-set calibration [model::calibrate $tvd16 [dict get $top vd] $topSpan $istv $middleTrim]
-set gain31 [dict get $calibration gain31]
-set offset [dict get $calibration offset]
-set a      [dict get $calibration a]
-set istv   [dict get $calibration istv]
-log [format "g(31) = %.5f, starving current offset %.4f uA, a = %.4f ns" $gain31 $offset $a]
+# Trim law and the tables of the include from the runs so far. tvd16,
+# istv and widths are dicts by code, trim and width.
+proc parameters {} {
+    global core bias middleTrim tvd16 top topSpan gain31 offset a istv widths
+    global cq chain riseTime fallTime
+    set tvd16 [dict create]
+    set widths [dict create]
+    dict for {tag result} $core {
+        if {[lindex $tag 0] eq "width"} {
+            dict set widths [lindex $tag 1] [dict get $result width]
+        } elseif {[lindex $tag 1] == $middleTrim} {
+            dict set tvd16 [lindex $tag 0] [dict get $result vd]
+        }
+    }
+    set tvd16  [lsort -integer -stride 2 $tvd16]
+    set widths [lsort -integer -stride 2 $widths]
+    set top [dict get $core {0 31}]
+    set topSpan [expr {[dict get $core {31 31} vd] - [dict get $top vd]}]
+    set calibration [model::calibrate $tvd16 [dict get $top vd] $topSpan $bias $middleTrim]
+    set gain31 [dict get $calibration gain31]
+    set offset [dict get $calibration offset]
+    set a      [dict get $calibration a]
+    set istv   [dict get $calibration istv]
+    set chain    [dict get $core {width 0} chain]
+    set riseTime [dict get $core {width 0} rise]
+    set fallTime [dict get $core {width 0} fall]
+}
 
-set paramsName "wtv_params_$corner.svh"
-set text [format {// ---------------------------------------------------------------------------
+# Parameter include, from the tables as they stand
+proc include {name scope} {
+    global work corner temp vdd vddh cq chain a riseTime fallTime tvd16 offset istv widths
+    set text [format {// ---------------------------------------------------------------------------
 // %s    channel model parameters, corner %s
 // ---------------------------------------------------------------------------
 // Generated by bench/model.tcl, the model bench of signoff/channel.toml, at
 // corner %s (%s C, vdd %s V, vddh %s V), from its block runs on the netlists
-// that signoff supplies: the delay element at 32 codes at trim 16 and codes 0
-// and 31 at trim 31, the bias current at 32 trims, the one-shot, level
-// shifter and driver at 8 widths, and the launch flop's clock to Q. Not
-// edited by hand. `make params` runs the bench at tt and copies its file to
-// model/wtv_params_tt.svh.
+// that signoff supplies: %s
 
 // Supply, launch, chain and edges
 localparam real WTV_VDDH_V     = %s;
@@ -478,24 +450,112 @@ localparam real WTV_FALL_NS    = %.4f;
 
 // One-shot width, out 50 %% to 50 %%
 %s
-} $paramsName $corner $corner $temp $vdd $vddh $vddh $cq $chain $a $riseTime $fallTime \
-    [model::table wtv_tvd16_ns code $tvd16 %.4f] \
-    $offset [model::table wtv_istv_ua trim $istv %.5f] \
-    [model::table wtv_width_ns width $widths %.3f]]
-set channel [open [file join $work $paramsName] w]
-puts -nonewline $channel $text
-close $channel
+} $name $corner $corner $temp $vdd $vddh $scope $vddh $cq $chain $a $riseTime $fallTime \
+        [model::table wtv_tvd16_ns code $tvd16 %.4f] \
+        $offset [model::table wtv_istv_ua trim $istv %.5f] \
+        [model::table wtv_width_ns width $widths %.3f]]
+    set channel [open [file join $work $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
 
-if {$paramsOnly} {
-    dict for {name session} $sessions {
-        spice::close $session
+# The end codes at trim 16 go first, alone, for every other stop time and
+# for the dout edge that drives the chain. Then the runs that the first
+# cases of the whole channel need: their codes at trim 16, the end codes at
+# trim 31, width 0 and the bias at their trims.
+set firstCodes [lsort -integer -unique [lmap case $firstCases {lindex $case 0}]]
+set firstTrims [lsort -integer -unique [list $middleTrim 31 {*}[lmap case $firstCases {lindex $case 1}]]]
+if {[catch {
+    set longest [expr {$clockAt + 30.0}]
+    set core [run [list [coreJob 0 $middleTrim $longest] [coreJob 31 $middleTrim $longest]]]
+    set first [dict get $core [list 0 $middleTrim] vd]
+    set step [expr {([dict get $core [list 31 $middleTrim] vd] - $first) / 31.0}]
+    set cq [dict get $core [list 0 $middleTrim] cq]
+
+    set chainSession [session chain]
+    set ramp [expr {[dict get $core [list 0 $middleTrim] edge] / 0.8}]
+    spice::command $chainSession [format "alterparam tramp=%gp\nreset" [expr {1000 * $ramp}]]
+    set doutAt [expr {4.0 + $ramp / 2.0}]
+
+    set jobs {}
+    foreach code $firstCodes {
+        if {![dict exists $core [list $code $middleTrim]]} {
+            lappend jobs [coreAfter $code $middleTrim]
+        }
     }
-    close $logChannel
-    foreach {name value} [list t_cq_ns $cq t_chain_ns $chain a_ns $a istv_offset_ua $offset \
-            width0_ns [lindex $widths 0]] {
-        puts [format "%s = %.5f" $name $value]
+    lappend jobs [coreAfter 0 31] [coreAfter 31 31] [chainJob 0]
+    set core [dict merge $core [run $jobs]]
+    set bias [biasCurrents $firstTrims]
+    parameters
+    include wtv_params_${corner}_first.svh [format {the delay element at codes %s at trim 16
+// and codes 0 and 31 at trim 31, the bias current at trims %s, the
+// one-shot, level shifter and driver at width 0, and the launch flop's
+// clock to Q. It serves the first cases of the whole channel alone: every
+// table entry not yet measured reads 0.} [join [dict keys $tvd16] ", "] \
+        [join [dict keys $istv] ", "]]
+} message]} {
+    fail "block runs: $message"
+}
+
+# ----------------------------------------------------------------------------
+# Model in Icarus
+# ----------------------------------------------------------------------------
+# CPU seconds of the finished child processes, from /proc
+proc childSeconds {} {
+    set channel [open /proc/self/stat r]
+    set fields [split [lindex [split [read $channel] )] end]]
+    close $channel
+    return [expr {([lindex $fields 14] + [lindex $fields 15]) / 100.0}]
+}
+
+set icarusSeconds 0.0
+
+proc icarus {image top include sources args} {
+    global root work icarusSeconds
+    set before [childSeconds]
+    if {[catch {
+        exec iverilog -g2012 -o $image -s $top -I $work \
+            "-DWTV_PARAMS=\"$include\"" {*}$sources 2>@1
+    } message]} {
+        error "compile of $top failed: $message"
     }
-    exit 0
+    if {[catch {exec vvp -n $image {*}$args 2>@1} transcript]} {
+        error "$top failed: $transcript"
+    }
+    set icarusSeconds [expr {$icarusSeconds + [childSeconds] - $before}]
+    if {[regexp -line {^.*ERROR.*$} $transcript line]} {
+        error "$top: $line"
+    }
+    return $transcript
+}
+
+set logic [file join $root rtl wtv_logic.sv]
+set model [file join $root model wtv_channel_model.sv]
+
+# Model latency of each case {code trim}, at width 0
+proc modelled {cases include name} {
+    global work logic model root
+    set caseFile [file join $work ${name}_cases.txt]
+    set channel [open $caseFile w]
+    foreach case $cases {
+        lassign $case code trim
+        puts $channel "2 $code $trim 0"
+    }
+    close $channel
+    set resultFile [file join $work ${name}_results.txt]
+    icarus [file join $work $name.vvp] wtv_model_tb $include \
+        [list $logic $model [file join $root bench wtv_model_tb.sv]] \
+        +cases=$caseFile +results=$resultFile
+    set results [model::results $resultFile]
+    if {[dict size $results] != [llength $cases]} {
+        error "[dict size $results] model results for [llength $cases] cases"
+    }
+    set latencies [dict create]
+    foreach case $cases {
+        lassign $case code trim
+        dict set latencies $case [dict get $results [list 2 $code $trim 0]]
+    }
+    return $latencies
 }
 
 # ----------------------------------------------------------------------------
@@ -504,8 +564,8 @@ if {$paramsOnly} {
 # Expected latency from the block runs, to end each run just past out
 proc expected {code trim} {
     global a tvd16 istv middleTrim cq chain
-    set gain [expr {[lindex $istv $middleTrim] / [lindex $istv $trim]}]
-    return [expr {$cq + $a + ([lindex $tvd16 $code] - $a) * $gain + $chain}]
+    set gain [expr {[dict get $istv $middleTrim] / [dict get $istv $trim]}]
+    return [expr {$cq + $a + ([dict get $tvd16 $code] - $a) * $gain + $chain}]
 }
 
 set cases {}
@@ -513,6 +573,11 @@ for {set code 0} {$code < 32} {incr code} {
     lappend cases [list $code $middleTrim]
 }
 lappend cases {*}$trimCases
+foreach case $firstCases {
+    if {$case ni $cases} {
+        fail "first case $case is not a case of the bench"
+    }
+}
 
 # A channel that fires later than its blocks predict needs longer runs.
 # After a rerun every later stop is stretched by the ratio seen, so that
@@ -537,7 +602,8 @@ set channelMeasure {{code trim raw} {
 }}
 
 # Three sessions of the whole channel run side by side.
-if {[catch {
+proc channelRuns {cases} {
+    global maxStep channelMeasure
     set jobs {}
     set index 0
     foreach case $cases {
@@ -547,7 +613,186 @@ if {[catch {
             step $maxStep vectors {v(clk) v(out)} measure [list $channelMeasure $code $trim]]
         incr index
     }
-    set measured [run $jobs]
+    return [run $jobs]
+}
+
+# ngspice CPU by kind of session, all sessions closed
+proc closeSessions {} {
+    global sessions blockSeconds channelSeconds
+    set blockSeconds 0.0
+    set channelSeconds 0.0
+    dict for {name session} $sessions {
+        if {[catch {spice::cpu $session} seconds]} {
+            set seconds 0.0
+        }
+        if {[string match channel_* $name]} {
+            set channelSeconds [expr {$channelSeconds + $seconds}]
+        } else {
+            set blockSeconds [expr {$blockSeconds + $seconds}]
+        }
+        spice::close $session
+    }
+    set sessions [dict create]
+}
+
+proc figures {list} {
+    foreach {name value} $list {
+        if {[string is integer -strict $value]} {
+            puts "$name = $value"
+        } else {
+            puts [format "%s = %.5f" $name $value]
+        }
+    }
+}
+
+proc agreementLog {cases measured cased} {
+    global lsb
+    foreach case $cases {
+        lassign $case code trim
+        set latency [dict get $measured $case]
+        log [format "code %2d trim %2d: model %.4f ns, channel %.4f ns, %+.4f LSB" \
+            $code $trim [dict get $cased $case] $latency \
+            [expr {([dict get $cased $case] - $latency) / $lsb}]]
+    }
+}
+
+# First cases against the first include
+if {!$paramsOnly} {
+    if {[catch {
+        set measured [channelRuns $firstCases]
+        set cased [modelled $firstCases wtv_params_${corner}_first.svh first]
+        agreementLog $firstCases $measured $cased
+        set agreement [model::worst $measured $cased $lsb]
+    } message]} {
+        fail "first cases: $message"
+    }
+    set worst [dict get $agreement error]
+    if {[model::past $worst $stopAbove]} {
+        closeSessions
+        log [format "stopped after %d of %d cases: the model is %.4f LSB from the channel\
+            at code %d trim %d, past the specification's limit of %g LSB; the other cases, the\
+            delay law and the array were not run" [dict size $measured] [llength $cases] \
+            $worst [dict get $agreement code] [dict get $agreement trim] $stopAbove]
+        log [format "ngspice CPU %.1f s (block runs %.1f s, whole channel %.1f s), Icarus CPU %.1f s" \
+            [expr {$blockSeconds + $channelSeconds}] $blockSeconds $channelSeconds $icarusSeconds]
+        close $logChannel
+        figures [list \
+            err_max_lsb     $worst \
+            err_code        [dict get $agreement code] \
+            err_trim        [dict get $agreement trim] \
+            channel_cases   [dict size $measured] \
+            t_cq_ns         $cq \
+            t_chain_ns      $chain \
+            a_ns            $a \
+            istv_offset_ua  $offset \
+            span16_ns       [expr {[dict get $tvd16 31] - [dict get $tvd16 0]}] \
+            width0_ns       [dict get $widths 0] \
+            block_cpu_s     $blockSeconds \
+            channel_cpu_s   $channelSeconds \
+            icarus_cpu_s    $icarusSeconds \
+            spice_cpu_s     [expr {$blockSeconds + $channelSeconds}]]
+        exit 0
+    }
+    log [format "first %d cases: %.4f LSB at most, within %g LSB, so every case runs" \
+        [dict size $measured] $worst $stopAbove]
+}
+
+# ----------------------------------------------------------------------------
+# Rest of the block runs, parameters
+# ----------------------------------------------------------------------------
+# The other delay-element runs go beside the chain's other widths.
+if {[catch {
+    set jobs {}
+    for {set code 1} {$code < 31} {incr code} {
+        if {![dict exists $core [list $code $middleTrim]]} {
+            lappend jobs [coreAfter $code $middleTrim]
+        }
+    }
+    for {set width 1} {$width < 8} {incr width} {
+        lappend jobs [chainJob $width]
+    }
+    set core [dict merge $core [run $jobs]]
+
+    set cqAll {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend cqAll [dict get $core [list $code $middleTrim] cq]
+    }
+    set cqSpread [expr {[tcl::mathfunc::max {*}$cqAll] - [tcl::mathfunc::min {*}$cqAll]}]
+    if {$cqSpread > 0.002} {
+        error [format "launch clock to Q moves %.1f ps with the code" [expr {1000 * $cqSpread}]]
+    }
+} message]} {
+    fail "block runs: $message"
+}
+
+# Bias: istv at each trim, launch low
+if {[catch {
+    set others {}
+    for {set trim 0} {$trim < 32} {incr trim} {
+        if {![dict exists $bias $trim]} {
+            lappend others $trim
+        }
+    }
+    set bias [lsort -integer -stride 2 [dict merge $bias [biasCurrents $others]]]
+    if {[tcl::mathfunc::min {*}[dict values $bias]] <= 0.0} {
+        error "bias current not positive: [dict values $bias]"
+    }
+} message]} {
+    fail "bias: $message"
+}
+
+# The timing node discharges at the bias current plus a part that no trim
+# sets (about 0.6 uA at tt), which the span at trims 16 and 31 gives. The
+# model's starving current is the bias current plus that offset, so that
+# g(trim) is the ratio that the delay element itself shows. a is the part
+# of the delay that the starving current does not set, solved from code 0
+# at trims 16 and 31.
+if {[catch {
+    parameters
+    foreach {table size} [list $tvd16 32 $istv 32 $widths 8] {
+        if {[dict size $table] != $size} {
+            error "[dict size $table] table entries, $size expected"
+        }
+    }
+} message]} {
+    fail "parameters: $message"
+}
+log "delay element at trim 16, ns: [join [lmap value [dict values $tvd16] {format %.4f $value}]]"
+log [format "delay element at trim 31: code 0 %.4f ns, span %.4f ns" [dict get $top vd] $topSpan]
+log [format "clock to launch: %.4f ns; dout edge %.4f ns at code 0, %.4f ns at code 31" \
+    $cq [dict get $core [list 0 $middleTrim] edge] [dict get $core [list 31 $middleTrim] edge]]
+log [format "dout to out: %.4f ns; out rise %.4f ns, fall %.4f ns" $chain $riseTime $fallTime]
+log "width_ns: [join [lmap value [dict values $widths] {format %.3f $value}]]"
+log "bias current, uA: [join [lmap value [dict values $bias] {format %.5f $value}]]"
+log [format "g(31) = %.5f, starving current offset %.4f uA, a = %.4f ns" $gain31 $offset $a]
+
+set paramsName "wtv_params_$corner.svh"
+include $paramsName {the delay element at 32 codes at trim 16 and codes 0
+// and 31 at trim 31, the bias current at 32 trims, the one-shot, level
+// shifter and driver at 8 widths, and the launch flop's clock to Q. Not
+// edited by hand. `make params` runs the bench at tt and copies its file to
+// model/wtv_params_tt.svh.}
+
+if {$paramsOnly} {
+    closeSessions
+    log [format "%d transients, ngspice CPU %.1f s" $runs $blockSeconds]
+    close $logChannel
+    figures [list t_cq_ns $cq t_chain_ns $chain a_ns $a istv_offset_ua $offset \
+        width0_ns [dict get $widths 0]]
+    exit 0
+}
+
+# ----------------------------------------------------------------------------
+# Rest of the whole channel, agreement
+# ----------------------------------------------------------------------------
+if {[catch {
+    set rest {}
+    foreach case $cases {
+        if {$case ni $firstCases} {
+            lappend rest $case
+        }
+    }
+    set measured [dict merge $measured [channelRuns $rest]]
     foreach case $cases {
         lassign $case code trim
         log [format "channel code %2d trim %2d: %.4f ns" $code $trim [dict get $measured $case]]
@@ -555,69 +800,11 @@ if {[catch {
 } message]} {
     fail "channel: $message"
 }
-
-dict for {name session} $sessions {
-    catch {set simulatorSeconds [expr {$simulatorSeconds + [spice::cpu $session]}]}
-    spice::close $session
-}
-
-# ----------------------------------------------------------------------------
-# Model in Icarus
-# ----------------------------------------------------------------------------
-# CPU seconds of the finished child processes, from /proc
-proc childSeconds {} {
-    set channel [open /proc/self/stat r]
-    set fields [split [lindex [split [read $channel] )] end]]
-    close $channel
-    return [expr {([lindex $fields 14] + [lindex $fields 15]) / 100.0}]
-}
-
-proc icarus {image top sources args} {
-    global root work paramsName
-    if {[catch {
-        exec iverilog -g2012 -o $image -s $top -I $work \
-            "-DWTV_PARAMS=\"$paramsName\"" {*}$sources 2>@1
-    } message]} {
-        error "compile of $top failed: $message"
-    }
-    if {[catch {exec vvp -n $image {*}$args 2>@1} transcript]} {
-        error "$top failed: $transcript"
-    }
-    if {[regexp -line {^.*ERROR.*$} $transcript line]} {
-        error "$top: $line"
-    }
-    return $transcript
-}
-
-set logic [file join $root rtl wtv_logic.sv]
-set model [file join $root model wtv_channel_model.sv]
+closeSessions
 
 if {[catch {
-    set caseFile [file join $work cases.txt]
-    set channel [open $caseFile w]
-    foreach case $cases {
-        lassign $case code trim
-        puts $channel "2 $code $trim 0"
-    }
-    close $channel
-    set resultFile [file join $work model_cases.txt]
-    icarus [file join $work model.vvp] wtv_model_tb \
-        [list $logic $model [file join $root bench wtv_model_tb.sv]] \
-        +cases=$caseFile +results=$resultFile
-    set modelled [model::results $resultFile]
-    if {[dict size $modelled] != [llength $cases]} {
-        error "[dict size $modelled] model results for [llength $cases] cases"
-    }
-
-    set cased [dict create]
-    foreach case $cases {
-        lassign $case code trim
-        set latency [dict get $modelled [list 2 $code $trim 0]]
-        dict set cased $case $latency
-        log [format "code %2d trim %2d: model %.4f ns, channel %.4f ns, %+.4f LSB" \
-            $code $trim $latency [dict get $measured $case] \
-            [expr {($latency - [dict get $measured $case]) / $lsb}]]
-    }
+    set cased [modelled $cases $paramsName model]
+    agreementLog $cases $measured $cased
     set agreement [model::worst $measured $cased $lsb]
     set worst     [dict get $agreement error]
     set worstCode [dict get $agreement code]
@@ -647,7 +834,7 @@ if {[catch {
     }
     close $channel
     set resultFile [file join $work law_results.txt]
-    icarus [file join $work model.vvp] wtv_model_tb \
+    icarus [file join $work model.vvp] wtv_model_tb $paramsName \
         [list $logic $model [file join $root bench wtv_model_tb.sv]] \
         +cases=$caseFile +results=$resultFile
     set law [model::results $resultFile]
@@ -674,10 +861,10 @@ if {[catch {
 
 # 256 channels on one counter, firing a focal law
 if {[catch {
-    set before [childSeconds]
-    set transcript [icarus [file join $work array.vvp] wtv_array_tb \
+    set before $icarusSeconds
+    set transcript [icarus [file join $work array.vvp] wtv_array_tb $paramsName \
         [list $logic $model [file join $root bench wtv_array_tb.sv]]]
-    set arraySeconds [expr {[childSeconds] - $before}]
+    set arraySeconds [expr {$icarusSeconds - $before}]
     set found [regexp -all -inline -line {^array_failures = (\d+)$} $transcript]
     if {[llength $found] != 2} {
         error "no single array_failures line"
@@ -692,33 +879,32 @@ if {[catch {
     fail "array: $message"
 }
 
-log [format "%d transients, ngspice CPU %.1f s" $runs $simulatorSeconds]
+log [format "%d transients, ngspice CPU %.1f s (block runs %.1f s, whole channel %.1f s),\
+    Icarus CPU %.1f s" $runs [expr {$blockSeconds + $channelSeconds}] $blockSeconds \
+    $channelSeconds $icarusSeconds]
 close $logChannel
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-set figures [list \
+figures [list \
     err_max_lsb     $worst \
     err_code        $worstCode \
     err_trim        $worstTrim \
+    channel_cases   [dict size $measured] \
     t_cq_ns         $cq \
     t_chain_ns      $chain \
     a_ns            $a \
     istv_offset_ua  $offset \
-    span16_ns       [expr {[lindex $tvd16 31] - [lindex $tvd16 0]}] \
-    width0_ns       [lindex $widths 0] \
+    span16_ns       [expr {[dict get $tvd16 31] - [dict get $tvd16 0]}] \
+    width0_ns       [dict get $widths 0] \
     law_trim        $lawTrim \
     wrap_min_lsb    $wrapLow \
     wrap_max_lsb    $wrapHigh \
     array_failures  $arrayFailures \
     array_err_max_ps $arrayErrorPs \
     array_cpu_s     $arraySeconds \
-    spice_cpu_s     $simulatorSeconds]
-foreach {name value} $figures {
-    if {[string is integer -strict $value]} {
-        puts "$name = $value"
-    } else {
-        puts [format "%s = %.5f" $name $value]
-    }
-}
+    block_cpu_s     $blockSeconds \
+    channel_cpu_s   $channelSeconds \
+    icarus_cpu_s    $icarusSeconds \
+    spice_cpu_s     [expr {$blockSeconds + $channelSeconds}]]

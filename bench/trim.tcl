@@ -22,10 +22,13 @@ set trimTemp     27
 set trimVdd      1.2
 set trimVddh     3.3
 set maxStep      20
+set sweepStep    30
 set longestStop  48.0
 set sweepOption  auto
+set checkOption  auto
 set drawLimit    1e-4
 set chainLimit   2e-3
+set searchLimit  1e-3
 
 # ----------------------------------------------------------------------------
 # Run folder and inputs
@@ -37,31 +40,39 @@ proc fail {message} {
 
 foreach {option value} $argv {
     switch -- $option {
-        --max-step { set maxStep $value }
-        --sweep    { set sweepOption $value }
-        default    { fail "unknown option $option" }
+        --max-step   { set maxStep $value }
+        --sweep-step { set sweepStep $value }
+        --sweep      { set sweepOption $value }
+        --checks     { set checkOption $value }
+        default      { fail "unknown option $option" }
     }
 }
-if {![string is double -strict $maxStep] || $maxStep <= 0} {
-    fail "maximum step '$maxStep' is not a positive number of ps"
+foreach {name value} [list "maximum step" $maxStep "sweep step" $sweepStep] {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$name '$value' is not a positive number of ps"
+    }
 }
 
 # Sweep on a mismatch sample only
 # A drift run (nominal die, empty seed) is judged on its span alone, so
-# auto leaves out the 32 codes and the dout edge runs there.
+# auto leaves out the 32 codes there.
+if {"auto" in [list $sweepOption $checkOption] && ![info exists env(SIGNOFF_SEED)]} {
+    fail "SIGNOFF_SEED is not set, so auto cannot tell a sample from a drift run"
+}
 switch -- $sweepOption {
-    always {
-        set sweep 1
-    }
-    auto {
-        if {![info exists env(SIGNOFF_SEED)]} {
-            fail "SIGNOFF_SEED is not set, so --sweep auto cannot tell a sample from a drift run"
-        }
-        set sweep [expr {$env(SIGNOFF_SEED) ne ""}]
-    }
-    default {
-        fail "sweep '$sweepOption' is not auto or always"
-    }
+    always  { set sweep 1 }
+    auto    { set sweep [expr {$env(SIGNOFF_SEED) ne ""}] }
+    default { fail "sweep '$sweepOption' is not auto or always" }
+}
+
+# Bench checks on one die a corner
+# The half-step runs, the repeat in a new process, the agreement of the two
+# decks and the chain line at code 16 check the bench, not the die, so auto
+# runs them on the sweep of sample 1 alone, or on a sweep of the nominal die.
+switch -- $checkOption {
+    always  { set checks $sweep }
+    auto    { set checks [expr {$sweep && $env(SIGNOFF_SEED) in {"" 1}}] }
+    default { fail "checks '$checkOption' is not auto or always" }
 }
 
 if {[catch {spice::bench {}} inputs]} {
@@ -94,13 +105,19 @@ set conditions [dict create \
     trim [list $trimTemp $trimVdd $trimVddh] \
     own  [list $ownTemp $ownVdd $ownVddh]]
 log "conditions: trim at $trimTemp C, $trimVdd V, $trimVddh V; own $ownTemp C, $ownVdd V, $ownVddh V"
-log "maximum step $maxStep ps"
+log "maximum step $maxStep ps, $sweepStep ps in the sweep to dout"
+log "runs named _dout end at dout in the deck without level shifter and driver;\
+    a step in the name replaces the maximum step"
 if {$sweep} {
-    log "sweep: 32 codes and the dout edge runs (--sweep $sweepOption)"
-    log "runs named _dout end at dout in the deck without level shifter and driver,\
-        _fine the same at half the step"
+    log "sweep: 32 codes (--sweep $sweepOption)"
 } else {
     log "sweep: none, span at the own conditions only (--sweep $sweepOption, no mismatch seed)"
+}
+if {$checks} {
+    log "checks: half-step edge runs, repeat in a new process, dout in both decks,\
+        chain line at code 16 (--checks $checkOption)"
+} else {
+    log "checks: none on this die (--checks $checkOption)"
 }
 
 # ----------------------------------------------------------------------------
@@ -289,10 +306,9 @@ proc pins {trimCode code vdd} {
     return $commands
 }
 
-# One transient, cached by condition, trim, code, step and deck. A run to
-# out takes the whole deck, a run to dout the dout deck, and a fine run (for
-# the dout edge, which switches in about 60 ps) the dout deck at half the
-# maximum step.
+# One transient, cached by condition, trim, code, deck and step. A run to
+# out takes the whole deck, a run to dout the dout deck, at the maximum step
+# unless -step names another (in ps).
 #
 # Every run is set to the longest stop time and pauses at the first time
 # point past its edge (out at half of vddh, or dout at 90 % of vdd for its
@@ -303,12 +319,11 @@ proc pins {trimCode code vdd} {
 # missing crossing.
 proc simulate {condition trimCode code args} {
     global results runs work longestStop conditions maxStep
-    set options [dict merge {-fresh 0 -fine 0 -node out} $args]
-    set fresh  [dict get $options -fresh]
-    set fine   [dict get $options -fine]
-    set node   [expr {$fine ? "dout" : [dict get $options -node]}]
-    set step   [expr {$fine ? $maxStep / 2.0 : $maxStep}]
-    set key [list {*}[key $condition $trimCode $code] $fine $node]
+    set options [dict merge [list -fresh 0 -node out -step $maxStep] $args]
+    set fresh [dict get $options -fresh]
+    set node  [dict get $options -node]
+    set step  [dict get $options -step]
+    set key [list {*}[key $condition $trimCode $code] $node [expr {double($step)}]]
     if {!$fresh && [dict exists $results $key]} {
         return [dict get $results $key]
     }
@@ -326,8 +341,13 @@ proc simulate {condition trimCode code args} {
     set session [session $condition $node $fresh]
     spice::command $session [join $commands \n]
     incr runs
-    set name [format "run%03d_%s_t%02d_c%02d%s" $runs $condition $trimCode $code \
-        [expr {$fine ? "_fine" : ($node eq "dout" ? "_dout" : "")}]]
+    set name [format "run%03d_%s_t%02d_c%02d" $runs $condition $trimCode $code]
+    if {$node eq "dout"} {
+        append name _dout
+    }
+    if {$step != $maxStep} {
+        append name [format _%gps $step]
+    }
     set raw [file join $work $name.raw]
     set started [clock milliseconds]
     set cpuStart [spice::cpu $session]
@@ -351,19 +371,72 @@ proc simulate {condition trimCode code args} {
     return $result
 }
 
-proc span {condition trimCode} {
-    set first [dict get [simulate $condition $trimCode 0] out]
-    set last  [dict get [simulate $condition $trimCode 31] out]
+# Span from code 0 to code 31, launch to out in the whole deck or launch to
+# dout in the dout deck
+proc span {condition trimCode {node out}} {
+    set first [dict get [simulate $condition $trimCode 0 -node $node] $node]
+    set last  [dict get [simulate $condition $trimCode 31 -node $node] $node]
     return [expr {$last - $first}]
+}
+
+# Span of the trim search, launch to dout, from the dout deck, or at the
+# middle trim from the whole deck's runs, which give the span before trim
+proc searchSpan {trimCode} {
+    global middleTrim
+    set node out
+    if {$trimCode != $middleTrim} {
+        set node dout
+        guess trim $middleTrim
+    }
+    set first [dict get [simulate trim $trimCode 0 -node $node] dout]
+    set last  [dict get [simulate trim $trimCode 31 -node $node] dout]
+    return [expr {$last - $first}]
+}
+
+# Operating point guess for a dout deck, from the whole deck at its condition
+# The level shifter, driver and high supply are not in that deck.
+proc guess {condition trimCode} {
+    global guesses conditions
+    if {[dict exists $guesses [key $condition 0 0]]} {
+        return
+    }
+    lassign [dict get $conditions $condition] temp vdd vddh
+    set listing [spice::command [session $condition out] \
+        [join [list {*}[pins $trimCode 16 $vdd] op "print all" "destroy all"] \n]]
+    dict set guesses [key $condition 0 0] \
+        [trim::nodeset $listing {xshift.* xdriver.* hvin out vddh}]
+    log "dout deck at the $condition conditions: operating point guess from the whole deck,\
+        trim $trimCode code 16"
 }
 
 # ----------------------------------------------------------------------------
 # Trim at 27 C, 1.2 V, 3.3 V
 # ----------------------------------------------------------------------------
+# The search runs on the dout span, from the dout deck, which gives the
+# whole deck's dout at the same step. Nothing after dout moves before dout
+# crosses, so the firing span is the dout span plus the chain delay of code
+# 31 less that of code 0, a few tenths of a ps at every trim. The spans
+# before and after trim come from the whole deck, and the chain difference
+# found there at the middle and the chosen trim must stay within 1 ps.
 if {[catch {
-    set search [trim::search {span trim} $target]
-    log [trim::logline $search $target $lsb]
+    set search [trim::search searchSpan $target]
     set trimCode [dict get $search code]
+    set search [trim::measured $search [span trim $middleTrim] [span trim $trimCode] $target]
+    log [trim::logline $search $target $lsb]
+
+    # chain difference before and after trim
+    foreach {stage trial} [list before $middleTrim after $trimCode] {
+        set firingSpan [span trim $trial]
+        set difference [expr {$firingSpan - [searchSpan $trial]}]
+        log [format "search: %s, trim %d, dout span %.4f ns, firing span %.4f ns,\
+            chain delay of code 31 less code 0 %+.3f ps" \
+            $stage $trial [searchSpan $trial] $firingSpan [expr {$difference * 1000}]]
+        if {abs($difference) > $searchLimit} {
+            error [format "chain delay of code 31 less code 0 at trim %d is %+.3f ps,\
+                so the dout span does not stand for the firing span" \
+                $trial [expr {$difference * 1000}]]
+        }
+    }
 } message]} {
     fail $message
 }
@@ -378,89 +451,93 @@ if {[catch {
     set t31 [dict get [simulate own $trimCode 31] out]
 
     if {$sweep} {
-        # codes 0, 16 and 31 to out
-        set outs  [lrepeat 32 {}]
-        set douts [lrepeat 32 {}]
-        foreach code {0 31 16} {
-            set result [simulate own $trimCode $code]
-            lset outs  $code [dict get $result out]
-            lset douts $code [dict get $result dout]
+        # every code to dout at the sweep step
+        guess own $trimCode
+        set douts {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend douts [dict get [simulate own $trimCode $code -node dout -step $sweepStep] dout]
         }
 
-        # operating point guess for the dout deck
-        # The level shifter, driver and high supply are not in that deck.
-        set pinCommands [pins $trimCode 16 $ownVdd]
-        set listing [spice::command [session own out] \
-            [join [list {*}$pinCommands op "print all" "destroy all"] \n]]
-        dict set guesses [key own 0 0] \
-            [trim::nodeset $listing {xshift.* xdriver.* hvin out vddh}]
-        log "dout deck: operating point guess from the whole deck, trim $trimCode code 16"
+        # Each code fires after its dout delay plus the chain delay, taken on
+        # the line through codes 0 and 31. The line is drawn from the dout
+        # delays at the sweep step, so it also carries the shift that this
+        # step gives every code, and codes 0 and 31 enter the DNL on the same
+        # step as the others.
+        set delays [trim::firing $douts $t0 $t31]
+        log [format "chain line at trim %d, out less dout at %g ps: %.4f ns at code 0,\
+            %.4f ns at code 31" $trimCode $sweepStep \
+            [expr {$t0 - [lindex $douts 0]}] [expr {$t31 - [lindex $douts 31]}]]
+        set dnl [linearity::dnl $delays]
+        log "delays at trim $trimCode, ns: [join [lmap delay $delays {format %.4f $delay}]]"
+        log "dnl, LSB: [join [lmap value $dnl {format %+.4f $value}]]"
+    }
 
-        # same dout in both decks
-        # Code 0 is run again in the dout deck. A different dout means that
-        # the deck drew other mismatch, or that its load or its operating
-        # point moved dout.
-        set check [simulate own $trimCode 0 -node dout]
-        set difference [expr {abs([dict get $check dout] - [lindex $douts 0])}]
-        log [format "dout deck: trim %d code 0 dout %.6f ns, %.6f ns in the whole deck" \
-            $trimCode [dict get $check dout] [lindex $douts 0]]
-        if {$difference > $drawLimit} {
-            error [format "dout differs by %.4f ps between the decks" [expr {$difference * 1000}]]
-        }
-
-        # other codes to dout
-        for {set code 1} {$code < 31} {incr code} {
-            if {[lindex $outs $code] eq ""} {
-                lset douts $code [dict get [simulate own $trimCode $code -node dout] dout]
-            }
-        }
-
-        # Nothing after dout moves before dout crosses, so a code that ends
-        # at dout fires after its dout delay plus the chain delay, taken on
-        # the line through codes 0 and 31. Code 16 checks the line within
-        # 2 ps, about twice the scatter that the 20 ps step leaves on the
+    if {$checks} {
+        # chain line at code 16
+        # Codes 0, 16 and 31 to out in the whole deck. The chain delay of
+        # code 16 must lie within 2 ps of the line through those of codes 0
+        # and 31, about twice the scatter that the 20 ps step leaves on the
         # chain delay of a code.
-        set firing [trim::firing $outs $douts]
-        set delays [dict get $firing times]
-        set deviation [dict get $firing deviation]
-        log [format "chain dout to out at trim %d: %.4f ns at code 0, %.4f ns at code 31,\
-            code 16 %+.3f ps off the line" $trimCode \
-            [expr {[lindex $outs 0] - [lindex $douts 0]}] \
-            [expr {[lindex $outs 31] - [lindex $douts 31]}] [expr {$deviation * 1000}]]
+        set chains [dict create]
+        foreach code {0 16 31} {
+            set result [simulate own $trimCode $code]
+            dict set chains $code [list [dict get $result out] [dict get $result dout]]
+        }
+        set deviation [trim::chainoffset $chains 16 31]
+        log [format "chain line at trim %d, whole deck: code 16 %+.3f ps off the line\
+            through codes 0 and 31" $trimCode [expr {$deviation * 1000}]]
         if {abs($deviation) > $chainLimit} {
             error [format "chain delay at code 16 is %.3f ps off the line through codes 0 and 31" \
                 [expr {$deviation * 1000}]]
         }
-        set dnl [linearity::dnl $delays]
-        log "delays at trim $trimCode, ns: [join [lmap delay $delays {format %.4f $delay}]]"
-        log "dnl, LSB: [join [lmap value $dnl {format %+.4f $value}]]"
 
-        set margin31 [dict get [simulate own $middleTrim 31 -fine 1] dout]
-        set edge0    [dict get [simulate own $trimCode 0 -fine 1] edge]
-        set edge31   [dict get [simulate own $trimCode 31 -fine 1] edge]
-    }
-
-    # same mismatch draw
-    # The shortest run at the trim conditions is repeated in a new ngspice
-    # process; any difference means that the two processes drew different
-    # mismatch.
-    set shortest {}
-    dict for {knownKey result} $results {
-        lassign $knownKey values knownTrim knownCode knownFine knownNode
-        if {$values ne [lindex [key trim 0 0] 0] || $knownFine || $knownNode ne "out"} continue
-        if {$shortest eq "" || [dict get $result end] < [dict get $shortest end]} {
-            set shortest $result
-            set repeatTrim $knownTrim
-            set repeatCode $knownCode
+        # same dout in both decks
+        # Code 0 is run in each dout deck at the whole deck's step. A
+        # different dout means that the deck drew other mismatch, or that its
+        # load or its operating point moved dout.
+        set deckConditions trim
+        if {[key own 0 0] ne [key trim 0 0]} {
+            lappend deckConditions own
         }
-    }
-    set again [simulate trim $repeatTrim $repeatCode -fresh 1]
-    set difference [expr {abs([dict get $again out] - [dict get $shortest out])}]
-    log [format "repeat: trim %d code %d measured twice, %.6f and %.6f ns" \
-        $repeatTrim $repeatCode [dict get $shortest out] [dict get $again out]]
-    if {$difference > 1e-6} {
-        error [format "a run repeated in a new process differs by %.3f ps, mismatch draw not held" \
-            [expr {$difference * 1000}]]
+        foreach condition $deckConditions {
+            set whole [dict get [simulate $condition $trimCode 0] dout]
+            set lean  [dict get [simulate $condition $trimCode 0 -node dout] dout]
+            log [format "dout deck at the %s conditions: trim %d code 0 dout %.6f ns,\
+                %.6f ns in the whole deck" $condition $trimCode $lean $whole]
+            if {abs($lean - $whole) > $drawLimit} {
+                error [format "dout differs by %.4f ps between the decks" \
+                    [expr {abs($lean - $whole) * 1000}]]
+            }
+        }
+
+        # dout edge and launch margin at half the step
+        set fineStep [expr {$maxStep / 2.0}]
+        set margin31 [dict get [simulate own $middleTrim 31 -node dout -step $fineStep] dout]
+        set edge0    [dict get [simulate own $trimCode 0 -node dout -step $fineStep] edge]
+        set edge31   [dict get [simulate own $trimCode 31 -node dout -step $fineStep] edge]
+
+        # same mismatch draw
+        # The shortest run to out at the trim conditions is repeated in a new
+        # ngspice process; any difference means that the two processes drew
+        # different mismatch.
+        set shortest {}
+        dict for {knownKey result} $results {
+            lassign $knownKey values knownTrim knownCode knownNode
+            if {$values ne [lindex [key trim 0 0] 0] || $knownNode ne "out"} continue
+            if {$shortest eq "" || [dict get $result end] < [dict get $shortest end]} {
+                set shortest $result
+                set repeatTrim $knownTrim
+                set repeatCode $knownCode
+            }
+        }
+        set again [simulate trim $repeatTrim $repeatCode -fresh 1]
+        set difference [expr {abs([dict get $again out] - [dict get $shortest out])}]
+        log [format "repeat: trim %d code %d measured twice, %.6f and %.6f ns" \
+            $repeatTrim $repeatCode [dict get $shortest out] [dict get $again out]]
+        if {$difference > 1e-6} {
+            error [format "a run repeated in a new process differs by %.3f ps, mismatch draw not held" \
+                [expr {$difference * 1000}]]
+        }
     }
 } message]} {
     fail $message
@@ -494,7 +571,7 @@ if {$sweep} {
     lappend figures t16_ns [lindex $delays 16]
 }
 lappend figures t31_ns $t31
-if {$sweep} {
+if {$checks} {
     lappend figures \
         edge0_ns         $edge0 \
         edge31_ns        $edge31 \

@@ -52,7 +52,11 @@ The benches and their circuits are listed below.
        nominal die of a drift run (``--sweep always`` keeps the 32 codes,
        as the crossings do). Prints the span errors, trim code, DNL,
        drift and wrap, and the firing times after trim at codes 0, 16 and
-       31 (``t0_ns``, ``t16_ns``, ``t31_ns``).
+       31 (``t0_ns``, ``t16_ns``, ``t31_ns``). The bench's own checks run
+       on sample 1 of each corner and on a sweep of the nominal die
+       (``--checks always`` runs them on every sweep), and only that run
+       prints the dout edges at codes 0 and 31 and the launch margin
+       (``edge0_ns``, ``edge31_ns``, ``launch_margin_ns``).
    * - history
      - as trim, launch through 2 kOhm, code bits switched together
        through 2 kOhm
@@ -60,9 +64,11 @@ The benches and their circuits are listed below.
        (100 ns or 1 us), and code 31 from the operating point. Prints
        ``history_lsb``, the largest change of a firing time against the
        same code from the operating point, the four shifts, the mirror
-       gate at each launch against its operating point (``vbn_kick_mv``)
-       and the one-shot width at code 31 against code 0
-       (``width_code_pct``).
+       gate at each launch against its operating point (``vbn_kick_mv``),
+       the largest swing of the mirror gate from its operating point over
+       the five firings (``vbn_swing_mv``) and the one-shot width at code
+       31 against code 0 (``width_code_pct``). Its log gives the lowest
+       istv and mirror output over the firings.
    * - edge
      - ``wtv_lshv`` and ``wtv_driver`` into 2.5 pF
      - Prints ``rise_ns`` and ``fall_ns`` (10 to 90 % of vddh).
@@ -123,9 +129,9 @@ far the figures moved when it was halved, at tt unless stated, on the
 schematics. The channel, latency and iq figures come from ``signoff sim
 signoff/channel.toml BENCH --corner tt`` on the committed deck and on a copy
 with the step changed; the trim figures from ``bench/trim.tcl --max-step 10``
-against the default on the same header and netlist, seed 1; the edge and
-power-up figures from ``signoff sim`` of the same decks with the step
-changed, during their design.
+and ``--sweep-step 15`` against the default on the same header and netlist;
+the edge and power-up figures from ``signoff sim`` of the same decks with
+the step changed, during their design.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +148,17 @@ changed, during their design.
      - 50 ps
      - ``t0_ns`` 5.0978 against 5.0975 ns (50 to 25 ps).
    * - trim
-     - 20 ps, 10 ps for the dout edge runs
+     - 20 ps, 30 ps for the sweep of 32 codes to dout, 10 ps for the dout
+       edge runs
      - Every figure moved under 1 ps from 20 to 10 ps (largest
-       ``launch_margin_ns``, 0.95 ps, and ``t0_ns``, 0.85 ps).
+       ``launch_margin_ns``, 0.95 ps, and ``t0_ns``, 0.85 ps), seed 1.
+       On the extracted core with the sweep at 30 against 15 ps, at tt and
+       slow with samples 1 and 2, ``dnl_lsb`` moved 0.05 to 0.82 ps, one
+       step of the DNL 1.0 ps at most, ``t16_ns`` 0.44 ps at most and
+       every firing time 0.7 ps at most, and ``monotonic`` and the trim
+       code stayed. At 20 against 10 ps (tt, sample 1) one step moved
+       0.3 ps and ``dnl_lsb`` not at all. At 40 against 20 ps one step
+       moved 1.5 ps and ``t16_ns`` 1.0 ps, so 40 ps is not used.
    * - history
      - 62.5 ps
      - ``history_lsb`` 0.0056 at 62.5 ps against 0.0095 LSB at 31.25 ps
@@ -183,11 +197,20 @@ changed, during their design.
        ``span_ns`` 9.6353 against 9.6350 ns; ``t0_ns`` moved 1.5 ps, which
        no row uses.
 
-The trim bench repeats its shortest transient in a fresh ngspice process and
-stops with an error if the delay differs by more than 1 fs, so every
-simulation of a run sees the same mismatch draw. A trim run at tt with seed 1
-repeated on a frozen copy of its header and netlist gave all eleven figures
-identical.
+The trim bench runs codes 0 and 31 to out at 20 ps and draws the chain
+line from their out delays less their dout delays in the sweep at 30 ps.
+The line then carries the shift that the step gives the dout delay of
+every code (up to 1.2 ps at 30 against 20 ps), so each firing time is a
+dout delay at 30 ps plus a term linear in the code, and the DNL takes every
+code from the same step.
+
+On sample 1 of each corner the trim bench repeats its shortest transient to
+out in a fresh ngspice process and stops with an error if the delay
+differs by more than 1 fs, so every simulation of a run sees the same
+mismatch draw. Its decks differ only in their .temp and .param lines and
+take the seed from the header, as on every other sample. A trim run at tt
+with seed 1 repeated on a frozen copy of its header and netlist gave all
+eleven figures identical.
 
 Trapezoidal integration at the default reltol of 1e-3 put the code-0 latency
 280 ps early (4.82 against 5.10 ns), with every other setting agreeing within
@@ -223,12 +246,14 @@ machine full.
      - 20 samples at tt
      - ``make crossings`` at commit d7e0a27
    * - trim
-     - 108 to 147 (mean 120) a sample, 52 to 61 a drift run
+     - 51 to 62 a sample, 62 to 81 on sample 1 with the bench's checks,
+       24 to 27 a drift run
      - 160
      - 60 samples and 12 drift runs
-     - the CI run below, ngspice CPU of each of its 72 runs (7,899 s in
-       all, against 11,500 s before the sweep was kept to samples and the
-       inner codes ended at dout)
+     - ``bench/trim.tcl`` beside its form at commit e3bb165 on the same
+       headers and netlists, tt and slow, on a machine shared with other
+       work (below); the CI run below gave 108 to 147 (mean 120) a sample
+       and 52 to 61 a drift run to that form, 7,899 s in all
    * - history
      - 41 to 47 at 100 ns; about 190 at 1 us
      - 60
@@ -290,21 +315,55 @@ keeps the device count near the schematic's (16 MOS in ``wtv_bias`` and 40
 in ``wtv_vdelay`` against 388 and 118 drawn), so the 99 MIM units and the
 wire capacitors cost little.
 
-The trim bench runs the 32 codes and the dout edge runs only on a mismatch
-sample, so a drift run measures only its span at its own conditions.
-Codes 0, 16 and 31 run to out. Every other code ends at dout in a deck
-without the level shifter and driver (the one-shot stays as the load of
-dout), and fires after its dout delay plus the chain delay on the line
-through codes 0 and 31. Code 16 checks that line (0.01 to 0.17 ps off in
-the runs below; the bench fails beyond 2 ps), and code 0 is run again in
-the lean deck, which must agree within 0.1 ps. Every transient pauses just
-past its edge, and the operating point skips the first Newton attempt,
-which never converged here. On the same header and netlist, a sample run
-at tt fell from 143.6 to 84.3 s of ngspice CPU on the extracted core, a
-sample run at slow from 137.4 to 67.3 s and a drift run at tt from 118.2
-to 40.0 s on the schematic. No figure moved by more than 0.0006 LSB
-(``dnl_lsb``, 0.18 ps), and every other figure was identical to five
-decimals. A 40 ps step was tried and dropped: it moved ``t0_ns`` by 3 ps.
+The trim bench runs the 32 codes only on a mismatch sample, so a drift run
+measures only its span at its own conditions. Runs to out take the whole
+deck, and runs to dout a deck without the level shifter and driver (the
+one-shot stays as the load of dout), which gives the whole deck's dout
+within 3 fs at the same step. Every transient pauses just past its edge,
+and the operating point skips the first Newton attempt, which never
+converged here.
+
+The binary search of the trim runs on the dout span, in the dout deck at
+20 ps. The firing span is the dout span plus the chain delay of code 31
+less that of code 0, which the whole deck gives at trim 16 and at the
+chosen trim (-0.35 to +0.33 ps in the runs below). The bench fails if
+either exceeds 1 ps, so no trim is chosen over one whose firing span lies
+more than about 1 ps closer to the target. The spans before and after trim
+are measured launch to out in the whole deck. In the sweep, codes 0 and 31
+run to out and all 32 codes run to dout at 30 ps, and every code fires
+after its dout delay plus the chain delay on the line through codes 0 and
+31. ``t16_ns`` is taken from that line as well. It then needs no run to out
+on each sample and stays the value that enters the DNL. The chain delay of
+code 16 lay within 0.44 ps of the line in every run here that took it to
+out (0.17 ps in the CI run below), and ``t16_ns`` serves a spread over 20
+samples that is held to 50 ps.
+
+The bench's own checks run once a corner, on sample 1: code 16 to out,
+whose chain delay must lie within 2 ps of the line (0.07 and 0.20 ps off in
+the runs below), code 0 in each dout deck at 20 ps, which must agree with
+the whole deck within 0.1 ps, the dout edges and the launch margin at 10 ps,
+and the repeat in a fresh process. They check the bench, not the die, and
+a check that fails stops the run.
+
+The bench and its form at commit e3bb165 ran side by side on the headers
+and netlists of ``signoff sim`` runs at tt and slow (samples 1 and 2 and
+the drift run at 0 C and 1.14 V), three at a time on a machine shared with
+other work. A sample fell from 93.0 to 62.4 s of ngspice CPU at tt and from
+72.5 to 51.0 s at slow, sample 1 with its checks from 82.7 to 80.8 s and
+from 72.0 to 62.3 s, and a drift run from 32.3 to 27.2 s and from 30.9 to
+23.9 s. The time points, which do not depend on the load, fell from 24,844
+to 17,087 a sample at tt and from 24,183 to 16,855 at slow. At the CPU a
+point of an unloaded run (2.7 ms in the dout deck and 3.6 ms in the whole
+deck, tt sample 1 of the older form at 79.4 s) that is about 50 s a sample
+and 25 s a drift run. The trim code, span errors, drift, wrap, ``t0_ns``
+and ``t31_ns`` were identical, ``t16_ns`` moved 0.06 to 0.58 ps and
+``dnl_lsb`` 0.0006 to 0.0023 LSB (0.19 to 0.72 ps).
+
+When the inner codes first ended at dout, a sample run at tt fell from
+143.6 to 84.3 s of ngspice CPU on the extracted core, a sample run at slow
+from 137.4 to 67.3 s and a drift run at tt from 118.2 to 40.0 s on the
+schematic, with no figure moving by more than 0.0006 LSB. A 40 ps step for
+every run was tried then and dropped: it moved ``t0_ns`` by 3 ps.
 
 The whole ``.ci/run`` of a clean clone with an empty home folder and a copy
 of the shared folder beside it, at commit 9f9bab3, took 2,302 s (38 min

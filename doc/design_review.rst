@@ -262,3 +262,54 @@ or run that covers it.
      - Multi-cut frame ties and pins at the cell edges, to be drawn with
        the 32nd unit.
      - Open: layout_frame_and_pins in ``signoff/pending``
+   * - 26
+     - The hand-back broke before it made. xmstop and the dummy's NAND
+       were both on y2, and xmstop's gate-source voltage collapsed (its
+       source near 0.4 V) while y2 was still about 0.9 V. At slow, trim 0,
+       code 31 the timing node stalled for 0.4 ns, the end of its edge
+       followed xmstop's offset (12 ps per 10 mV), istv dipped to 0.27 V
+       and vbn moved by 2.6 to 3.8 mV. The budget at code 0 at tt saw only
+       2.7 ps of it.
+     - Matching at the long codes, mirror kicked at every firing
+     - xmstop is gated from y4 and the NAND's PMOS on y2 is 1.2 um, so
+       gdummy passes 0.9 V 10 to 20 ps before y4 does and istv holds within
+       1 mV over the hand-back. xmdstop repeats xmstop's drop in the dummy
+       branch, so istv no longer steps at launch. The largest vbn swing
+       during a firing is 1.5 to 2.3 mV, above the 0.5 mV aimed at.
+     - ``history`` bench (prints ``vbn_swing_mv`` at every corner; row
+       history); ``make matching`` splits the delay element at code 31 at
+       slow; failure notes 32 and 33; open item vbn_swing
+   * - 27
+     - A goal claimed from 20 samples. A sigma from 20 samples has about
+       16 % standard error, so 29.1 ps means 22 to 42 ps.
+     - Matching claims without their uncertainty
+     - The budget's all-on case runs 100 samples with ``wtv_bias``
+       unmerged. Every sigma in the budget table and every matching figure
+       in the datasheet carries its sample count and 95 % interval, and
+       says which instances share one mismatch draw.
+     - ``make matching`` (tested interval in ``tcl/matching.tcl``), the
+       datasheet's matching section
+   * - 28
+     - Matching was judged at code 0 alone. The spread after trim at codes
+       16 and 31 (49 and 69 ps at tt) was printed and never held, and at
+       code 31 the trim's quantisation (steps of 0.36 to 0.55 LSB) is the
+       largest part.
+     - The customer's figure at the long codes goes unguarded
+     - Rows of the project's own hold the sigma of the trimmed firing time
+       at codes 0, 16 and 31 at every corner to 50 ps, over the trim
+       bench's 20 samples. Code 31 misses at slow and fast and stays open
+       until a finer trim exists.
+     - Rows sigma_trimmed_code0, sigma_trimmed_code16 and
+       sigma_trimmed_code31; open item
+       channel:spec:sigma_trimmed_code31
+   * - 29
+     - CI was over its CPU budget: 16,111 CPU s on eight busy cores, so a
+       two-core machine would need about 136 min against CI's 120. Each
+       trim sample ran its search to out and the bench's own checks, and
+       the model's planted fault reran the whole model bench at every
+       corner.
+     - Nothing lands on a two-core machine
+     - The trim search runs on the dout deck, the sweep at 30 ps after a
+       halving test, and the bench's own checks on one die a corner. The
+       model's planted fault is aimed at a shorter run.
+     - The clean-clone ``.ci/run`` recorded in ``doc/benches.rst``

@@ -336,3 +336,36 @@ draws both at 2.0/0.4 um and the first stage at 0.7/0.5 and 1.8/0.5 um
 (about 3.5 mV). On that design ``make matching`` gives 24.3 ps for the
 delay element alone and 29.1 ps with every block on and ``wtv_bias``
 unmerged (40.9 ps merged, as sign-off simulates it).
+
+32. Hand-back that broke before it made
+=======================================
+
+With xmstop and the dummy's NAND both on y2, the steering branch let go of
+the current before the dummy took it. At the trip xmstop's source sits
+near 0.4 V, so its gate-source voltage collapsed while y2 was still about
+0.9 V, before gdummy had risen. In a schematic run at slow, trim 0, code
+31, the timing node stalled from 0.487 to 0.480 V for 0.4 ns, the end of
+its edge followed xmstop's half-off current (12 ps per 10 mV of offset on
+xmstop), istv dipped to 0.27 V and the mirror's drain to 0.14 to 0.19 V.
+xmstop is now gated from y4, two stages after the NAND's input. With the
+NAND's PMOS on y2 at 0.6 um, y4 still passed 0.9 V 20 to 40 ps before
+gdummy did and istv dipped 12 mV at the hand-back (single code-31 firing
+from the operating point, extracted core, tt, slow at trim 0 and fast).
+That PMOS is now 1.2 um: gdummy leads by 10 to 20 ps and istv holds
+within 1 mV.
+
+33. istv stepped at every launch
+================================
+
+xmstop drops 98 mV at tt with its gate at vdda, and before launch the
+current flowed through the dummy alone, which had no such device. istv
+therefore stepped from 0.66 to 0.55 V at every launch, and the mirror's
+drain and the cascode's gate carried the step onto vbn. With the
+hand-back of note 32 in place the largest swing of vbn during a firing
+was still 3.0 to 3.5 mV (``signoff sim signoff/channel.toml history``,
+extracted core, each corner). xmdstop, a copy of xmstop with its gate on
+vdda, now sits under the dummy, so istv stands at the same 0.56 V in both
+branches. The swing fell to 1.5 to 2.3 mV and the history to 0.007 to
+0.009 LSB. With both repairs, the sigma of the trimmed firing time at tt
+over the trim bench's 20 samples fell from 31, 49 and 69 ps (clean-clone
+run of commit e3bb165) to 22, 31 and 47 ps at codes 0, 16 and 31.

@@ -61,18 +61,6 @@ proc delay_dnl {} {
     global spec corners samples data
     set runs [plots::trimruns $spec $corners $samples]
 
-    # spread of the trimmed firing time, printed and kept beside the data
-    set spread [plots::spread $runs {0 16 31}]
-    set lines [list "# sigma of the trimmed firing time over $samples samples, ps, from $spec"]
-    lappend lines [format "%-6s %8s %8s %8s" corner code0 code16 code31]
-    foreach corner $corners {
-        lappend lines [format "%-6s %8.1f %8.1f %8.1f" $corner \
-            {*}[lmap code {0 16 31} {dict get $spread $corner $code}]]
-    }
-    set channel [open [file join $data spread_by_code.txt] w]
-    puts $channel [join $lines \n]
-    close $channel
-    puts [join $lines \n]
     foreach corner $corners {
         set delays {}
         set dnl {}

@@ -11,86 +11,86 @@
 
 // Supply, launch, chain and edges
 localparam real WTV_VDDH_V     = 3.3;
-localparam real WTV_T_CQ_NS    = 0.1844;
-localparam real WTV_T_CHAIN_NS = 2.4560;
-localparam real WTV_A_NS       = 0.3929;
+localparam real WTV_T_CQ_NS    = 0.1849;
+localparam real WTV_T_CHAIN_NS = 2.4570;
+localparam real WTV_A_NS       = 0.3071;
 localparam real WTV_RISE_NS    = 1.1404;
 localparam real WTV_FALL_NS    = 0.8892;
 
 // Delay element at trim 16, launch 50 % to dout 50 %
 function automatic real wtv_tvd16_ns(input int code);
   case (code)
-     0: return 3.9450;
-     1: return 4.2574;
-     2: return 4.5672;
-     3: return 4.8703;
-     4: return 5.1896;
-     5: return 5.4982;
-     6: return 5.8049;
-     7: return 6.1048;
-     8: return 6.4245;
-     9: return 6.7315;
-    10: return 7.0407;
-    11: return 7.3394;
-    12: return 7.6556;
-    13: return 7.9597;
-    14: return 8.2659;
-    15: return 8.5621;
-    16: return 8.8826;
-    17: return 9.1872;
-    18: return 9.4940;
-    19: return 9.7909;
-    20: return 10.1075;
-    21: return 10.4097;
-    22: return 10.7144;
-    23: return 11.0087;
-    24: return 11.3246;
-    25: return 11.6260;
-    26: return 11.9327;
-    27: return 12.2265;
-    28: return 12.5412;
-    29: return 12.8401;
-    30: return 13.1448;
-    31: return 13.4361;
+     0: return 3.6126;
+     1: return 3.9240;
+     2: return 4.2334;
+     3: return 4.5351;
+     4: return 4.8524;
+     5: return 5.1581;
+     6: return 5.4629;
+     7: return 5.7599;
+     8: return 6.0765;
+     9: return 6.3801;
+    10: return 6.6857;
+    11: return 6.9811;
+    12: return 7.2937;
+    13: return 7.5942;
+    14: return 7.8969;
+    15: return 8.1898;
+    16: return 8.5062;
+    17: return 8.8077;
+    18: return 9.1109;
+    19: return 9.4042;
+    20: return 9.7169;
+    21: return 10.0157;
+    22: return 10.3168;
+    23: return 10.6082;
+    24: return 10.9201;
+    25: return 11.2180;
+    26: return 11.5216;
+    27: return 11.8124;
+    28: return 12.1230;
+    29: return 12.4188;
+    30: return 12.7203;
+    31: return 13.0089;
     default: return 0.0;
   endcase
 endfunction
 
-// Starving current, the bias current plus 0.7223 uA that no trim sets
+// Starving current, the bias current plus 0.6784 uA that no trim sets
 function automatic real wtv_istv_ua(input int trim);
   case (trim)
-     0: return 19.68071;
-     1: return 20.01458;
-     2: return 20.34832;
-     3: return 20.68194;
-     4: return 21.01543;
-     5: return 21.34879;
-     6: return 21.68202;
-     7: return 22.01513;
-     8: return 22.34811;
-     9: return 22.68095;
-    10: return 23.01367;
-    11: return 23.34626;
-    12: return 23.67872;
-    13: return 24.01105;
-    14: return 24.34324;
-    15: return 24.67530;
-    16: return 25.00723;
-    17: return 25.33902;
-    18: return 25.67068;
-    19: return 26.00220;
-    20: return 26.33359;
-    21: return 26.66484;
-    22: return 26.99595;
-    23: return 27.32692;
-    24: return 27.65775;
-    25: return 27.98843;
-    26: return 28.31898;
-    27: return 28.64938;
-    28: return 28.97963;
-    29: return 29.30974;
-    30: return 29.63970;
-    31: return 29.96952;
+     0: return 19.61336;
+     1: return 19.94664;
+     2: return 20.27978;
+     3: return 20.61278;
+     4: return 20.94564;
+     5: return 21.27837;
+     6: return 21.61095;
+     7: return 21.94340;
+     8: return 22.27571;
+     9: return 22.60787;
+    10: return 22.93990;
+    11: return 23.27178;
+    12: return 23.60352;
+    13: return 23.93511;
+    14: return 24.26656;
+    15: return 24.59786;
+    16: return 24.92902;
+    17: return 25.26002;
+    18: return 25.59088;
+    19: return 25.92159;
+    20: return 26.25214;
+    21: return 26.58254;
+    22: return 26.91279;
+    23: return 27.24288;
+    24: return 27.57281;
+    25: return 27.90259;
+    26: return 28.23221;
+    27: return 28.56166;
+    28: return 28.89096;
+    29: return 29.22009;
+    30: return 29.54905;
+    31: return 29.87785;
     default: return 0.0;
   endcase
 endfunction
@@ -98,13 +98,13 @@ endfunction
 // One-shot width, out 50 % to 50 %
 function automatic real wtv_width_ns(input int width);
   case (width)
-     0: return 50.755;
-     1: return 57.876;
-     2: return 67.335;
-     3: return 80.518;
-     4: return 100.213;
-     5: return 132.923;
-     6: return 198.164;
+     0: return 50.753;
+     1: return 57.877;
+     2: return 67.333;
+     3: return 80.517;
+     4: return 100.212;
+     5: return 132.922;
+     6: return 198.162;
      7: return 393.441;
     default: return 0.0;
   endcase

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval plots {
-    namespace export values samples trimlog trimruns spread widthlog law \
+    namespace export values samples trimlog trimruns widthlog law \
         lawerrors wave table
     variable lsb    0.3125
     variable period 10.0
@@ -182,32 +182,6 @@ proc plots::trimruns {spec corners count} {
             lappend list [trimlog $path]
         }
         dict set result $corner $list
-    }
-    return $result
-}
-
-# Channel-to-channel spread of the trimmed firing time at some codes: runs
-# as trimruns gives them, codes a list of codes. Returns a dict corner ->
-# code -> sample standard deviation in ps (n - 1).
-proc plots::spread {runs codes} {
-    set result [dict create]
-    dict for {corner list} $runs {
-        if {[llength $list] < 2} {
-            error "$corner: [llength $list] samples, 2 or more needed for a spread"
-        }
-        foreach code $codes {
-            if {![string is integer -strict $code] || $code < 0 || $code > 31} {
-                error "code '$code' is not 0 to 31"
-            }
-            set times [lmap run $list {lindex [dict get $run delays] $code}]
-            set mean [expr {[tcl::mathop::+ {*}$times] / double([llength $times])}]
-            set squares 0.0
-            foreach time $times {
-                set squares [expr {$squares + ($time - $mean) ** 2}]
-            }
-            dict set result $corner $code \
-                [expr {1000.0 * sqrt($squares / ([llength $times] - 1))}]
-        }
     }
     return $result
 }

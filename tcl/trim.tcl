@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval trim {
-    namespace export search logline firing nodeset
+    namespace export search measured logline firing chainoffset nodeset
 }
 
 # Binary search of the trim code against the target span. The span must fall
@@ -70,6 +70,21 @@ proc trim::Span {spanCommand code spansName} {
     return [dict get $spans $code]
 }
 
+# Search result with the spans at its pre code and chosen code replaced by
+# spans measured otherwise (launch to out in the whole deck, in ns), and the
+# error taken again on the latter
+proc trim::measured {result preSpan span target} {
+    foreach {name value} [list "span before trim" $preSpan "span after trim" $span] {
+        if {![string is double -strict $value]} {
+            error "trim: $name is '$value', not a number"
+        }
+    }
+    return [dict merge $result [dict create \
+        pre_span [expr {double($preSpan)}] \
+        span     [expr {double($span)}] \
+        error    [expr {$span - $target}]]]
+}
+
 # Log line of the error before and after trim, spans in ns
 proc trim::logline {result target lsb} {
     set before [expr {([dict get $result pre_span] - $target) / $lsb}]
@@ -85,53 +100,61 @@ proc trim::logline {result target lsb} {
     return $line
 }
 
-# Firing times of a vernier sweep, launch to out in ns. outs holds the out
-# delay of each code that ran on to out and "" for the others, douts the
-# dout delay of every code. Where out was not run, the chain delay
-# (out - dout) is taken on the line through those of the first and last
-# codes, which must both reach out. The result is a dict: times, and
-# deviation, the largest chain delay of another code run to out less the
-# line there, sign kept (0 when there is none).
-proc trim::firing {outs douts} {
+# Firing times of a vernier sweep, launch to out in ns, from the dout delay
+# of every code and the out delays of the first and last codes. Each code
+# fires after its dout delay plus the chain delay (out - dout) on the line
+# through those of the first and last codes, so the two ends keep their out
+# delays.
+proc trim::firing {douts first last} {
     set count [llength $douts]
-    if {$count < 2 || [llength $outs] != $count} {
-        error "trim: [llength $outs] out delays against $count dout delays"
+    if {$count < 2} {
+        error "trim: $count dout delays, at least 2 needed"
     }
     foreach dout $douts {
         if {![string is double -strict $dout]} {
             error "trim: dout delay '$dout' is not a number"
         }
     }
-    foreach out $outs {
-        if {$out ne "" && ![string is double -strict $out]} {
+    foreach out [list $first $last] {
+        if {![string is double -strict $out]} {
             error "trim: out delay '$out' is not a number"
         }
     }
-    set last [expr {$count - 1}]
-    foreach code [list 0 $last] {
-        if {[lindex $outs $code] eq ""} {
-            error "trim: code $code has no out delay, so the chain delay has no line"
-        }
-    }
 
-    set first [expr {[lindex $outs 0] - [lindex $douts 0]}]
-    set slope [expr {([lindex $outs $last] - [lindex $douts $last] - $first) / double($last)}]
+    set top   [expr {$count - 1}]
+    set start [expr {$first - [lindex $douts 0]}]
+    set slope [expr {($last - [lindex $douts $top] - $start) / double($top)}]
     set times {}
-    set deviation 0.0
     for {set code 0} {$code < $count} {incr code} {
-        set line [expr {$first + $slope * $code}]
-        set out [lindex $outs $code]
-        if {$out eq ""} {
-            lappend times [expr {[lindex $douts $code] + $line}]
-            continue
-        }
-        lappend times [expr {double($out)}]
-        set offset [expr {$out - [lindex $douts $code] - $line}]
-        if {abs($offset) > abs($deviation)} {
-            set deviation $offset
-        }
+        lappend times [expr {[lindex $douts $code] + $start + $slope * $code}]
     }
-    return [dict create times $times deviation $deviation]
+    lset times 0 [expr {double($first)}]
+    lset times $top [expr {double($last)}]
+    return $times
+}
+
+# Chain delay of one code less the line through those of code 0 and the
+# last code, sign kept, in ns. runs is a dict of code and {out dout} from
+# runs to out, holding the three codes.
+proc trim::chainoffset {runs code last} {
+    if {![string is integer -strict $code] || ![string is integer -strict $last]
+            || $code <= 0 || $code >= $last} {
+        error "trim: code '$code' is not between 0 and the last code '$last'"
+    }
+    set chains {}
+    foreach known [list 0 $code $last] {
+        if {![dict exists $runs $known]} {
+            error "trim: code $known has no run to out"
+        }
+        set pair [dict get $runs $known]
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+                || ![string is double -strict [lindex $pair 1]]} {
+            error "trim: code $known has '$pair', not an out and a dout delay"
+        }
+        lappend chains [expr {[lindex $pair 0] - [lindex $pair 1]}]
+    }
+    lassign $chains first middle final
+    return [expr {$middle - $first - ($final - $first) * $code / double($last)}]
 }
 
 # .nodeset lines from the "print all" listing of an operating point, one a

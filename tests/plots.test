@@ -137,44 +137,6 @@ test trimruns-3 {a missing corner fails} -body {
     plots::trimruns [file join $scratch spec] {tt typical} 1
 } -returnCodes error -match glob -result {no trim log for typical sample 1 *}
 
-# Two samples a corner whose delays differ by a known step: 10 ps at code 0,
-# 20 ps at code 16 and 40 ps at code 31 give sigmas of that step / sqrt(2).
-proc spreadRun {base step0 step16 step31} {
-    set delays {}
-    for {set code 0} {$code < 32} {incr code} {
-        set delay [expr {$base + 0.3125 * $code}]
-        switch -- $code {
-            0  { set delay [expr {$delay + $step0}] }
-            16 { set delay [expr {$delay + $step16}] }
-            31 { set delay [expr {$delay + $step31}] }
-        }
-        lappend delays $delay
-    }
-    return [dict create trim 16 delays $delays]
-}
-
-test spread-1 {known spread at codes 0, 16 and 31, in ps} -body {
-    set runs [dict create tt [list [spreadRun 5.0 0 0 0] [spreadRun 5.0 0.010 0.020 0.040]]]
-    set result [plots::spread $runs {0 16 31}]
-    lmap code {0 16 31} {format %.3f [dict get $result tt $code]}
-} -result {7.071 14.142 28.284}
-
-test spread-2 {the sign of a step does not matter, and corners stay apart} -body {
-    set runs [dict create \
-        tt   [list [spreadRun 5.0 0.010 0 0] [spreadRun 5.0 0 0 0]] \
-        fast [list [spreadRun 4.0 0 0 0] [spreadRun 4.0 0.020 0 0]]]
-    set result [plots::spread $runs {0}]
-    list [format %.3f [dict get $result tt 0]] [format %.3f [dict get $result fast 0]]
-} -result {7.071 14.142}
-
-test spread-3 {one sample fails} -body {
-    plots::spread [dict create tt [list [spreadRun 5.0 0 0 0]]] {0}
-} -returnCodes error -result {tt: 1 samples, 2 or more needed for a spread}
-
-test spread-4 {a code outside 0 to 31 fails} -body {
-    plots::spread [dict create tt [list [spreadRun 5.0 0 0 0] [spreadRun 5.0 0 0 0]]] {32}
-} -returnCodes error -result {code '32' is not 0 to 31}
-
 # ----------------------------------------------------------------------------
 # Model bench
 # ----------------------------------------------------------------------------

@@ -144,73 +144,53 @@ proc douts {} {
     return $delays
 }
 
-proc ends {} {
-    set outs [lrepeat 32 {}]
-    lset outs 0 [expr {2.0 + 2.35}]
-    lset outs 31 [expr {2.0 + 0.3125 * 31 + 2.66}]
-    return $outs
-}
+set firstOut [expr {2.0 + 2.35}]
+set lastOut  [expr {2.0 + 0.3125 * 31 + 2.66}]
 
 test trim-4.1 {inner codes take the chain delay on the line} -body {
-    set times [dict get [trim::firing [ends] [douts]] times]
+    set times [trim::firing [douts] $firstOut $lastOut]
     list [llength $times] [near [lindex $times 10] 7.575] [near [lindex $times 1] 4.6725] \
-        [near [lindex $times 30] 14.025]
-} -result {32 1 1 1}
+        [near [lindex $times 30] 14.025] [near [lindex $times 16] 9.51]
+} -result {32 1 1 1 1}
 
-test trim-4.2 {codes run to out keep their out delay} -body {
-    set outs [ends]
-    lset outs 16 [expr {2.0 + 5.0 + 2.51 + 0.0004}]
-    set result [trim::firing $outs [douts]]
-    list [near [lindex [dict get $result times] 0] 4.35] \
-        [near [lindex [dict get $result times] 31] 14.3475] \
-        [near [lindex [dict get $result times] 16] 9.5104] \
-        [near [dict get $result deviation] 0.0004]
-} -result {1 1 1 1}
-
-test trim-4.3 {largest deviation kept with its sign, either order} -body {
-    # chain line 2.43 ns at code 8 and 2.55 ns at code 20
-    set first [ends]
-    lset first 8 [expr {2.0 + 2.5 + 2.43 + 0.0003}]
-    lset first 20 [expr {2.0 + 6.25 + 2.55 - 0.0005}]
-    set second [ends]
-    lset second 8 [expr {2.0 + 2.5 + 2.43 - 0.0005}]
-    lset second 20 [expr {2.0 + 6.25 + 2.55 + 0.0003}]
-    list [near [dict get [trim::firing $first [douts]] deviation] -0.0005] \
-        [near [dict get [trim::firing $second [douts]] deviation] -0.0005]
+test trim-4.2 {the ends keep their out delays} -body {
+    set times [trim::firing [douts] $firstOut $lastOut]
+    list [expr {[lindex $times 0] == $firstOut}] [expr {[lindex $times 31] == $lastOut}]
 } -result {1 1}
 
-test trim-4.4 {positive deviation larger than a negative one} -body {
-    set outs [ends]
-    lset outs 8 [expr {2.0 + 2.5 + 2.43 - 0.0002}]
-    lset outs 20 [expr {2.0 + 6.25 + 2.55 + 0.0007}]
-    near [dict get [trim::firing $outs [douts]] deviation] 0.0007
-} -result 1
+test trim-4.3 {a chain delay falling with the code} -body {
+    # 2.66 ns at code 0 down to 2.35 ns at code 31: code 10 at 5.125 + 2.56
+    set times [trim::firing [douts] [expr {2.0 + 2.66}] [expr {2.0 + 0.3125 * 31 + 2.35}]]
+    list [near [lindex $times 10] 7.685] [near [lindex $times 30] 13.735]
+} -result {1 1}
 
-test trim-4.5 {no inner code to out gives no deviation} -body {
-    dict get [trim::firing [ends] [douts]] deviation
-} -result 0.0
+test trim-4.4 {a step of dout passes unchanged into the firing times} -body {
+    # code 5 of dout 50 ps late: its firing time too, and no other
+    set values [douts]
+    lset values 5 [expr {[lindex $values 5] + 0.05}]
+    set moved [trim::firing $values $firstOut $lastOut]
+    set plain [trim::firing [douts] $firstOut $lastOut]
+    list [near [expr {[lindex $moved 5] - [lindex $plain 5]}] 0.05] \
+        [near [lindex $moved 4] [lindex $plain 4]] [near [lindex $moved 6] [lindex $plain 6]]
+} -result {1 1 1}
 
-test trim-4.6 {a missing end code fails} -body {
-    set outs [ends]
-    lset outs 31 {}
-    trim::firing $outs [douts]
-} -returnCodes error -result {trim: code 31 has no out delay, so the chain delay has no line}
-
-test trim-4.7 {a garbled dout delay fails} -body {
+test trim-4.5 {a garbled dout delay fails} -body {
     set values [douts]
     lset values 12 6.0x
-    trim::firing [ends] $values
+    trim::firing $values $firstOut $lastOut
 } -returnCodes error -result {trim: dout delay '6.0x' is not a number}
 
-test trim-4.8 {a garbled out delay fails} -body {
-    set outs [ends]
-    lset outs 16 none
-    trim::firing $outs [douts]
+test trim-4.6 {a missing out delay fails} -body {
+    trim::firing [douts] $firstOut {}
+} -returnCodes error -result {trim: out delay '' is not a number}
+
+test trim-4.7 {a garbled out delay fails} -body {
+    trim::firing [douts] none $lastOut
 } -returnCodes error -result {trim: out delay 'none' is not a number}
 
-test trim-4.9 {unequal lengths fail} -body {
-    trim::firing [lrange [ends] 0 30] [douts]
-} -returnCodes error -result {trim: 31 out delays against 32 dout delays}
+test trim-4.8 {a single dout delay fails} -body {
+    trim::firing {2.0} $firstOut $lastOut
+} -returnCodes error -result {trim: 1 dout delays, at least 2 needed}
 
 # ----------------------------------------------------------------------------
 # Operating point guess
@@ -251,5 +231,77 @@ test trim-5.4 {a NaN from a failed operating point fails} -body {
 test trim-5.5 {a listing without node voltages fails} -body {
     trim::nodeset "ngspice 12 -> print all\nError: no such vector" {}
 } -returnCodes error -result {trim: no node voltage in the operating point listing}
+
+# ----------------------------------------------------------------------------
+# Chain line at one code
+# ----------------------------------------------------------------------------
+# Chain delays 2.35 ns at code 0 and 2.66 ns at code 31, so the line is at
+# 2.51 ns at code 16.
+proc chains {middle} {
+    dict create 0 {4.35 2.0} 16 [list [expr {7.0 + $middle}] 7.0] 31 {14.3475 11.6875}
+}
+
+test trim-6.1 {offset of code 16 above the line} -body {
+    near [trim::chainoffset [chains 2.5104] 16 31] 0.0004
+} -result 1
+
+test trim-6.2 {offset of code 16 below the line} -body {
+    near [trim::chainoffset [chains 2.5096] 16 31] -0.0004
+} -result 1
+
+test trim-6.3 {a chain falling with the code} -body {
+    # 2.66 ns at code 0 down to 2.35 ns at code 31: the line is at 2.50 ns
+    set runs [dict create 0 {4.66 2.0} 16 {9.5104 7.0} 31 {14.0375 11.6875}]
+    near [trim::chainoffset $runs 16 31] 0.0104
+} -result 1
+
+test trim-6.4 {an out and a dout swapped change the sign} -body {
+    set runs [chains 2.5104]
+    dict set runs 16 {7.0 9.5104}
+    expr {[trim::chainoffset $runs 16 31] < -5.0}
+} -result 1
+
+test trim-6.5 {a code without a run fails} -body {
+    trim::chainoffset [dict remove [chains 2.51] 31] 16 31
+} -returnCodes error -result {trim: code 31 has no run to out}
+
+test trim-6.6 {a garbled run fails} -body {
+    set runs [chains 2.51]
+    dict set runs 0 {4.35}
+    trim::chainoffset $runs 16 31
+} -returnCodes error -result {trim: code 0 has '4.35', not an out and a dout delay}
+
+test trim-6.7 {an end code fails} -body {
+    trim::chainoffset [chains 2.51] 31 31
+} -returnCodes error -result {trim: code '31' is not between 0 and the last code '31'}
+
+# ----------------------------------------------------------------------------
+# Spans measured again after the search
+# ----------------------------------------------------------------------------
+# The linear table gives 10.4 ns at code 16 and chooses code 23 at 9.7 ns.
+test trim-7.1 {spans and error replaced, code kept} -body {
+    set result [trim::measured [run {linearTable 12.0} 9.6875] 10.401 9.6995 9.6875]
+    list [dict get $result code] [near [dict get $result pre_span] 10.401] \
+        [near [dict get $result span] 9.6995] [near [dict get $result error] 0.012] \
+        [dict get $result pre_code] [dict get $result clamp]
+} -result {23 1 1 1 16 none}
+
+test trim-7.2 {error negative when the new span is short of the target} -body {
+    set result [trim::measured [run {linearTable 12.0} 9.6875] 10.4 9.6808 9.6875]
+    near [dict get $result error] -0.0067
+} -result 1
+
+test trim-7.3 {log line gives the new spans} -body {
+    trim::logline [trim::measured [run {linearTable 12.0} 9.6875] 10.401 9.6995 9.6875] \
+        9.6875 0.3125
+} -result {trim: before, code 16 span 10.4010 ns error +2.283 LSB; after, code 23 span 9.6995 ns error +0.038 LSB}
+
+test trim-7.4 {a garbled span fails} -body {
+    trim::measured [run {linearTable 12.0} 9.6875] 10.4 9.7x 9.6875
+} -returnCodes error -result {trim: span after trim is '9.7x', not a number}
+
+test trim-7.5 {a missing span before trim fails} -body {
+    trim::measured [run {linearTable 12.0} 9.6875] {} 9.7 9.6875
+} -returnCodes error -result {trim: span before trim is '', not a number}
 
 cleanupTests
