@@ -8,10 +8,10 @@
 * The current goes back to the dummy branch once y2 has switched, while
 * launch is still high, and xmstop lets go of the steering branch only at
 * y4, so the hand-back makes before it breaks. The 1.2 um PMOS on y2 gives
-* gdummy its lead: it passes 0.9 V 10 to 20 ps before y4 does at code 31
-* (tt, slow at trim 0, fast, single firing on the extracted core), and istv
-* holds within 1 mV over the hand-back. With 0.6 um, y4 led by 20 to 40 ps
-* and istv dipped 12 mV.
+* gdummy its lead: it passes 0.9 V 0 to 20 ps before y4 does at code 31
+* (tt, slow at trim 0, fast, single firing on the extracted core, 20 ps
+* step), and istv holds within 1 mV over the hand-back. With 0.6 um, y4
+* led by 15 to 40 ps and istv dipped 9 mV (tt and slow).
 xmgdn1    gdummy  launch  ngd  vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=0.17e-12  as=0.17e-12  pd=1.68e-6 ps=1.68e-6 m=1
 xmgdn2    ngd     y2      vss  vss  sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 ad=0.17e-12  as=0.17e-12  pd=1.68e-6 ps=1.68e-6 m=1
 xmgdp1    gdummy  launch  vdda vdda sg13_lv_pmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
@@ -20,24 +20,22 @@ xmgdp2    gdummy  y2      vdda vdda sg13_lv_pmos w=1.2e-6 l=0.13e-6 ng=1 ad=0.40
 * starved inverter and steering pair
 * istv is never switched off. With launch low it flows from vdda through
 * xmdummy while xmpre holds x at vdda. With launch high it moves to xmsteer
-* and discharges x. Both steering gates swing to vdda, so the common source
-* stays put and no charge is shared at the launch edge.
+* and discharges x. Both steering gates swing to vdda.
 * xmpre 0.8 um returns x to 90 % within 3.5 ns at code 31 at slow.
 * The steering pair is 2.0/0.4 um for matching. A Vth offset between
 * xmsteer and xmdummy moves the common source at the hand-over, and its
 * charge comes off x; at 1.2/0.13 um the pair, with its NAND and the
 * precharge, held 30 ps of the code-0 spread.
 * xmstop sits below xmsteer, so x does not carry it. It drops 98 mV at tt
-* with its gate at vdda, and xmdstop drops the same in the dummy branch, so
-* istv sits at 0.56 V in both and does not step at launch. Without xmdstop
-* istv stepped from 0.66 to 0.55 V at every launch, and the largest swing
-* of the mirror gate during a firing was 3.0 to 3.5 mV against 1.5 to
-* 2.3 mV with it (history deck, extracted core, every corner).
+* with its gate at vdda, so istv steps from 0.66 to 0.56 V at launch. A
+* copy of it under the dummy removed the step and halved the mirror gate's
+* swing during a firing, but the offset between the two drops moved the
+* common source at launch and added 24 ps to the code-0 latency sigma at
+* tt (20 samples, wtv_bias merged), so it was taken out.
 xmpre     x       launch  vdda vdda sg13_lv_pmos w=0.8e-6 l=0.13e-6 ng=1 ad=0.272e-12 as=0.272e-12 pd=2.28e-6 ps=2.28e-6 m=1
 xmsteer   x       launch  nstop vss sg13_lv_nmos w=2e-6   l=0.4e-6  ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
 xmstop    nstop   y4      istv vss  sg13_lv_nmos w=2.4e-6 l=0.13e-6 ng=1 ad=0.816e-12 as=0.816e-12 pd=5.48e-6 ps=5.48e-6 m=1
-xmdummy   vdda    gdummy  ndummy vss sg13_lv_nmos w=2e-6 l=0.4e-6  ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
-xmdstop   ndummy  vdda    istv vss  sg13_lv_nmos w=2.4e-6 l=0.13e-6 ng=1 ad=0.816e-12 as=0.816e-12 pd=5.48e-6 ps=5.48e-6 m=1
+xmdummy   vdda    gdummy  istv vss  sg13_lv_nmos w=2e-6   l=0.4e-6  ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
 
 * x pulled to ground after the trip
 * Once the steering has stopped, x would rest near the trip with the

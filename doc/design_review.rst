@@ -272,10 +272,11 @@ or run that covers it.
        2.7 ps of it.
      - Matching at the long codes, mirror kicked at every firing
      - xmstop is gated from y4 and the NAND's PMOS on y2 is 1.2 um, so
-       gdummy passes 0.9 V 10 to 20 ps before y4 does and istv holds within
-       1 mV over the hand-back. xmdstop repeats xmstop's drop in the dummy
-       branch, so istv no longer steps at launch. The largest vbn swing
-       during a firing is 1.5 to 2.3 mV, above the 0.5 mV aimed at.
+       gdummy passes 0.9 V 0 to 20 ps before y4 does and istv holds within
+       1 mV over the hand-back. The largest vbn swing during a firing is
+       2.9 to 3.4 mV, from the step of istv at launch and its fall near the
+       trip, against the 0.5 mV aimed at. A copy of xmstop under the dummy
+       halved it but added 24 ps to the code-0 spread and was taken out.
      - ``history`` bench (prints ``vbn_swing_mv`` at every corner; row
        history); ``make matching`` splits the delay element at code 31 at
        slow; failure notes 32 and 33; open item vbn_swing

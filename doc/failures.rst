@@ -354,18 +354,24 @@ from the operating point, extracted core, tt, slow at trim 0 and fast).
 That PMOS is now 1.2 um: gdummy leads by 10 to 20 ps and istv holds
 within 1 mV.
 
-33. istv stepped at every launch
-================================
+33. A copy of the stop device under the dummy
+============================================
 
-xmstop drops 98 mV at tt with its gate at vdda, and before launch the
-current flowed through the dummy alone, which had no such device. istv
-therefore stepped from 0.66 to 0.55 V at every launch, and the mirror's
-drain and the cascode's gate carried the step onto vbn. With the
-hand-back of note 32 in place the largest swing of vbn during a firing
-was still 3.0 to 3.5 mV (``signoff sim signoff/channel.toml history``,
-extracted core, each corner). xmdstop, a copy of xmstop with its gate on
-vdda, now sits under the dummy, so istv stands at the same 0.56 V in both
-branches. The swing fell to 1.5 to 2.3 mV and the history to 0.007 to
-0.009 LSB. With both repairs, the sigma of the trimmed firing time at tt
-over the trim bench's 20 samples fell from 31, 49 and 69 ps (clean-clone
-run of commit e3bb165) to 22, 31 and 47 ps at codes 0, 16 and 31.
+xmstop drops 98 mV at tt with its gate at vdda, and the dummy branch has no
+such device, so istv steps from 0.66 to 0.56 V at every launch and the
+mirror gate swings by about 3 mV during a firing. A copy of xmstop with
+its gate on vdda (xmdstop) was drawn under the dummy, so that istv stood
+at 0.56 V in both branches. The largest swing of vbn during a firing fell
+from 2.9 to 3.4 mV to 1.5 to 2.3 mV (``signoff sim signoff/channel.toml
+history``, extracted core, each corner), and the sigma of the trimmed
+firing time did not move (trim bench at tt, the 14 samples that both runs
+had: 25.4, 36.8 and 54.4 ps at codes 0, 16 and 31 with it, 24.2, 38.0 and
+52.1 ps without). The latency bench's code-0 spread, however, rose from
+40.7 to 47.4 ps (20 samples at tt, ``wtv_bias`` merged), and to 40.0 ps
+with the mismatch of xmstop and xmdstop switched off. The offset between
+the two drops (2.4/0.13 um each) moves the common source at launch, and
+its charge comes off the timing node. ``make matching`` on that design
+gave 41.0 ps with every block on and ``wtv_bias`` unmerged (100 samples)
+and 37.5 ps for the delay element alone (20 samples). xmdstop was taken
+out. Two-finger stop devices with a quarter of the offset are the next
+step, with the redrawn core.

@@ -41,14 +41,14 @@ element whose hand-back makes before it breaks (failure notes 32 and 33).
      - 16, and the rppd
      - 594.7
    * - ``wtv_vdelay``
-     - 184.5 x 26.0
-     - 4787.1
-     - 124 (none)
-     - 46, and 99 MIM units
-     - 562.8
+     - 182.5 x 26.0
+     - 4735.2
+     - 123 (none)
+     - 45, and 99 MIM units
+     - 557.9
 
 Both cells show zero DRC errors in the kit's KLayout deck and match their
-schematics in LVS (Netgen compares 27 and 61 devices once it has merged parallel ones).
+schematics in LVS (Netgen compares 27 and 60 devices once it has merged parallel ones).
 The kit's antenna deck finds no violation in either cell (``make
 antenna``, which CI runs, and which fails on a violation or on a report
 that is missing or cannot be read).
@@ -117,9 +117,7 @@ steering NMOS (2.0/0.4 um) and the precharge PMOS (0.8/0.13 um) share one
 vertical gate, with the shorter gate set against the longer one's drain
 edge so that both drains meet on one strip. y2 runs
 on Metal2 above the PMOS row to the NAND, and y4 on a second Metal2 line
-just below it back to the stop device. The dummy's series device
-(xmdstop, 2.4/0.13 um, gate on vdda) sits right of the dummy, which reaches
-it over Metal2, and the code complements follow it.
+just below it back to the stop device.
 
 A fill block (the kit's NoMetFiller layer, drawn as Magic's fillblock)
 covers the MIM array, the links and the x bus, so that a chip filler puts

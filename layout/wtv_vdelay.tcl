@@ -66,7 +66,7 @@ set gate0    -2.5
 set xleft    -1.2
 set xend     [expr {$pitch * $columns}]
 set xs       [expr {$xend + 3.5}]
-set xright   [expr {$xs + 31.25}]
+set xright   [expr {$xs + 29.25}]
 
 # Active row centred on the switch row. The bottom dummy row is kept
 # 2.24 um below it and the top dummy row above the links, which trims the
@@ -385,24 +385,14 @@ via via1 [expr {$xb + 0.255}] 9.4 0.29 0.5
 via via1 [expr {$xa + 0.255}] 9.4 0.29 0.5
 rect m2 [expr {$xb + 0.255}] 9.3 [expr {$xa + 0.255}] 9.5
 
-# dummy branch on gdummy, its source to the series device over Metal2
+# dummy branch on gdummy
 set xd [expr {$xa + 2.0}]
 pair $xd 2.0 0 0.4
 rect m1 [expr {$xa + 0.385}] [expr {$ymid - 0.13}] [expr {$xd - 1.13}] [expr {$ymid + 0.13}]
 left_down $xd 2.0 5.98 0.4
-via via1 [expr {$xd - 0.39}] 6.6
+via via1 [expr {$xd - 0.39}] 6.125
+rect m2 [expr {$xd - 0.49}] 5.4 [expr {$xd - 0.29}] 6.27
 right_strip $xd [expr {$ntop - 0.6}] [lindex $vddrail 0] 0.4
-
-# series device of the dummy branch: gate on vdda, istv on the left
-set xq [expr {$xd + 2.0}]
-pair $xq 2.4 0
-left_down $xq 2.4 5.98
-via via1 [expr {$xq - 0.255}] 6.125
-rect m2 [expr {$xq - 0.355}] 5.4 [expr {$xq - 0.155}] 6.27
-right_strip $xq 6.45 [expr {$ntop - 1.2}]
-via via1 [expr {$xq + 0.255}] 6.6
-rect m2 [expr {$xd - 0.49}] 6.5 [expr {$xq + 0.355}] 6.7
-rect m1 [expr {$xq - 0.93}] $ymid [expr {$xq - 0.67}] [lindex $vddrail 0]
 
 # y2 over the P row to the nand
 set x2 [lindex $xstage 1]
@@ -421,14 +411,14 @@ via via1 [expr {$xst - 0.995}] $ymid 0.29 0.5
 rect m2 [expr {$xst - 1.095}] $ymid [expr {$xst - 0.895}] 10.1
 
 # istv and launch lines
-rect m2 [expr {$xst - 0.355}] 5.4 [expr {$xq - 0.155}] 5.7
+rect m2 [expr {$xst - 0.355}] 5.4 [expr {$xd - 0.29}] 5.7
 via {via1 via2} [expr {$xs - 0.995}] $ymid 0.29 0.5
 via {via1 via2} [expr {$xa - 0.995}] $ymid 0.29 0.5
 rect m3 [expr {$xs - 1.14}] [expr {$ymid - 0.145}] [expr {$xa - 0.85}] [expr {$ymid + 0.145}]
 
 # code complements
 for {set k 0} {$k < 5} {incr k} {
-    set xc [expr {$xq + 2.3 + 2.0 * $k}]
+    set xc [expr {$xd + 2.3 + 2.0 * $k}]
     pair $xc 0.3 0.3
     left_down $xc 0.3 [lindex $vssrail 1]
     left_up $xc 0.3 [lindex $vddrail 0]

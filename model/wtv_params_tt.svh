@@ -11,86 +11,86 @@
 
 // Supply, launch, chain and edges
 localparam real WTV_VDDH_V     = 3.3;
-localparam real WTV_T_CQ_NS    = 0.1849;
-localparam real WTV_T_CHAIN_NS = 2.4570;
-localparam real WTV_A_NS       = 0.3071;
-localparam real WTV_RISE_NS    = 1.1404;
+localparam real WTV_T_CQ_NS    = 0.1845;
+localparam real WTV_T_CHAIN_NS = 2.4571;
+localparam real WTV_A_NS       = 0.4011;
+localparam real WTV_RISE_NS    = 1.1405;
 localparam real WTV_FALL_NS    = 0.8892;
 
 // Delay element at trim 16, launch 50 % to dout 50 %
 function automatic real wtv_tvd16_ns(input int code);
   case (code)
-     0: return 3.6126;
-     1: return 3.9240;
-     2: return 4.2334;
-     3: return 4.5351;
-     4: return 4.8524;
-     5: return 5.1581;
-     6: return 5.4629;
-     7: return 5.7599;
-     8: return 6.0765;
-     9: return 6.3801;
-    10: return 6.6857;
-    11: return 6.9811;
-    12: return 7.2937;
-    13: return 7.5942;
-    14: return 7.8969;
-    15: return 8.1898;
-    16: return 8.5062;
-    17: return 8.8077;
-    18: return 9.1109;
-    19: return 9.4042;
-    20: return 9.7169;
-    21: return 10.0157;
-    22: return 10.3168;
-    23: return 10.6082;
-    24: return 10.9201;
-    25: return 11.2180;
-    26: return 11.5216;
-    27: return 11.8124;
-    28: return 12.1230;
-    29: return 12.4188;
-    30: return 12.7203;
-    31: return 13.0089;
+     0: return 3.9448;
+     1: return 4.2568;
+     2: return 4.5654;
+     3: return 4.8679;
+     4: return 5.1863;
+     5: return 5.4942;
+     6: return 5.8005;
+     7: return 6.0998;
+     8: return 6.4187;
+     9: return 6.7250;
+    10: return 7.0332;
+    11: return 7.3313;
+    12: return 7.6468;
+    13: return 7.9505;
+    14: return 8.2561;
+    15: return 8.5514;
+    16: return 8.8712;
+    17: return 9.1755;
+    18: return 9.4817;
+    19: return 9.7781;
+    20: return 10.0940;
+    21: return 10.3956;
+    22: return 10.6998;
+    23: return 10.9936;
+    24: return 11.3090;
+    25: return 11.6100;
+    26: return 11.9158;
+    27: return 12.2093;
+    28: return 12.5230;
+    29: return 12.8215;
+    30: return 13.1258;
+    31: return 13.4166;
     default: return 0.0;
   endcase
 endfunction
 
-// Starving current, the bias current plus 0.6784 uA that no trim sets
+// Starving current, the bias current plus 0.7004 uA that no trim sets
 function automatic real wtv_istv_ua(input int trim);
   case (trim)
-     0: return 19.61336;
-     1: return 19.94664;
-     2: return 20.27978;
-     3: return 20.61278;
-     4: return 20.94564;
-     5: return 21.27837;
-     6: return 21.61095;
-     7: return 21.94340;
-     8: return 22.27571;
-     9: return 22.60787;
-    10: return 22.93990;
-    11: return 23.27178;
-    12: return 23.60352;
-    13: return 23.93511;
-    14: return 24.26656;
-    15: return 24.59786;
-    16: return 24.92902;
-    17: return 25.26002;
-    18: return 25.59088;
-    19: return 25.92159;
-    20: return 26.25214;
-    21: return 26.58254;
-    22: return 26.91279;
-    23: return 27.24288;
-    24: return 27.57281;
-    25: return 27.90259;
-    26: return 28.23221;
-    27: return 28.56166;
-    28: return 28.89096;
-    29: return 29.22009;
-    30: return 29.54905;
-    31: return 29.87785;
+     0: return 19.65880;
+     1: return 19.99267;
+     2: return 20.32641;
+     3: return 20.66003;
+     4: return 20.99352;
+     5: return 21.32688;
+     6: return 21.66011;
+     7: return 21.99322;
+     8: return 22.32620;
+     9: return 22.65904;
+    10: return 22.99176;
+    11: return 23.32435;
+    12: return 23.65681;
+    13: return 23.98914;
+    14: return 24.32133;
+    15: return 24.65339;
+    16: return 24.98532;
+    17: return 25.31711;
+    18: return 25.64877;
+    19: return 25.98029;
+    20: return 26.31168;
+    21: return 26.64293;
+    22: return 26.97404;
+    23: return 27.30501;
+    24: return 27.63584;
+    25: return 27.96652;
+    26: return 28.29707;
+    27: return 28.62747;
+    28: return 28.95772;
+    29: return 29.28783;
+    30: return 29.61779;
+    31: return 29.94761;
     default: return 0.0;
   endcase
 endfunction
@@ -98,14 +98,14 @@ endfunction
 // One-shot width, out 50 % to 50 %
 function automatic real wtv_width_ns(input int width);
   case (width)
-     0: return 50.753;
-     1: return 57.877;
+     0: return 50.754;
+     1: return 57.875;
      2: return 67.333;
      3: return 80.517;
      4: return 100.212;
      5: return 132.922;
-     6: return 198.162;
-     7: return 393.441;
+     6: return 198.160;
+     7: return 393.433;
     default: return 0.0;
   endcase
 endfunction

@@ -242,7 +242,6 @@ committed bench.
 | `wtv_vdelay` | the first restoring stage is 0.7/0.5 um NMOS and 1.8/0.5 um PMOS | its trip sets part of the code-0 spread: about 3.5 mV of trip sigma for about 12 fF on the timing node, against about 9 mV for the first cut's 0.6/0.13 and 0.3/0.13 um, with the trip kept at 0.54 V at tt |
 | `wtv_vdelay` | the steering device and its dummy are 2.0/0.4 um | a Vth offset between them moves the common source at the hand-over, and that charge comes off the timing node; at 1.2/0.13 um they held 30 ps of the code-0 spread with the NAND and precharge (`make matching` split, failure note 31) |
 | `wtv_vdelay` | the starving current goes back to the dummy branch once the second restoring stage has switched (the dummy gated by the NAND of launch and y2), and the steering branch lets go two stages later (xmstop under the steering device, gated by y4), so the hand-back makes before it breaks; a pull-down gated by y3 and launch takes the timing node to ground | with the current left on the node until launch fell, the node and the mirror's output sat at ground for up to 27 ns and kicked the mirror gate, so a firing moved the next one by up to 0.62 LSB and the one-shot width moved 6 % with the code (failure note 28); the pull-down closes a loop of positive feedback, so the node never rests near the trip; with xmstop on y2 it let go before the dummy took the current, so its offset set the end of the edge and istv dipped to 0.27 V (failure note 32) |
-| `wtv_vdelay` | xmdstop, a copy of xmstop with its gate on vdda, sits under the dummy | istv then stands at the same 0.56 V in both branches; without it istv stepped by 0.1 V at every launch and the mirror gate swung 3.0 to 3.5 mV during a firing, against 1.5 to 2.3 mV with it (failure note 33) |
 | `wtv_vdelay` | a PMOS keeper a bit holds a disengaged plate at vdda | a floating plate failed the operating point at ss and 0 C, and a held plate joins the node with no charge step |
 | `wtv_oneshot` | Ct 0.62 pF (20.3 um square) | the trip sits slightly above 0.6 V |
 | `wtv_oneshot` | the power-on reset releases once vdda exceeds the gate voltages of a PMOS diode and an NMOS detector, both in moderate inversion on an rhigh load, with 60 to 100 mV of hysteresis | the release then moves mainly with process, 0.59 to 0.92 V over the corners, temperatures and crossings, below the 1.04 V bound and far above the 0.17 V at which the latch and the vddh clamp hold their state; the reset draws 1.5 to 1.8 uA |
