@@ -645,6 +645,26 @@ proc figures {list} {
     }
 }
 
+# Block parameters and CPU split, printed by a full run and a stopped one
+proc parameterFigures {} {
+    global cq chain a offset tvd16 widths
+    return [list \
+        t_cq_ns         $cq \
+        t_chain_ns      $chain \
+        a_ns            $a \
+        istv_offset_ua  $offset \
+        span16_ns       [expr {[dict get $tvd16 31] - [dict get $tvd16 0]}] \
+        width0_ns       [dict get $widths 0]]
+}
+proc cpuFigures {} {
+    global blockSeconds channelSeconds icarusSeconds
+    return [list \
+        block_cpu_s     $blockSeconds \
+        channel_cpu_s   $channelSeconds \
+        icarus_cpu_s    $icarusSeconds \
+        spice_cpu_s     [expr {$blockSeconds + $channelSeconds}]]
+}
+
 proc agreementLog {cases measured cased} {
     global lsb
     foreach case $cases {
@@ -681,16 +701,7 @@ if {!$paramsOnly} {
             err_code        [dict get $agreement code] \
             err_trim        [dict get $agreement trim] \
             channel_cases   [dict size $measured] \
-            t_cq_ns         $cq \
-            t_chain_ns      $chain \
-            a_ns            $a \
-            istv_offset_ua  $offset \
-            span16_ns       [expr {[dict get $tvd16 31] - [dict get $tvd16 0]}] \
-            width0_ns       [dict get $widths 0] \
-            block_cpu_s     $blockSeconds \
-            channel_cpu_s   $channelSeconds \
-            icarus_cpu_s    $icarusSeconds \
-            spice_cpu_s     [expr {$blockSeconds + $channelSeconds}]]
+            {*}[parameterFigures] {*}[cpuFigures]]
         exit 0
     }
     log [format "first %d cases: %.4f LSB at most, within %g LSB, so every case runs" \
@@ -892,19 +903,11 @@ figures [list \
     err_code        $worstCode \
     err_trim        $worstTrim \
     channel_cases   [dict size $measured] \
-    t_cq_ns         $cq \
-    t_chain_ns      $chain \
-    a_ns            $a \
-    istv_offset_ua  $offset \
-    span16_ns       [expr {[dict get $tvd16 31] - [dict get $tvd16 0]}] \
-    width0_ns       [dict get $widths 0] \
+    {*}[parameterFigures] \
     law_trim        $lawTrim \
     wrap_min_lsb    $wrapLow \
     wrap_max_lsb    $wrapHigh \
     array_failures  $arrayFailures \
     array_err_max_ps $arrayErrorPs \
     array_cpu_s     $arraySeconds \
-    block_cpu_s     $blockSeconds \
-    channel_cpu_s   $channelSeconds \
-    icarus_cpu_s    $icarusSeconds \
-    spice_cpu_s     [expr {$blockSeconds + $channelSeconds}]]
+    {*}[cpuFigures]]

@@ -42,7 +42,9 @@ The benches and their circuits are listed below.
    * - latency
      - as channel
      - One load (2, 0). Prints ``t0_ns``, clock edge to output at half of
-       vddh.
+       vddh. ``bench/latency31.sp`` (``make matching`` alone) fires the
+       channel's first two loads, (2, 0) and (2, 31), and prints both
+       latencies of the same sample.
    * - trim
      - ``wtv_bias``, ``wtv_vdelay``, ``wtv_oneshot``, ``wtv_lshv``,
        ``wtv_driver`` into 2.5 pF, launch through 2 kOhm
@@ -107,7 +109,15 @@ The benches and their circuits are listed below.
        256 counts and 32 codes and the 256-channel array
        (``bench/wtv_array_tb.sv``) on the parameters just made. Prints
        ``err_max_lsb`` with its code and trim, ``array_failures`` and
-       ``array_cpu_s``, and the parameters.
+       ``array_cpu_s``, the parameters, and the CPU time of the block runs,
+       the whole channel and Icarus (``block_cpu_s``, ``channel_cpu_s``,
+       ``icarus_cpu_s``). Three whole-channel cases come first (code 31 at
+       trim 16, code 1 at trim 16, code 31 at trim 31) on the block runs
+       they need. If their worst error already lies past the model row's
+       limit, read from ``signoff/channel.limits.toml``, the bench logs
+       that it stopped, prints that worst and ends there, since the worst
+       over every case can only be larger. A design that agrees runs every
+       case.
    * - rtl
      - ``wtv_logic`` inside the channel model, in Icarus
      - Self-checking testbench ``bench/wtv_logic_tb.sv`` on the committed
@@ -246,14 +256,13 @@ machine full.
      - 20 samples at tt
      - ``make crossings`` at commit d7e0a27
    * - trim
-     - 51 to 62 a sample, 62 to 81 on sample 1 with the bench's checks,
-       24 to 27 a drift run
+     - 45 to 68 a sample, 66 to 84 on sample 1 with the bench's checks,
+       25 to 31 a drift run
      - 160
      - 60 samples and 12 drift runs
-     - ``bench/trim.tcl`` beside its form at commit e3bb165 on the same
-       headers and netlists, tt and slow, on a machine shared with other
-       work (below); the CI run below gave 108 to 147 (mean 120) a sample
-       and 52 to 61 a drift run to that form, 7,899 s in all
+     - the CI run of commit 410c84f below, ngspice CPU of each of its 72
+       runs (3,915 s in all, against 7,899 s in the CI run of commit
+       9f9bab3, before the search moved to the dout deck)
    * - history
      - 41 to 47 at 100 ns; about 190 at 1 us
      - 60
@@ -288,11 +297,14 @@ machine full.
      - 3, in ``signoff/core.toml``, and 3 more for a planted fault
      - ``signoff sim signoff/core.toml vernier --corner tt``
    * - model
-     - 461 to 478 (ngspice), 2.9 to 3.0 (Icarus array)
+     - 318 to 322 (ngspice: 159 to 161 block runs, 157 to 163 whole
+       channel), 1.8 to 3.5 (Icarus array); 64 to 71 under the planted
+       fault, which stops after three cases
      - 480
      - 3, and 3 more for a planted fault; the block runs at tt once more
        before the sign-off run (``make params``)
-     - the CI run below, the bench's own ``spice_cpu_s`` and
+     - the CI run of commit 410c84f below, the bench's own
+       ``spice_cpu_s``, ``block_cpu_s``, ``channel_cpu_s`` and
        ``array_cpu_s``; its three sessions run side by side
    * - rtl
      - 2
@@ -366,30 +378,32 @@ schematic, with no figure moving by more than 0.0006 LSB. A 40 ps step for
 every run was tried then and dropped: it moved ``t0_ns`` by 3 ps.
 
 The whole ``.ci/run`` of a clean clone with an empty home folder and a copy
-of the shared folder beside it, at commit 9f9bab3, took 2,302 s (38 min
-22 s) on eight cores and 14,563 CPU s (GNU time, user and system), and
-ended SIGNOFF PASS for both ``signoff/core.toml`` and
-``signoff/channel.toml``. ``make crossings`` ran beside it on two cores for
-the first 21 minutes. That is inside 40 min on eight cores but over the budget of 12,000 CPU s
-and 35 min,
-and over the 13,500 CPU s in which a two-core machine finishes inside CI's
-120 min. The trim bench took 7,899 s of it, the model bench about 2,900 s
-(three corners and three more for its planted fault) and its parameter
-run at tt about 250 s, and the 1 us history run at tt about 190 s, which
-has since moved to ``make history``. The run of commit 509c43c, alone on
-the machine and without that history run, took 2,235 s (37 min 15 s) and
-15,310 CPU s, ended SIGNOFF PASS for both configurations and gave the same
-``spec/values.csv`` for every row it shares. The trim bench took 8,373 s and
-the model bench 499 to 513 s a corner there: on this machine a run's CPU
-time moves by 5 to 10 % with the load beside it, so neither run is within
-the budget, and the CPU time of CI stays an open item in
-``signoff/pending``.
+of the shared folder beside it, at commit 410c84f, alone on the machine,
+took 1,072 s (17 min 52 s) on eight cores and 7,580 CPU s (GNU time, user
+and system). It ended SIGNOFF PASS for ``signoff/core.toml`` and SIGNOFF
+OPEN for ``signoff/channel.toml``, whose one failed row, the trimmed spread
+at code 31, is listed in ``signoff/pending``. That is inside the budget
+of 12,000 CPU s and 35 min, and inside the 13,500 CPU s in which a
+two-core machine finishes within CI's 120 min (7,580 CPU s over two
+cores is about 63 min at this machine's speed, an estimate that was not
+run). The trim bench took 3,915 s of it, the model bench
+958 s at its three corners and 202 s for its planted fault, and the
+parameter run of ``make params`` 165 s and the flow 133 s. On this
+machine a run's CPU time moves by 5 to 10 % with the load beside it.
+
+Before, the clean-clone run of commit 9f9bab3 took 2,302 s (38 min 22 s)
+and 14,563 CPU s with ``make crossings`` beside it, and that of commit
+509c43c, alone, 2,235 s and 15,310 CPU s, of which the trim bench took
+8,373 s and the model bench with its planted fault about 3,000 s. The
+search on the dout deck, the sweep at 30 ps and the bench's own checks on
+one die a corner halved the trim bench, and the planted fault on the model
+now stops the model bench after three cases.
 
 Besides ``signoff``, ``make test`` runs two checks of the project's own on
 the drawn core: ``make antenna``, the kit's antenna deck on both cells,
 which fails on a violation or on a report that is missing or cannot be
 read (``tcl/klayout.tcl``), and ``make density``, which prints each metal
 layer's density and gates nothing. Together they take about 25 CPU s. The
-mismatch budget of the code-0 latency (``make matching``, about 9,200 CPU
-s) and the firing memory at both spacings at every corner (``make
-history``) are make targets outside CI, recorded in the datasheet.
+mismatch budget (``make matching``, about CPUMATCH CPU s at eight jobs) and
+the firing memory at both spacings at every corner (``make history``) are
+make targets outside CI, recorded in the datasheet.

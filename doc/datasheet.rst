@@ -137,8 +137,9 @@ the loaded count fires with the new code.
 =============================
 
 The figures below come from one ``.ci/run`` of a clean clone at commit
-9f9bab3, which ran ``signoff run signoff/core.toml`` (SIGNOFF PASS) and
-``signoff run signoff/channel.toml`` (SIGNOFF PASS). The corners are tt
+410c84f, which ran ``signoff run signoff/core.toml`` (SIGNOFF PASS) and
+``signoff run signoff/channel.toml`` (SIGNOFF OPEN, with the trimmed
+spread at code 31 missed and listed in ``signoff/pending``). The corners are tt
 (27 C, vdda 1.2 V, vddh 3.3 V), slow (ss, 85 C, 1.14 V, 3.0 V, wcs
 passives) and fast (ff, 0 C, 1.26 V, 3.6 V, bcs passives). Trim, DNL and
 span figures cover 20 mismatch samples a corner, drift four runs a corner
@@ -167,14 +168,14 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
      - extracted core
    * - Span error after trim, LSB (trim)
      - 0.5
-     - 0.25
+     - 0.27
+     - 0.19
      - 0.20
-     - 0.23
      - extracted core
    * - Vernier DNL with trim, LSB (trim)
      - 0.5, stretch 0.25
-     - 0.102
-     - 0.094
+     - 0.106
+     - 0.092
      - 0.119
      - extracted core
    * - Monotonic with trim (trim)
@@ -185,8 +186,8 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
      - extracted core
    * - Span drift with the trim held, % (trim)
      - -10 to 10
-     - -4.8 to 4.5
-     - -5.0 to 4.6
+     - -4.9 to 4.5
+     - -5.1 to 4.6
      - -5.1 to 4.8
      - extracted core
    * - Output rise 10-90 % into 2.5 pF, ns (edge)
@@ -209,9 +210,9 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
      - extracted core
    * - Model against the whole channel, LSB (model)
      - 0.25
-     - 0.130
-     - 0.151
-     - 0.120
+     - 0.123
+     - 0.145
+     - 0.113
      - model against extracted core
    * - Array channels that misfire, of 256 (model)
      - 0, own
@@ -221,8 +222,8 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
      - model
    * - Firing memory at 100 ns, LSB (history)
      - 0.05, own
-     - 0.013
-     - 0.020
+     - 0.016
+     - 0.008
      - 0.017
      - extracted core
    * - Output peak while the supplies ramp, V (powerup)
@@ -251,15 +252,34 @@ and ``doc/plots.gp``, with gnuplot), and the core's picture by
      - schematic
    * - Core DNL at trim 16, LSB (vernier, core.toml)
      - 0.5
-     - 0.048
      - 0.046
+     - 0.047
      - 0.049
      - extracted core, no mismatch
-   * - Code-0 latency sigma over 20 samples, ps (latency)
+   * - Code-0 latency sigma over 20 samples, ps, 95 % interval (latency)
      - stretch 50
-     - 40.9
+     - 41.1 (31.3 to 60.1)
      - 
      - 
+     - extracted core
+   * - Trimmed firing time sigma at code 0 over 20 samples, ps, 95 %
+       interval (trim)
+     - 50, own
+     - 26.9 (20.4 to 39.3)
+     - 24.7 (18.8 to 36.1)
+     - 24.0 (18.3 to 35.1)
+     - extracted core
+   * - The same at code 16
+     - 50, own
+     - 43.0 (32.7 to 62.8)
+     - 36.0 (27.4 to 52.6)
+     - 39.5 (30.0 to 57.7)
+     - extracted core
+   * - The same at code 31 (missed, ``signoff/pending``)
+     - 50, own
+     - 61.7 (46.9 to 90.1)
+     - 52.2 (39.7 to 76.2)
+     - 58.2 (44.2 to 85.0)
      - extracted core
    * - Logic testbench failures and unknown bits after reset (rtl)
      - 0 and 0
@@ -296,60 +316,69 @@ The same run gave the following figures, which no row holds.
      - 
      - extracted core
    * - Span error at trim 16 before the trim, LSB (trim)
-     - 0.01 to 1.28
-     - 0.05 to 1.76
-     - 1.57 to 2.75
+     - 0.06 to 1.34
+     - 0.04 to 1.67
+     - 1.61 to 2.79
      - extracted core
    * - Trim code (trim)
      - 13 to 16
      - 16 to 20
-     - 9 to 13
+     - 9 to 12
      - extracted core
    * - Wrap step with the trim from 27 C, LSB (trim)
-     - 0.78 to 1.25
-     - 2.13 to 2.52
-     - -0.68 to -0.21
+     - 0.73 to 1.21
+     - 2.14 to 2.54
+     - -0.71 to -0.31
      - extracted core
-   * - Restoring edge at code 31, 10-90 %, ns (trim)
-     - 0.046 to 0.050
-     - 0.057 to 0.062
-     - 0.037 to 0.040
+   * - Restoring edge at code 31, 10-90 %, ns (trim, sample 1)
+     - 0.054
+     - 0.068
+     - 0.044
      - extracted core
-   * - Launch high after the trip at code 31, trim 16, ns (trim)
-     - 16.3 to 16.9
-     - 16.3 to 16.9
-     - 16.2 to 16.7
+   * - Launch high after the trip at code 31, trim 16, ns (trim, sample 1)
+     - 16.5
+     - 16.5
+     - 16.3
      - extracted core
    * - Core span at trim 16, ns (vernier)
-     - 9.488
-     - 9.522
-     - 9.418
+     - 9.470
+     - 9.495
+     - 9.405
      - extracted core, no mismatch
    * - Lag of a plate behind the timing node at the trip (Ron x Cu), ps (vernier)
-     - 40
-     - 76
+     - 38
+     - 73
      - 21
      - extracted core, no mismatch
    * - Launch flop clock to Q, ns (model)
-     - 0.184
+     - 0.185
      - 0.254
      - 0.136
      - kit cell netlist
    * - dout to out, ns (model)
-     - 2.456
-     - 3.537
-     - 1.858
+     - 2.457
+     - 3.540
+     - 1.859
      - schematic
    * - One-shot width at width 0 and 7, ns (model)
      - 50.8 and 393.4
      - 54.0 and 417.3
      - 47.8 and 371.1
      - schematic
+   * - Largest swing of the mirror gate during a firing, mV (history)
+     - 2.92
+     - 2.90
+     - 3.39
+     - extracted core
 
-The one-shot width no longer moves with the code. The history bench at tt,
-100 ns apart, gives the width at code 31 within 0.1 % of the width at code
-0 (``width_code_pct``), where the delay element before its current was
-handed back at the trip gave 6.1 % (failure note 28).
+The one-shot width no longer moves with the code. The history bench, 100 ns
+apart, gives the width at code 31 within 0.07 to 0.15 % of the width at
+code 0 (``width_code_pct``), where the delay element before its current
+was handed back at the trip gave 6.1 % (failure note 28). The mirror gate
+still swings by about 3 mV during a firing, against the 0.5 mV aimed at:
+istv steps down by 0.1 V at launch through the stop device's drop and
+follows the timing node down near the 0.5 V trip. It is back within
+0.04 mV at the next launch 100 ns later (``vbn_kick_mv``).
 
 Matching between channels
 -------------------------
@@ -520,21 +549,21 @@ the counter period is exact.
      - 15
      - 14
    * - T0, ns
-     - 6.682
-     - 7.744
+     - 6.683
+     - 7.752
      - 6.231
    * - Span, code 0 to 31, ns
-     - 9.750
-     - 9.653
-     - 9.676
+     - 9.731
+     - 9.624
+     - 9.664
    * - Wrap step, LSB
-     - 0.800
-     - 1.110
-     - 1.037
+     - 0.861
+     - 1.203
+     - 1.075
    * - Deviation from T0 + N x 10 ns + code x 312.5 ps, LSB
-     - 0.000 to 0.259
-     - -0.110 to 0.083
-     - -0.037 to 0.090
+     - 0.000 to 0.214
+     - -0.203 to 0.048
+     - -0.075 to 0.070
 
 .. image:: delay_law.png
 
@@ -654,29 +683,37 @@ its calibration points.
      - slow
      - fast
    * - Largest difference from the whole channel, LSB (code, trim)
-     - 0.130 (31, 0)
-     - 0.151 (31, 0)
-     - 0.120 (31, 0)
+     - 0.123 (31, 0)
+     - 0.145 (31, 0)
+     - 0.113 (31, 0)
    * - Starving current offset, uA
-     - 0.722
-     - 0.820
-     - 0.667
+     - 0.700
+     - 0.813
+     - 0.643
    * - Fixed part a of the delay, ns
-     - 0.393
-     - 0.579
-     - 0.255
+     - 0.401
+     - 0.595
+     - 0.263
    * - 256-channel array: misfires, largest error
      - 0, 0.5 ps
      - 0, 0.5 ps
      - 0, 0.5 ps
-   * - ngspice CPU of the bench, s (budget 480)
-     - 475
-     - 461
-     - 478
+   * - ngspice CPU of the bench, s (budget 480): block runs, whole channel
+     - 322: 159, 163
+     - 318: 161, 157
+     - 321: 161, 160
    * - Icarus CPU of the array, s
-     - 2.9
-     - 3.0
-     - 3.0
+     - 3.5
+     - 2.4
+     - 1.8
+
+The bench runs three whole-channel cases first (code 31 at trim 16, code 1
+at trim 16, code 31 at trim 31) on the block runs they need, and stops
+there if the model already lies past the model row's limit, since the
+worst over every case can only be larger. A design that agrees runs all 36
+cases. With the planted fault of the trim bus reversed in the top level,
+the same run stopped after those three cases at 10.3 to 10.8 LSB, at 64
+to 71 s of ngspice CPU a corner.
 
 The array places a 16 x 16 array at 300 um pitch under a focus 3 mm and
 -2 mm off axis at 20 mm depth (sound at 1540 m/s). Each element's
@@ -741,6 +778,16 @@ The open items are listed in ``signoff/pending``, which CI prints. Every
 row of the specification is met, the stretch rows included. The items
 still open are the project's own:
 
+* The trimmed spread at code 31 (own row, 50 ps) is missed at every
+  corner: 61.7, 52.2 and 58.2 ps at tt, slow and fast. The specification's
+  5-bit trim over +-20 % quantises the span in steps of 0.36 to 0.55 LSB,
+  about 36 to 50 ps of sigma at code 31 alone, so a finer trim is the
+  lever.
+* The mirror gate swings by 2.9 to 3.4 mV during a firing, against the
+  0.5 mV aimed at (section 4). A copy of the stop device under the dummy
+  halved it, but the offset between the two widened the code-0 spread
+  (failure note 33); stop devices of a quarter of that offset are to be
+  drawn with the redrawn core.
 * The layout repairs of ``doc/layout.rst``: units of their own with vss
   between them, a 32nd unit on its own switch pin, antenna diodes where
   the code lines enter, active and poly fill blocked under the array, a
@@ -749,7 +796,8 @@ still open are the project's own:
 
 The crossings of the specification's ranges (``make crossings``, outside
 CI) were run at commit 9f9bab3, and every row was met there
-(``doc/crossings.rst``). The following are not covered by a row:
+(``doc/crossings.rst``). They have not been run on the delay element whose
+hand-back makes before it breaks. The following are not covered by a row:
 
 * The firing memory at 1 us spacing runs in ``make history``, at every
   corner, outside CI.

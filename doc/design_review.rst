@@ -17,10 +17,13 @@ testbench. A review of the revised plan for the drawn core, the model and
 the budgets added cases 13 to 17: 13 and 14 belong to the drawn core, 15
 and 16 to the model, and 17 to the reset, with the reset's window as case
 18. A review of the drawn core and of the whole-channel waveforms of a
-five-firing run added cases 19 to 25. Every finding below changed the
-plan. Each of cases 1 to 19, 21 and 24 is covered by a bench, a test or a
-recorded run of this project, and cases 20, 22, 23 and 25 are covered in
-part, as their rows say, and stay open in ``signoff/pending``.
+five-firing run added cases 19 to 25. A review of the delay element that
+hands its current back, of the history and latency benches, of the
+mismatch budget and of a clean-clone run added cases 26 to 29. Every
+finding below changed the plan. Each of cases 1 to 19, 21, 24, 27 and 29
+is covered by a bench, a test or a recorded run of this project, and cases
+20, 22, 23, 25, 26 and 28 are covered in part, as their rows say, and stay
+open in ``signoff/pending``.
 
 2. Findings
 ===========

@@ -42,9 +42,11 @@ the capacitors, so the trim leaves the vernier linearity alone.
 ## 2. Results
 
 Every figure below comes from one `.ci/run` of a clean clone at commit
-9f9bab3 (2,302 s on 8 cores), which ran `signoff run signoff/core.toml` and
-`signoff run signoff/channel.toml`, both ending SIGNOFF PASS, unless the
-text names another run. The column "from" says what was simulated.
+410c84f (1,072 s on 8 cores, 7,580 CPU s), which ran `signoff run
+signoff/core.toml`, ending SIGNOFF PASS, and `signoff run
+signoff/channel.toml`, ending SIGNOFF OPEN with one failed row, the
+trimmed spread at code 31, which `signoff/pending` lists. The text names
+any other run. The column "from" says what was simulated.
 "Extracted core" means `wtv_bias` and `wtv_vdelay` from Magic's extraction
 with parallel units merged (`build/merged/`), with the one-shot, level
 shifter and driver from their schematics (transistors with junction areas
@@ -54,45 +56,52 @@ that the model bench made at the same corner. The corners are tt (27 C,
 1.2 V, 3.3 V), slow (ss, 85 C, 1.14 V, 3.0 V, wcs passives) and fast (ff,
 0 C, 1.26 V, 3.6 V, bcs passives). Trim figures span 20 mismatch samples a
 corner, and drift spans four runs a corner at 0 and 85 C with 1.14 and
-1.26 V. The datasheet, `doc/datasheet.rst`, gives these and the timing,
-trim, matching, model and layout in full, with its plots.
+1.26 V. A matching figure is a sample sigma (n - 1) with its 95 %
+interval, over samples in which the kit draws a device's width and length
+error once per instance: a merged group of units, or an m copy, carries
+one unit's error over the whole group (section 4 of the datasheet). The
+datasheet, `doc/datasheet.rst`, gives these and the timing, trim,
+matching, model and layout in full, with its plots.
 
 | figure (bench) | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
 | misfires (channel) | 0 | 0 | 0 | 0 | extracted core, parallel units merged | met |
-| span error after trim, LSB (trim) | 0.5 | 0.25 | 0.20 | 0.23 | extracted core, parallel units merged | met |
-| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.102 | 0.094 | 0.119 | extracted core, parallel units merged | met |
+| span error after trim, LSB (trim) | 0.5 | 0.27 | 0.19 | 0.20 | extracted core, parallel units merged | met |
+| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.106 | 0.092 | 0.119 | extracted core, parallel units merged | met |
 | monotonic (trim) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
-| span drift, % (trim) | -10 to 10 | -4.8 to 4.5 | -5.0 to 4.6 | -5.1 to 4.8 | extracted core, parallel units merged | met |
-| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 1.28 | 1.76 | 2.75 | extracted core, parallel units merged | met |
-| trim code (trim) | below 31 | 13 to 16 | 16 to 20 | 9 to 13 | extracted core, parallel units merged | met |
-| core DNL at trim 16, LSB (vernier, `core.toml`) | 0.5 | 0.048 | 0.046 | 0.049 | extracted core, parallel units merged, no mismatch | met |
+| span drift, % (trim) | -10 to 10 | -4.9 to 4.5 | -5.1 to 4.6 | -5.1 to 4.8 | extracted core, parallel units merged | met |
+| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 1.34 | 1.67 | 2.79 | extracted core, parallel units merged | met |
+| trim code (trim) | below 31 | 13 to 16 | 16 to 20 | 9 to 12 | extracted core, parallel units merged | met |
+| core DNL at trim 16, LSB (vernier, `core.toml`) | 0.5 | 0.046 | 0.047 | 0.049 | extracted core, parallel units merged, no mismatch | met |
 | core DRC errors, LVS (`core.toml`) | 0, match | 0, match | | | drawn core | met |
 | antenna violations, both cells (`make antenna`) | 0, own check | 0 | | | drawn core | met |
 | output rise 10-90 %, ns (edge) | 3 | 1.14 | 1.67 | 0.84 | schematic | met |
 | output fall 90-10 %, ns (edge) | 3 | 0.89 | 1.19 | 0.73 | schematic | met |
 | analog core idle current at code 31, uA (iq) | 150 | 47.7 | | | extracted core, parallel units merged | met |
-| model against the whole channel, LSB (model) | 0.25 | 0.130 | 0.151 | 0.120 | model against the extracted core, parallel units merged | met |
+| model against the whole channel, LSB (model) | 0.25 | 0.123 | 0.145 | 0.113 | model against the extracted core, parallel units merged | met |
 | 256-channel focal law, misfiring channels (model) | 0, own row | 0 | 0 | 0 | model | met |
-| firing memory at 100 ns, LSB (history) | 0.05, own row | 0.013 | 0.020 | 0.017 | extracted core, parallel units merged | met |
+| firing memory at 100 ns, LSB (history) | 0.05, own row | 0.016 | 0.008 | 0.017 | extracted core, parallel units merged | met |
 | output peak during power-up, V (powerup) | 0.3 | 0.0075 | 0.0081 | 0.0068 | extracted core, parallel units merged | met |
 | first launch after power-up fires (powerup) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
 | power-on reset release, V (por, 20 samples at 0 and 85 C) | 1.04, own row | 0.684 to 0.799 | 0.779 to 0.887 | 0.595 to 0.720 | schematic | met |
 | power-on reset reassert, V (por, 20 samples at 0 and 85 C) | above 0.4, own row | 0.612 to 0.735 | 0.705 to 0.824 | 0.529 to 0.655 | schematic | met |
-| code-0 latency sigma, ps (latency, 20 samples) | stretch 50 | 40.9 | | | extracted core, parallel units merged | met (stretch) |
+| code-0 latency sigma, ps (latency, 20 samples, 95 % interval) | stretch 50 | 41.1 (31.3 to 60.1) | | | extracted core, parallel units merged | met (stretch) |
+| firing time after trim, sigma at code 0, ps (trim, 20 samples) | 50, own row | 26.9 (20.4 to 39.3) | 24.7 (18.8 to 36.1) | 24.0 (18.3 to 35.1) | extracted core, parallel units merged | met |
+| firing time after trim, sigma at code 16, ps (trim, 20 samples) | 50, own row | 43.0 (32.7 to 62.8) | 36.0 (27.4 to 52.6) | 39.5 (30.0 to 57.7) | extracted core, parallel units merged | met |
+| firing time after trim, sigma at code 31, ps (trim, 20 samples) | 50, own row | 61.7 (46.9 to 90.1) | 52.2 (39.7 to 76.2) | 58.2 (44.2 to 85.0) | extracted core, parallel units merged | missed, listed in `signoff/pending` |
 | logic testbench failures, reset unknown bits (rtl) | 0, 0 | 0, 0 | | | RTL inside the model | met |
 | router markers (flow) | 0 | 0 | | | routed logic | met |
 | worst setup and hold slack at slow and fast, 5 % derate, ns (flow) | 0, 0 | 5.001, 0.109 | | | routed logic | met |
 
-The code-0 latency sigma is 40.9 ps against 64.1 ps before the delay
-element handed its current back at the trip and sized its first restoring
-stage and steering pair for matching. Sign-off simulates `wtv_bias` with
-its parallel units merged, so each merged group carries one unit's width
-error over the whole group. With its drawn units kept as units, the
-faithful statistic, the same 20 samples give 29.1 ps (`make matching` on
-the same netlists, datasheet section 4), inside the project's goal of
-30 ps. The same run ran the firing memory at 1 us at tt (0.0073 LSB), a
-row that has since moved to `make history`.
+The trimmed spread at code 31 is missed at every corner. The
+specification's 5-bit trim over +-20 % steps the span by 0.36 to 0.55 LSB,
+whose quantisation alone gives about 36 to 50 ps of sigma at code 31, so
+only a finer trim brings that code under 50 ps. At e3bb165 the trimmed
+spread was 31, 49 and 69 ps at tt at codes 0, 16 and 31. Its fall to 27, 43
+and 62 ps, on the same 20 seeds, came with the hand-back that now makes
+before it breaks (failure note 32). With its drawn units kept as units, the faithful
+statistic, `wtv_bias` gives the code-0 latency sigma of the datasheet's
+budget (`make matching`, section 4 of the datasheet).
 
 The same runs gave these datasheet figures, with no row of their own.
 
@@ -100,29 +109,30 @@ The same runs gave these datasheet figures, with no row of their own.
 |---|---|---|---|---|
 | T0, clock edge to output at code 0, ns (channel) | 6.58 | 7.70 | 6.12 | extracted core, parallel units merged |
 | code-0 latency over 20 samples, ns (latency) | 6.53 to 6.69 | | | extracted core, parallel units merged |
-| delay element and chain at code 0, launch to output, ns (trim) | 6.30 to 6.41 | 7.13 to 7.21 | 6.17 to 6.25 | extracted core, parallel units merged |
-| restoring edge at code 31, 10-90 %, ns (trim) | 0.050 | 0.062 | 0.040 | extracted core, parallel units merged |
-| launch high after the trip at code 31, trim 16, ns (trim) | 16.3 to 16.9 | 16.3 to 16.9 | 16.2 to 16.7 | extracted core, parallel units merged |
-| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.78 to 1.25 | 2.13 to 2.52 | -0.68 to -0.21 | extracted core, parallel units merged |
-| core span at trim 16, ns (vernier) | 9.488 | 9.522 | 9.418 | extracted core, parallel units merged |
-| Ron x Cu, lag of a plate behind the timing node at the trip, ps (vernier) | 40 | 76 | 21 | extracted core, parallel units merged |
-| model clock to launch and dout to out, ns (model) | 0.184, 2.456 | 0.254, 3.537 | 0.136, 1.858 | kit cell netlist, schematic |
-| delay-element span at trim 16, block run, ns (model) | 9.491 | 9.525 | 9.418 | extracted core, parallel units merged, no mismatch |
-| wrap step of the model at the trim closest to 31 LSB, LSB (model) | 0.800 | 1.110 | 1.037 | model |
+| restoring edge at code 31, 10-90 %, ns (trim, sample 1) | 0.054 | 0.068 | 0.044 | extracted core, parallel units merged |
+| launch high after the trip at code 31, trim 16, ns (trim, sample 1) | 16.5 | 16.5 | 16.3 | extracted core, parallel units merged |
+| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.73 to 1.21 | 2.14 to 2.54 | -0.71 to -0.31 | extracted core, parallel units merged |
+| core span at trim 16, ns (vernier) | 9.470 | 9.495 | 9.405 | extracted core, parallel units merged |
+| Ron x Cu, lag of a plate behind the timing node at the trip, ps (vernier) | 38 | 73 | 21 | extracted core, parallel units merged |
+| model clock to launch and dout to out, ns (model) | 0.185, 2.457 | 0.254, 3.540 | 0.136, 1.859 | kit cell netlist, schematic |
+| delay-element span at trim 16, block run, ns (model) | 9.472 | 9.498 | 9.406 | extracted core, parallel units merged, no mismatch |
+| wrap step of the model at the trim closest to 31 LSB, LSB (model) | 0.861 | 1.203 | 1.075 | model |
 | one-shot width at width 0 and 7, ns (model) | 50.8, 393.4 | 54.0, 417.3 | 47.8, 371.1 | schematic |
-| firing time after trim, sigma at codes 0, 16 and 31, ps (trim, 20 samples) | 31, 49, 69 | 25, 38, 53 | 27, 46, 66 | extracted core, parallel units merged |
-| one-shot width at code 31 against code 0, % (history, 100 ns) | -0.10 | | | extracted core, parallel units merged |
+| largest swing of the mirror gate during a firing, mV (history) | 2.92 | 2.90 | 3.39 | extracted core, parallel units merged |
+| one-shot width at code 31 against code 0, % (history, 100 ns) | -0.10 | -0.15 | -0.07 | extracted core, parallel units merged |
 | core area, um2 (`core.toml`) | `wtv_bias` 3519.5, `wtv_vdelay` 4735.2 | | | drawn core |
 
 The wrap step is taken at each run's own temperature and supply with the trim
 from 27 C and 1.2 V held, so it carries the drift of the span. At fast it is
-negative: code 31 of a count fires up to 0.21 ns after code 0 of the next
+negative: code 31 of a count fires up to 0.22 ns after code 0 of the next
 count. This lies inside the drift limit and is a property of the channel,
 not a missed row. The lag of a plate is taken at code 31 where the first
-restoring stage trips (0.52, 0.49 and 0.54 V), and is the larger of bits 0
+restoring stage trips (0.51, 0.49 and 0.54 V), and is the larger of bits 0
 and 4. The layout, its switched capacitance a unit by bit and its
 extraction are described in `doc/layout.rst`, and the crossings of the
-specification's ranges in `doc/crossings.rst`.
+specification's ranges in `doc/crossings.rst`. The crossings were run at
+commit 9f9bab3 and have not been run on the delay element whose hand-back
+makes before it breaks.
 
 The open items are listed in `signoff/pending` and printed by CI. Run times
 against the budgets are in `doc/benches.rst`.
@@ -179,8 +189,11 @@ extracted` (Magic's extraction through `signoff extract`, then
 `tcl/merge.tcl`, under `build/merged/`), `make plot` (redraws
 `doc/core_layout.png`), `make crossings` (the shortest benches at the
 crossings of the specification's ranges, outside CI, `doc/crossings.rst`),
-`make matching` (the mismatch budget of the code-0 latency by block, with
-`wtv_bias` merged and unmerged, outside CI, `build/matching/table.txt`),
+`make matching` (the mismatch budget of the latency by block, with
+`wtv_bias` merged and unmerged, every block at 100 samples with it
+unmerged, the delay element alone at code 31 at slow, and the untrimmed
+span at each corner, every sigma with its 95 % interval, outside CI,
+`build/matching/table.txt`),
 `make history` (the firing memory at 100 ns and 1 us at every corner,
 outside CI), and `make antenna` and `make density` (the kit's antenna and
 density decks on the drawn core, which `make test` runs; antenna fails on
