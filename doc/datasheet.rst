@@ -384,21 +384,19 @@ Matching between channels
 -------------------------
 
 A die is always trimmed, so the spread that smears a focus is the
-channel-to-channel spread of the firing time after trim, at every code. The
-table gives its standard deviation over the 20 mismatch samples of each
-corner at codes 0, 16 and 31, from the delays of the trim bench in the same
-run (extracted core, parallel units merged; ``make plots`` prints the
-table). That bench launches the delay element directly, so the launch flop
-and the clock path are not in these figures. The latency bench's whole
-channel, at trim 16 from the clock edge, is given beside it. The spread
-grows with the code. At code 31 the trim's quantisation (steps of 0.36 to
-0.55 LSB, about 0.13 LSB or 40 ps of sigma) is the largest single part,
-and the design has not yet been aimed at it: a finer trim step would cut
-it.
+channel-to-channel spread of the firing time after trim, at every code.
+Rows of the project's own hold its sigma at codes 0, 16 and 31 at every
+corner to 50 ps, the specification's stretch value for code 0 carried to
+every code, over the trim bench's 20 samples a corner. That bench launches
+the delay element directly, so the launch flop and the clock path are not
+in these figures. The latency bench's whole channel, untrimmed at trim 16
+from the clock edge, is given beside them. Each sigma is a sample sigma
+(n - 1) with its 95 % interval, which is 0.76 to 1.46 times the figure for
+20 samples.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 20 20 20 20 20
 
    * - Sigma of the firing time, ps
      - code 0
@@ -406,115 +404,50 @@ it.
      - code 31
      - whole channel, code 0, trim 16
    * - tt
-     - 31.3
-     - 49.1
-     - 68.6
-     - 40.9 (latency)
+     - 26.9 (20.4 to 39.3)
+     - 43.0 (32.7 to 62.8)
+     - 61.7 (46.9 to 90.1)
+     - 41.1 (31.3 to 60.1)
    * - slow
-     - 25.1
-     - 37.8
-     - 52.5
+     - 24.7 (18.8 to 36.1)
+     - 36.0 (27.4 to 52.6)
+     - 52.2 (39.7 to 76.2)
      -
    * - fast
-     - 26.9
-     - 46.4
-     - 66.1
+     - 24.0 (18.3 to 35.1)
+     - 39.5 (30.0 to 57.7)
+     - 58.2 (44.2 to 85.0)
      -
 
-The budget of the code-0 spread by block comes from ``make matching``
-(``bench/matching.toml``, ``tcl/matching.tcl``): the latency bench's 20
-samples at tt with the kit's mismatch on every block, then on one block at
-a time with ``mm_ok=0`` on every other device. The kit draws a device's
-width and length error once per instance and does not scale it by m, so a
-merged group carries one unit's width error over the whole group. The
-budget therefore runs ``wtv_bias`` both merged, as sign-off does, and from
-Magic's unmerged extraction, in which every drawn unit draws its own, which
-is the faithful statistic. With 20 samples a sigma has a relative standard
-error of about 16 %, and a run with some blocks switched off draws other
-samples than the run with all on, so only the statistics compare.
+The spread grows with the code. At code 31 the trim's quantisation is the
+largest part: the specification's 5-bit trim over +-20 % steps the span by
+0.36 to 0.55 LSB, about 36 to 50 ps of sigma at code 31 alone, so that row
+is missed at every corner and listed in ``signoff/pending``. On the same 20
+seeds the delay element of commit e3bb165, whose hand-back broke before it
+made, gave 31.3, 49.1 and 68.6 ps at tt.
 
-The table gives the sigma of the code-0 latency by block for three states
-of the delay element: the one of commit 7ad288f, the first matching
-attempt (commit d0ad53a: the firing memory removed, the first restoring
-stage at 0.45/0.4 and 1.1/0.4 um) and the second (commit 9f9bab3, the one
-of this datasheet: the steering pair at 2.0/0.4 um and the first stage at
-0.7/0.5 and 1.8/0.5 um). Each column is one ``make matching`` run on that
-commit's netlists, 20 samples at tt, extracted core, the other blocks from
-their schematics.
+Every figure of this section comes from samples in which the kit draws a
+device's width and length error once per instance and does not scale it
+by m. In the extracted core each MIM unit is an instance of its own (99 of
+m = 1), while the bank switches of one bit are merged into one instance
+(m = 2 to 16) and share one draw, as do the merged groups of ``wtv_bias``
+(reference 30, base 56 and the trim legs) in the sign-off runs. In the
+one-shot, level shifter and driver an m copy shares one draw. Where a
+figure runs ``wtv_bias`` unmerged, from Magic's extraction, each of its 388
+drawn units draws its own, which is the faithful statistic.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 16 14 14 14
+The budget of the spread by block comes from ``make matching``
+(``bench/matching.toml``, ``tcl/matching.tcl``): the latency bench with the
+kit's mismatch on every block, then on one block at a time with
+``mm_ok=0`` on every other device, ``wtv_bias`` both merged and unmerged.
+The run with every block on and ``wtv_bias`` unmerged takes 100 samples,
+the others 20. A second deck (``bench/latency31.sp``) fires codes 0 and 31
+of the same sample, which gives the delay element's part at code 31 at
+slow and the untrimmed span at each corner. A run with some blocks
+switched off draws other samples than the run with all on, so only the
+statistics compare.
 
-   * - Mismatch on (view of ``wtv_bias``)
-     - 
-     - 7ad288f, ps
-     - d0ad53a, ps
-     - 9f9bab3, ps
-   * - every block
-     - merged
-     - 64.1
-     - 42.6
-     - 40.9
-   * - every block
-     - unmerged
-     - 53.7
-     - 43.7
-     - 29.1
-   * - launch flop
-     - 
-     - 2.1
-     - 1.9
-     - 2.1
-   * - ``wtv_bias``
-     - merged
-     - 35.2
-     - 37.5
-     - 45.7
-   * - ``wtv_bias``
-     - unmerged
-     - 18.0
-     - 19.1
-     - 23.3
-   * - ``wtv_vdelay``
-     - 
-     - 60.1
-     - 47.4
-     - 24.3
-   * - ``wtv_oneshot``
-     - 
-     - 3.3
-     - 3.3
-     - 3.2
-   * - ``wtv_lshv``
-     - 
-     - 8.7
-     - 8.7
-     - 8.7
-   * - ``wtv_driver``
-     - 
-     - 4.6
-     - 4.6
-     - 4.6
-
-Runs with the mismatch of one group of the delay element's devices on at a
-time (the same bench and samples, commit d0ad53a) put 22.1 ps on the first
-restoring stage, 30.1 ps on the steering pair, its dummy, the NAND and the
-precharge, and 0.02 ps on the MIM units, which no code-0 firing engages. A
-Vth offset between the steering device and its dummy moves the common
-source at the hand-over, and that charge comes off the timing node, which
-is why the second attempt drew both at 2.0/0.4 um. With the steering pair and first stage sized for matching, the delay
-element alone gives 24.3 ps against 60.1 ps at commit 7ad288f, and the
-faithful figure with every block on is 29.1 ps, inside the goal of 30 ps
-(run of 2026-12-21, 9,388 CPU s). With ``wtv_bias`` merged, as sign-off
-simulates it, the same samples give 40.9 ps, because the merged reference
-and base groups each carry one unit's width error over 30 and 56 units:
-the bias alone gives 45.7 ps merged against 23.3 ps unmerged. The level
-shifter (8.7 ps), the driver (4.6 ps), the one-shot (3.2 ps) and the
-launch flop (2.1 ps) stay under 11 ps together. The root-sum-square of the
-blocks lies 21 to 29 % above the run with every block on, inside what 20
-samples can resolve.
-
+MATCHINGTABLE
 5. Timing
 =========
 

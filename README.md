@@ -99,9 +99,12 @@ whose quantisation alone gives about 36 to 50 ps of sigma at code 31, so
 only a finer trim brings that code under 50 ps. At e3bb165 the trimmed
 spread was 31, 49 and 69 ps at tt at codes 0, 16 and 31. Its fall to 27, 43
 and 62 ps, on the same 20 seeds, came with the hand-back that now makes
-before it breaks (failure note 32). With its drawn units kept as units, the faithful
-statistic, `wtv_bias` gives the code-0 latency sigma of the datasheet's
-budget (`make matching`, section 4 of the datasheet).
+before it breaks (failure note 32). With the drawn units of
+`wtv_bias` kept as units, the faithful statistic, the code-0 latency
+sigma over 100 samples at tt is 38.5 ps (95 % interval 33.8 to 44.7 ps,
+`make matching` on the netlists of commit 410c84f, datasheet section 4),
+against the 30 ps aimed at. Its first 20 samples give 29.2 ps, the figure
+that was read at commit e3bb165 as meeting that goal.
 
 The same runs gave these datasheet figures, with no row of their own.
 
