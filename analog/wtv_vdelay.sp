@@ -30,8 +30,8 @@ xmgdp2    gdummy  y2      vdda vdda sg13_lv_pmos w=1.2e-6 l=0.13e-6 ng=1 ad=0.40
 * with its gate at vdda, so istv steps from 0.66 to 0.56 V at launch. A
 * copy of it under the dummy removed the step and halved the mirror gate's
 * swing during a firing, but the offset between the two drops moved the
-* common source at launch and added 24 ps to the code-0 latency sigma at
-* tt (20 samples, wtv_bias merged), so it was taken out.
+* common source at launch and widened the code-0 latency sigma at tt from
+* 41 to 47 ps (20 samples, wtv_bias merged), so it was taken out.
 xmpre     x       launch  vdda vdda sg13_lv_pmos w=0.8e-6 l=0.13e-6 ng=1 ad=0.272e-12 as=0.272e-12 pd=2.28e-6 ps=2.28e-6 m=1
 xmsteer   x       launch  nstop vss sg13_lv_nmos w=2e-6   l=0.4e-6  ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
 xmstop    nstop   y4      istv vss  sg13_lv_nmos w=2.4e-6 l=0.13e-6 ng=1 ad=0.816e-12 as=0.816e-12 pd=5.48e-6 ps=5.48e-6 m=1

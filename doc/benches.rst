@@ -391,6 +391,11 @@ run). The trim bench took 3,915 s of it, the model bench
 parameter run of ``make params`` 165 s and the flow 133 s. On this
 machine a run's CPU time moves by 5 to 10 % with the load beside it.
 
+A second clean-clone run, of commit b393ada (the same circuits, with
+documents and open items changed), took 1,206 s and 7,750 CPU s with
+``make crossings`` beside it on two cores, ended with the same verdicts
+and gave the same ``spec/values.csv``.
+
 Before, the clean-clone run of commit 9f9bab3 took 2,302 s (38 min 22 s)
 and 14,563 CPU s with ``make crossings`` beside it, and that of commit
 509c43c, alone, 2,235 s and 15,310 CPU s, of which the trim bench took
@@ -404,6 +409,6 @@ the drawn core: ``make antenna``, the kit's antenna deck on both cells,
 which fails on a violation or on a report that is missing or cannot be
 read (``tcl/klayout.tcl``), and ``make density``, which prints each metal
 layer's density and gates nothing. Together they take about 25 CPU s. The
-mismatch budget (``make matching``, about CPUMATCH CPU s at eight jobs) and
+mismatch budget (``make matching``, 27,267 CPU s and 66 min at eight jobs) and
 the firing memory at both spacings at every corner (``make history``) are
 make targets outside CI, recorded in the datasheet.

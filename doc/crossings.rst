@@ -81,10 +81,10 @@ differences:
 The results below come from one run of ``make crossings``, with the drawn
 core from its extraction with parallel units merged and the other blocks
 from their schematics (transistors with junction areas and estimated wire
-loads, the logic as RTL through d_cosim), at commit 9f9bab3, which has the
-delay element that hands its current back at the trip, with its steering
-pair and first restoring stage sized for matching. A limit is the specification's unless
-the row is marked as the project's own. Every row was met.
+loads, the logic as RTL through d_cosim), on the circuits of commit
+410c84f, whose delay element hands its current back to the dummy before
+the steering branch lets go. A limit is the specification's unless the row
+is marked as the project's own. Every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -177,27 +177,27 @@ the row is marked as the project's own. Every row was met.
      - met
    * - trim
      - slow_cold
-     - span error 0.033 LSB (0.87 before trim, code 18), DNL 0.043 LSB, monotonic, drift -5.0 %
+     - span error 0.054 LSB (0.77 before trim, code 18), DNL 0.041 LSB, monotonic, drift -5.1 %
      - 0.5 LSB, 0.5 LSB, monotonic, 10 %
      - met
    * - trim
      - fast_hot_low
-     - span error 0.169 LSB (2.23 before trim, code 11), DNL 0.051 LSB, monotonic, drift -5.1 %
+     - span error 0.213 LSB (2.27 before trim, code 11), DNL 0.051 LSB, monotonic, drift -5.1 %
      - as above
      - met
    * - trim
      - slow_fast_passives
-     - span error 0.173 LSB (2.69 before trim, code 9), DNL 0.051 LSB, monotonic, drift -4.3 %
+     - span error 0.087 LSB (2.76 before trim, code 9), DNL 0.050 LSB, monotonic, drift -4.4 %
      - as above
      - met
    * - trim
      - fast_slow_passives
-     - span error 0.134 LSB (1.39 before trim, code 19), DNL 0.044 LSB, monotonic, drift 4.8 %
+     - span error 0.092 LSB (1.34 before trim, code 19), DNL 0.045 LSB, monotonic, drift 4.8 %
      - as above
      - met
    * - latency
      - slow_cold
-     - 6.69 ns
+     - 6.70 ns
      - 12 ns (own, the channel bench's T0 bound)
      - met
    * - latency
@@ -217,22 +217,22 @@ the row is marked as the project's own. Every row was met.
      - met
    * - history
      - slow_cold
-     - 0.0108 LSB at 100 ns
+     - 0.0167 LSB at 100 ns, vbn swing 2.2 mV
      - 0.05 LSB (own)
      - met
    * - history
      - fast_hot_low
-     - 0.0168 LSB
+     - 0.0159 LSB, vbn swing 3.7 mV
      - 0.05 LSB
      - met
    * - history
      - slow_fast_passives
-     - 0.0092 LSB
+     - 0.0129 LSB, vbn swing 3.4 mV
      - 0.05 LSB
      - met
    * - history
      - fast_slow_passives
-     - 0.0114 LSB
+     - 0.0177 LSB, vbn swing 3.1 mV
      - 0.05 LSB
      - met
 
@@ -249,9 +249,10 @@ sized, 68 mV under the bound.
 4. Run time
 ===========
 
-The CPU time of each run, from ``build/crossings/cpu.txt`` of the same run,
-is listed below. The whole target took 1,666 CPU s and 28 min on two
-cores a bench, beside a ``.ci/run`` of the same commit on eight.
+The CPU time of each run, from ``build/crossings/cpu.txt`` of the same run
+(GNU time of each ``signoff sim``), is listed below. The whole target took
+1,145 CPU s and 20 min on two cores a bench, beside a ``.ci/run`` of
+commit b393ada on eight.
 
 .. list-table::
    :header-rows: 1
@@ -260,16 +261,16 @@ cores a bench, beside a ``.ci/run`` of the same commit on eight.
    * - Bench
      - CPU time a run (s)
    * - edge
-     - 4.6 to 5.2
+     - 3.5 to 4.7
    * - powerup
-     - 26.1 to 33.9
+     - 17.3 to 21.2
    * - por (20 samples)
-     - 106.5 to 128.7
+     - 73.4 to 90.1
    * - iq
-     - 47.0 to 55.2
+     - 33.7 to 39.6
    * - trim (32-code sweep)
-     - 115.4 to 134.9
+     - 78.0 to 86.9
    * - latency
-     - 35.5 to 40.5
+     - 24.3 to 33.7
    * - history (100 ns)
-     - 43.3 to 45.8
+     - 32.1 to 39.3

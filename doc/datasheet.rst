@@ -145,10 +145,11 @@ passives) and fast (ff, 0 C, 1.26 V, 3.6 V, bcs passives). Trim, DNL and
 span figures cover 20 mismatch samples a corner, drift four runs a corner
 at 0 and 85 C with vdda at 1.14 and 1.26 V, and the reset 20 samples at 0
 and 85 C. The limits are the specification's unless the row says "own".
-The plots of this datasheet are drawn from the same run's
-``spec/values.csv`` and run folders by ``make plots`` (``doc/plots.tcl``
-and ``doc/plots.gp``, with gnuplot), and the core's picture by
-``make plot``.
+The plots of this datasheet are drawn by ``make plots`` (``doc/plots.tcl``
+and ``doc/plots.gp``, with gnuplot) from the run folders of the
+clean-clone ``.ci/run`` of commit b393ada, which has the same circuits and
+gave the same ``spec/values.csv``, and the core's picture by ``make
+plot``.
 
 .. list-table::
    :header-rows: 1
@@ -447,7 +448,139 @@ slow and the untrimmed span at each corner. A run with some blocks
 switched off draws other samples than the run with all on, so only the
 statistics compare.
 
-MATCHINGTABLE
+The table gives the sigma of the latency by block from ``make matching``
+on the netlists of commit 410c84f (``build/matching/table.txt``, 27,267
+CPU s, 66 min on eight cores), with its sample count and 95 % interval,
+and the run of commit 9f9bab3 beside it for the code-0 runs at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 8 6 6 26 22
+
+   * - Mismatch on
+     - ``wtv_bias``
+     - corner
+     - code
+     - n
+     - sigma, ps (95 %)
+     - 9f9bab3, ps (n = 20)
+   * - every block
+     - merged
+     - tt
+     - 0
+     - 20
+     - 41.1 (31.3 to 60.1)
+     - 40.9
+   * - every block
+     - unmerged
+     - tt
+     - 0
+     - 100
+     - 38.5 (33.8 to 44.7)
+     - 29.1
+   * - launch flop
+     -
+     - tt
+     - 0
+     - 20
+     - 2.1 (1.6 to 3.1)
+     - 2.1
+   * - ``wtv_bias``
+     - merged
+     - tt
+     - 0
+     - 20
+     - 45.6 (34.7 to 66.6)
+     - 45.7
+   * - ``wtv_bias``
+     - unmerged
+     - tt
+     - 0
+     - 20
+     - 23.3 (17.7 to 34.0)
+     - 23.3
+   * - ``wtv_vdelay``
+     -
+     - tt
+     - 0
+     - 20
+     - 24.2 (18.4 to 35.3)
+     - 24.3
+   * - ``wtv_oneshot``
+     -
+     - tt
+     - 0
+     - 20
+     - 3.3 (2.5 to 4.8)
+     - 3.2
+   * - ``wtv_lshv``
+     -
+     - tt
+     - 0
+     - 20
+     - 8.7 (6.6 to 12.7)
+     - 8.7
+   * - ``wtv_driver``
+     -
+     - tt
+     - 0
+     - 20
+     - 4.6 (3.5 to 6.8)
+     - 4.6
+   * - every block
+     - unmerged
+     - slow
+     - 0
+     - 20
+     - 27.9 (21.2 to 40.8)
+     -
+   * - every block
+     - unmerged
+     - slow
+     - 31
+     - 20
+     - 96.5 (73.4 to 141.0)
+     -
+   * - ``wtv_vdelay``
+     -
+     - slow
+     - 0
+     - 20
+     - 24.4 (18.6 to 35.7)
+     -
+   * - ``wtv_vdelay``
+     -
+     - slow
+     - 31
+     - 20
+     - 57.9 (44.0 to 84.5)
+     -
+
+The faithful code-0 figure over 100 samples is 38.5 ps (33.8 to 44.7 ps),
+against the 30 ps aimed at, which is listed as open. The first 20 of those
+samples give 29.2 ps, close to the 29.1 ps that the run of commit 9f9bab3
+read as meeting the goal: a sigma from 20 samples has a relative standard
+error of about 16 %. The root-sum-square of the six block runs with ``wtv_bias``
+unmerged is 35.2 ps (29.2 to 44.3 ps), within the interval of the run with
+every block on. The delay element and the bias hold the code-0 spread in
+equal parts, and the chain after dout (level shifter 8.7 ps, driver 4.6
+ps, one-shot 3.3 ps) and the launch flop (2.1 ps) stay under 11 ps
+together. With ``wtv_bias`` merged, as sign-off simulates it, the bias
+alone gives 45.6 ps against 23.3 ps unmerged, because each merged group
+carries one unit's width error over 30 or 56 units.
+
+Untrimmed, code 31 spreads three times as far as code 0. At slow the delay
+element alone gives 57.9 ps there, about a third of the variance of the
+run with every block on, and the rest is the bias current's mismatch, which
+the trim takes up. The untrimmed span at trim 16, taken as code 31 less
+code 0 of one run so that both see the same draw, has a sigma of 0.78 %
+of the span at every corner with ``wtv_bias`` unmerged (0.59 to 1.14 %,
+20 samples), against 1.24 to 1.51 % from the trim bench with it merged
+(the CI run of commit 410c84f, span at 27 C and 1.2 V of each process).
+That is the range that a narrower trim for the matching alone would have
+to cover. The code-31 firing of that deck comes 100 ns after the code-0
+firing and carries the firing memory of the history bench, at most
+0.017 LSB.
 5. Timing
 =========
 
@@ -728,9 +861,8 @@ still open are the project's own:
   cell edges.
 
 The crossings of the specification's ranges (``make crossings``, outside
-CI) were run at commit 9f9bab3, and every row was met there
-(``doc/crossings.rst``). They have not been run on the delay element whose
-hand-back makes before it breaks. The following are not covered by a row:
+CI) were run on the circuits of commit 410c84f, and every row was met there
+(``doc/crossings.rst``). The following are not covered by a row:
 
 * The firing memory at 1 us spacing runs in ``make history``, at every
   corner, outside CI.

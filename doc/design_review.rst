@@ -279,7 +279,8 @@ or run that covers it.
        1 mV over the hand-back. The largest vbn swing during a firing is
        2.9 to 3.4 mV, from the step of istv at launch and its fall near the
        trip, against the 0.5 mV aimed at. A copy of xmstop under the dummy
-       halved it but added 24 ps to the code-0 spread and was taken out.
+       halved it but widened the code-0 spread from 41 to 47 ps and was taken
+       out.
      - ``history`` bench (prints ``vbn_swing_mv`` at every corner; row
        history); ``make matching`` splits the delay element at code 31 at
        slow; failure notes 32 and 33; open item vbn_swing

@@ -355,7 +355,7 @@ That PMOS is now 1.2 um: gdummy leads by 10 to 20 ps and istv holds
 within 1 mV.
 
 33. A copy of the stop device under the dummy
-============================================
+=============================================
 
 xmstop drops 98 mV at tt with its gate at vdda, and the dummy branch has no
 such device, so istv steps from 0.66 to 0.56 V at every launch and the
@@ -363,15 +363,21 @@ mirror gate swings by about 3 mV during a firing. A copy of xmstop with
 its gate on vdda (xmdstop) was drawn under the dummy, so that istv stood
 at 0.56 V in both branches. The largest swing of vbn during a firing fell
 from 2.9 to 3.4 mV to 1.5 to 2.3 mV (``signoff sim signoff/channel.toml
-history``, extracted core, each corner), and the sigma of the trimmed
-firing time did not move (trim bench at tt, the 14 samples that both runs
-had: 25.4, 36.8 and 54.4 ps at codes 0, 16 and 31 with it, 24.2, 38.0 and
-52.1 ps without). The latency bench's code-0 spread, however, rose from
-40.7 to 47.4 ps (20 samples at tt, ``wtv_bias`` merged), and to 40.0 ps
-with the mismatch of xmstop and xmdstop switched off. The offset between
-the two drops (2.4/0.13 um each) moves the common source at launch, and
-its charge comes off the timing node. ``make matching`` on that design
+history``, extracted core, each corner). The trim bench's 20 samples a
+corner with it gave a trimmed sigma of 22.3, 31.1 and 46.9 ps at codes 0,
+16 and 31 at tt, 29.2, 40.6 and 51.6 ps at slow and 27.8, 40.4 and 54.8 ps
+at fast, against 26.9, 43.0 and 61.7, 24.7, 36.0 and 52.2, and 24.0, 39.5
+and 58.2 ps without it (the clean-clone run of commit 410c84f). It helped
+codes 16 and 31 at tt and fast and hurt code 0 at slow, and apart from
+code 31 at tt these differences lie within what 20 samples resolve. The
+latency bench's untrimmed code-0 spread was 47.4 ps with it against
+41.1 ps without (20 samples at tt, ``wtv_bias`` merged), and 40.0 ps with
+the mismatch of xmstop and xmdstop switched off. The offset between the
+two drops (2.4/0.13 um each) moves the common source at launch, and its
+charge comes off the timing node. ``make matching`` on that design
 gave 41.0 ps with every block on and ``wtv_bias`` unmerged (100 samples)
-and 37.5 ps for the delay element alone (20 samples). xmdstop was taken
-out. Two-finger stop devices with a quarter of the offset are the next
-step, with the redrawn core.
+and 37.5 ps for the delay element alone (20 samples), against 38.5 and
+24.2 ps without it. xmdstop was taken out, because the untrimmed code-0
+spread is a row of the specification and the trimmed gain was not
+resolved at every code and corner. Two-finger stop devices with a quarter
+of the offset are the next step, with the redrawn core.
