@@ -663,6 +663,13 @@ and after it. The istv current is 10 uA x (56 + trim) / 30, so one trim
 step moves the span by about 1.4 % (0.36 to 0.55 LSB), and the trim reaches
 -22 % to +21 % about code 16.
 
+The trim bench runs the same procedure on the transistors. Its trial codes
+other than 16 take the span at dout, in a deck that ends at the one-shot,
+because the chain after dout adds the same delay to codes 0 and 31 within
+1 ps, which the bench checks at trim 16 and at the chosen trim of every
+sample (0.35 ps at most in the runs of ``doc/benches.rst``). The spans
+before and after the trim are taken at the output, as a tester would.
+
 The trim is held over supply and temperature. The drift of the span with
 the trim held is given in section 4.
 
