@@ -29,8 +29,11 @@ LAYOUT  := build/layout
 
 layout: $(LAYOUT)/wtv_bias.gds $(LAYOUT)/wtv_vdelay.gds
 
+# The old GDS is removed first, so that a script that stops half-way is
+# caught by test -s. Magic itself exits 0 after a script error.
 $(LAYOUT)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT)/$*
+	rm -f $@
 	cd $(LAYOUT)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	test -s $@
 
@@ -91,7 +94,7 @@ signoff: cosim extracted
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
-test: cosim tcltest antenna density signoff
+test: cosim tcltest antenna density pins signoff
 
 clean:
 	rm -rf build spec
@@ -226,3 +229,25 @@ antenna density: layout
 	done; \
 	tclsh tcl/klayout.tcl $@ build/$@ $(CORE_CELLS) > build/$@/summary.txt; \
 	status=$$?; cat build/$@/summary.txt; exit $$status
+
+# Ports at the cell edge, one cell at a time, in make test. Magic reads each
+# GDS and writes its bounding box and port shapes to build/pins/CELL.txt,
+# and tcl/pins.tcl fails on any port shape that reaches no edge of the box,
+# and on a file that is missing or cannot be read.
+.PHONY: pins
+
+PINS := build/pins
+
+pins: layout
+	@rm -rf $(PINS) && mkdir -p $(PINS)
+	@status=0; \
+	for cell in $(CORE_CELLS); do \
+	  mkdir -p $(PINS)/$$cell; \
+	  ( cd $(PINS)/$$cell && PINS_GDS=$(CURDIR)/$(LAYOUT)/$$cell.gds PINS_CELL=$$cell \
+	    PINS_OUT=$(CURDIR)/$(PINS)/$$cell.txt \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/tcl/pins_magic.tcl </dev/null \
+	    > $(CURDIR)/$(PINS)/$$cell.log 2>&1 ) \
+	    || { echo "$$cell: Magic failed, see $(PINS)/$$cell.log"; status=1; }; \
+	done; \
+	tclsh tcl/pins.tcl $(PINS) $(CORE_CELLS) || status=1; \
+	exit $$status

@@ -18,6 +18,11 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Port on the last pinDepth of a vertical strap that ends on the top edge
+proc topPin {name layer x1 x2} {
+    pin $name $layer $x1 [expr {$::height - $::pinDepth}] $x2 $::height
+}
+
 # Via of 0.2 um square centred on (x, y)
 proc cut {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -64,8 +69,11 @@ set resistor [device rppd w 0.5 l 28.8 bar 0 guard 0]
 # Mirror array: 9 columns of 7.0 um (7 in use, dummy at each end) by 21 rows
 # of 1.6 um (19 in use, dummy row below and above), vss straps on ptap at
 # the bottom and top. Bus stack of Metal3 above it, then the cascode array
-# (left) and the switches and rbias (right).
+# (left) and the switches and rbias (right). Every port reaches the cell
+# edge, vss and vdda on full-width straps and the others on short straps.
 set width      63.3
+set height     55.6
+set pinDepth   0.5
 set columnX0   3.82
 set columnStep 7.0
 set rowY0      1.45
@@ -262,8 +270,8 @@ for {set a 0} {$a < 19} {incr a} {
             cut via2 $drain $istvY
         }
         Q {
-            rect metal2 [expr {$drain - 0.1}] [expr {$low - 0.15}] [expr {$drain + 0.1}] [expr {$istvY + 0.6}]
-            pin ios metal2 [expr {$drain - 0.1}] [expr {$istvY + 0.4}] [expr {$drain + 0.1}] [expr {$istvY + 0.8}]
+            rect metal2 [expr {$drain - 0.1}] [expr {$low - 0.15}] [expr {$drain + 0.1}] $height
+            topPin ios metal2 [expr {$drain - 0.1}] [expr {$drain + 0.1}]
         }
     }
 }
@@ -289,9 +297,17 @@ for {set i 0} {$i <= 6} {incr i} {
 }
 rect metal1 [expr {[cascodeX 18] - 0.23}] [expr {[cascodeY 3] + 0.44}] [expr {[cascodeX 18] + 0.23}] [expr {[cascodeY 3] + 0.7}]
 rect metal1 [expr {[cascodeX 0] - 0.23}] [expr {[cascodeY 4] - 0.7}] [expr {[cascodeX 0] + 0.23}] [expr {[cascodeY 4] - 0.44}]
-pin iref metal1 $spineX [expr {[cascodeY 1] - 0.6}] [expr {$spineX + 0.3}] [expr {[cascodeY 6] + 0.6}]
+rect metal1 $spineX [expr {[cascodeY 1] - 0.6}] [expr {$spineX + 0.3}] [expr {[cascodeY 6] + 0.6}]
 
-pin istv metal3 [expr {2.6 - 0.54}] [expr {$istvY - 0.15}] 27.9 [expr {$istvY + 0.15}]
+# iref up to the top edge on Metal2 over the dummy row, istv out to the left
+# edge over the vss dummies
+set irefY [expr {[cascodeY 6] + 0.35}]
+cut via1 [expr {$spineX + 0.15}] $irefY
+rect metal2 $spineX [expr {$irefY - 0.25}] [expr {$spineX + 0.3}] $height
+topPin iref metal2 $spineX [expr {$spineX + 0.3}]
+
+rect metal3 0 [expr {$istvY - 0.15}] 27.9 [expr {$istvY + 0.15}]
+pin istv metal3 0 [expr {$istvY - 0.15}] $pinDepth [expr {$istvY + 0.15}]
 
 # ----------------------------------------------------------------------------
 # rbias
@@ -317,7 +333,7 @@ cut via3 $vbnX [busY vbn]
 # ----------------------------------------------------------------------------
 # Two rows of 1.05 um units below rbias, leg 4 and legs 3 to 0. Drains
 # go down to a Metal1 nout line, sources through Via1 to a Metal2 line per
-# leg, gates to a Metal1 line per leg that carries the trim pin.
+# leg, gates to a Metal1 line per leg, which is kept in gateLine.
 proc switchRow {y first groups dropX noutX} {
     set x $first
     foreach {bit count} $groups {
@@ -330,7 +346,8 @@ proc switchRow {y first groups dropX noutX} {
             set x [expr {$x + 1.05}]
         }
         set right [expr {$x - 1.05}]
-        pin trim$bit metal1 [expr {$left - 0.35}] [expr {$y + 0.195}] [expr {$right + 0.35}] [expr {$y + 0.355}]
+        set ::gateLine($bit) [list [expr {$left - 0.35}] [expr {$y + 0.195}] [expr {$right + 0.35}] [expr {$y + 0.355}]]
+        rect metal1 {*}$::gateLine($bit)
         set drop [dict get $dropX $bit]
         rect metal2 [expr {$left + 0.105}] [expr {$y - 0.28}] [expr {max($right + 0.405, $drop)}] [expr {$y - 0.07}]
         stack $drop [expr {$y - 0.175}] 2 4
@@ -348,11 +365,51 @@ switchRow 41.8 33.0 {4 16} {4 49.4} 50.4
 switchRow 44.2 33.0 {3 8 2 4 1 2 0 1} {3 36.675 2 42.975 1 46.125 0 48.4} 32.2
 
 # ----------------------------------------------------------------------------
+# Trim pins
+# ----------------------------------------------------------------------------
+# The rbias body closes the switches in from above and the vbn riser from
+# the right, so the trim lines leave through the gap between the cascode
+# array and the rbias head, up to the top edge. trim4 and trim3 run left and
+# up on Metal1. trim0 to trim2 rise from a pad on their gate line to Metal3,
+# drop through the upper row into the gap between the rows, and turn up in
+# the same gap. The rightmost pad takes the lowest track and the leftmost
+# riser, so no two cross. Each changes to Metal2 below the vdda strap. The
+# Metal1 risers keep 0.25 um from the vss line and from each other, since
+# M1.e asks 0.22 um beside long lines wider than 0.15 um.
+foreach {bit riseX} {4 30.85 3 31.3} {
+    lassign $gateLine($bit) left bottom right top
+    rect metal1 [expr {$riseX - 0.1}] $bottom $left $top
+    rect metal1 [expr {$riseX - 0.1}] $bottom [expr {$riseX + 0.1}] $height
+    topPin trim$bit metal1 [expr {$riseX - 0.1}] [expr {$riseX + 0.1}]
+}
+
+set padY    [expr {[lindex $gateLine(0) 3] + 0.195}]
+set changeY [expr {$height - 0.75}]
+foreach {bit padX trackY riseX} {
+    0 47.6 42.0  30.6
+    1 45.6 42.45 31.05
+    2 41.9 42.9  31.5
+} {
+    rect metal1 [expr {$padX - 0.15}] [lindex $gateLine($bit) 1] [expr {$padX + 0.15}] [expr {$padY + 0.2}]
+    cut via1 $padX $padY
+    cut via2 $padX $padY
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$padX - 0.25}] [expr {$padY - 0.15}] [expr {$padX + 0.25}] [expr {$padY + 0.15}]
+    }
+    rect metal3 [expr {$padX - 0.1}] [expr {$trackY - 0.1}] [expr {$padX + 0.1}] $padY
+    rect metal3 [expr {$riseX - 0.1}] [expr {$trackY - 0.1}] [expr {$padX + 0.1}] [expr {$trackY + 0.1}]
+    rect metal3 [expr {$riseX - 0.1}] [expr {$trackY - 0.1}] [expr {$riseX + 0.1}] [expr {$changeY + 0.15}]
+    cut via2 $riseX $changeY
+    rect metal2 [expr {$riseX - 0.1}] [expr {$changeY - 0.15}] [expr {$riseX + 0.1}] $height
+    topPin trim$bit metal2 [expr {$riseX - 0.1}] [expr {$riseX + 0.1}]
+}
+
+# ----------------------------------------------------------------------------
 # vdda strap
 # ----------------------------------------------------------------------------
 # No device of the cell sits on vdda. The strap carries its pin so that the
 # cell has every port of the channel's bias.
-pin vdda metal3 0 55.3 $width 55.6
+pin vdda metal3 0 [expr {$height - 0.3}] $width $height
 
 # ----------------------------------------------------------------------------
 # Output

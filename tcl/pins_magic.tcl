@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------------
+# pins_magic.tcl   bounding box and port shapes of a GDS cell
+# ----------------------------------------------------------------------------
+# Run by make pins in magic -dnull -noconsole, with PINS_GDS, PINS_CELL and
+# PINS_OUT in the environment. Any failure exits with status 1, because
+# Magic stays at its prompt after a script error and then exits 0.
+
+proc pinsGather {gds cell out} {
+    if {![file isfile $gds]} {
+        error "$gds: missing"
+    }
+    units microns
+    gds read $gds
+    if {$cell ni [cellname list allcells]} {
+        error "$gds: no cell $cell"
+    }
+    load $cell
+    select top cell
+    set bbox [box values]
+
+    # port names, by index
+    set names {}
+    set index [port first]
+    while {$index >= 0} {
+        lappend names [port $index name]
+        set next [port $index next]
+        if {$next >= 0 && $next <= $index} {
+            error "$cell: port index $next follows $index"
+        }
+        set index $next
+    }
+    if {[llength $names] == 0} {
+        error "$cell: no ports"
+    }
+
+    # labels of the top cell
+    # Magic 8.3 gives the text and box of each selected label twice, and its
+    # layer once. Both forms are accepted, and any other count fails.
+    select clear
+    select area labels
+    set texts [setlabel text]
+    set boxes [setlabel box]
+    set layers [setlabel layer]
+    set count [llength $layers]
+    if {[llength $texts] == 2 * $count && [llength $boxes] == 2 * $count} {
+        set pairs {}
+        foreach {text repeat} $texts {box again} $boxes {
+            if {$text ne $repeat || $box ne $again} {
+                error "$cell: label lists cannot be paired"
+            }
+            lappend pairs $text $box
+        }
+    } elseif {[llength $texts] == $count && [llength $boxes] == $count} {
+        set pairs {}
+        foreach text $texts box $boxes {
+            lappend pairs $text $box
+        }
+    } else {
+        error "$cell: [llength $texts] label texts, [llength $boxes] boxes, $count layers"
+    }
+
+    # file text
+    set lines [list "cell $cell" [format "bbox %.3f %.3f %.3f %.3f" {*}$bbox]]
+    set found {}
+    foreach {text box} $pairs layer $layers {
+        if {$text ni $names} {
+            continue
+        }
+        if {[llength $box] != 4} {
+            error "$cell: label $text has box '$box'"
+        }
+        lappend lines [format "port %s %s %.3f %.3f %.3f %.3f" $text $layer {*}$box]
+        lappend found $text
+    }
+    foreach name $names {
+        if {$name ni $found} {
+            error "$cell: port $name has no label in the top cell"
+        }
+    }
+
+    set channel [open $out w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+if {[catch {pinsGather $env(PINS_GDS) $env(PINS_CELL) $env(PINS_OUT)} message]} {
+    puts stderr "pins_magic.tcl: $message"
+    exit 1
+}
+quit -noprompt
