@@ -25,12 +25,21 @@ $(COSIM)/wtv_latency.vvp: $(COSIM_SOURCES)
 
 # Core layout, written by Magic under build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 LAYOUT  := build/layout
 
 layout: $(LAYOUT)/wtv_bias.gds $(LAYOUT)/wtv_vdelay.gds
 
 # The old GDS is removed first, so that a script that stops half-way is
-# caught by test -s. Magic itself exits 0 after a script error.
+# caught by test -s. Magic itself exits 0 after a script error. The delay
+# element's Activ and GatPoly no-fill marks are added after Magic.
+$(LAYOUT)/wtv_vdelay.gds: layout/wtv_vdelay.tcl layout/nofill.py
+	@mkdir -p $(LAYOUT)/wtv_vdelay
+	rm -f $@
+	cd $(LAYOUT)/wtv_vdelay && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/wtv_vdelay.tcl </dev/null
+	test -s $@
+	$(PYTHON_EXE) layout/nofill.py $@
+
 $(LAYOUT)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT)/$*
 	rm -f $@
@@ -38,7 +47,6 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	test -s $@
 
 # Picture of the core for the datasheet, committed as doc/core_layout.png
-PYTHON_EXE ?= python3
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py doc/core_layout.png $(LAYOUT)/wtv_bias.gds $(LAYOUT)/wtv_vdelay.gds

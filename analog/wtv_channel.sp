@@ -11,8 +11,9 @@
 xlaunch   launch clk fire rst_n vdda vss sg13g2_dfrbpq_1
 
 * bias and delay element
+* The delay element's spare unit (c5) stays off in the channel.
 xbias     iref istv ios trim0 trim1 trim2 trim3 trim4 vdda vss wtv_bias
-xdelay    launch istv code0 code1 code2 code3 code4 dout vdda vss wtv_vdelay
+xdelay    launch istv code0 code1 code2 code3 code4 vss dout vdda vss wtv_vdelay
 
 * one-shot, level shifter, driver
 xoneshot  dout ios w0 w1 w2 pulse porb vdda vss wtv_oneshot

@@ -2,7 +2,23 @@
 * wtv_vdelay.sp   steered current-starved vernier delay element
 * ----------------------------------------------------------------------------
 
-.subckt wtv_vdelay launch istv c0 c1 c2 c3 c4 dout vdda vss
+* switched unit: plate switch, keeper and MIM under one island
+* x trips below mid-rail, where the NMOS carries the switch, so the gate is
+* NMOS-heavy. A plate lags x by Ron Cu, 72 ps at slow at the 0.49 V trip
+* on the drawn core. The 0.3 um PMOS only has to pass the precharge near
+* vdda. A disengaged plate is held at vdda by the keeper instead of
+* floating, so it joins x with no charge step when its bit is set, and the
+* operating point has no floating node (it failed at ss and 0 C without).
+* The MIM is 2.06 um square (6.7 fF); its switched plate is the Metal5
+* bottom plate, and the top plate (first pin) sits on vss TopMetal1.
+.subckt wtv_vunit x c cb vdda vss
+xmn       x       c       plate vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=1
+xmp       x       cb      plate vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmk       plate   c       vdda  vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xcu       vss     plate   cap_cmim w=2.06e-6 l=2.06e-6 m=1
+.ends wtv_vunit
+
+.subckt wtv_vdelay launch istv c0 c1 c2 c3 c4 c5 dout vdda vss
 
 * dummy gate, nand of launch and y2
 * The current goes back to the dummy branch once y2 has switched, while
@@ -57,45 +73,53 @@ xmc3n     c3b     c3      vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.10
 xmc3p     c3b     c3      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
 xmc4n     c4b     c4      vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
 xmc4p     c4b     c4      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc5n     c5b     c5      vss  vss  sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
+xmc5p     c5b     c5      vdda vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
 
-* plate switches, copies of the bit 0 gate
-* x trips below mid-rail, where the NMOS carries the switch, so the gate is
-* NMOS-heavy. A plate lags x by Ron Cu, 72 ps at slow at the 0.49 V trip
-* on the drawn core. The 0.3 um PMOS only has to pass the precharge near
-* vdda. Each unit has its own switch and keeper, drawn straight below its
-* MIM.
-xmt0n     x       c0      plate0 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=1
-xmt0p     x       c0b     plate0 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
-xmt1n     x       c1      plate1 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=2
-xmt1p     x       c1b     plate1 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=2
-xmt2n     x       c2      plate2 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=4
-xmt2p     x       c2b     plate2 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=4
-xmt3n     x       c3      plate3 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=8
-xmt3p     x       c3b     plate3 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=8
-xmt4n     x       c4      plate4 vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=16
-xmt4p     x       c4b     plate4 vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=16
+* switched units
+* 32 units of their own, one a column in two mirrored rows, named by bit,
+* row and column. Bit 0 and the spare unit on c5 share the middle pair of
+* the common centroid, and the channel ties c5 low.
+xu0u08    x       c0      c0b     vdda vss  wtv_vunit
+xu1u09    x       c1      c1b     vdda vss  wtv_vunit
+xu1l08    x       c1      c1b     vdda vss  wtv_vunit
+xu2u07    x       c2      c2b     vdda vss  wtv_vunit
+xu2u10    x       c2      c2b     vdda vss  wtv_vunit
+xu2l07    x       c2      c2b     vdda vss  wtv_vunit
+xu2l10    x       c2      c2b     vdda vss  wtv_vunit
+xu3u05    x       c3      c3b     vdda vss  wtv_vunit
+xu3u06    x       c3      c3b     vdda vss  wtv_vunit
+xu3u11    x       c3      c3b     vdda vss  wtv_vunit
+xu3u12    x       c3      c3b     vdda vss  wtv_vunit
+xu3l05    x       c3      c3b     vdda vss  wtv_vunit
+xu3l06    x       c3      c3b     vdda vss  wtv_vunit
+xu3l11    x       c3      c3b     vdda vss  wtv_vunit
+xu3l12    x       c3      c3b     vdda vss  wtv_vunit
+xu4u01    x       c4      c4b     vdda vss  wtv_vunit
+xu4u02    x       c4      c4b     vdda vss  wtv_vunit
+xu4u03    x       c4      c4b     vdda vss  wtv_vunit
+xu4u04    x       c4      c4b     vdda vss  wtv_vunit
+xu4u13    x       c4      c4b     vdda vss  wtv_vunit
+xu4u14    x       c4      c4b     vdda vss  wtv_vunit
+xu4u15    x       c4      c4b     vdda vss  wtv_vunit
+xu4u16    x       c4      c4b     vdda vss  wtv_vunit
+xu4l01    x       c4      c4b     vdda vss  wtv_vunit
+xu4l02    x       c4      c4b     vdda vss  wtv_vunit
+xu4l03    x       c4      c4b     vdda vss  wtv_vunit
+xu4l04    x       c4      c4b     vdda vss  wtv_vunit
+xu4l13    x       c4      c4b     vdda vss  wtv_vunit
+xu4l14    x       c4      c4b     vdda vss  wtv_vunit
+xu4l15    x       c4      c4b     vdda vss  wtv_vunit
+xu4l16    x       c4      c4b     vdda vss  wtv_vunit
+xu5l09    x       c5      c5b     vdda vss  wtv_vunit
 
-* plate keepers
-* A disengaged plate is held at vdda instead of floating. It then
-* joins x with no charge step when its bit is set, and the operating point
-* has no floating node (it failed at ss and 0 C without them).
-xmk0p     plate0  c0      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
-xmk1p     plate1  c1      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=2
-xmk2p     plate2  c2      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=4
-xmk3p     plate3  c3      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=8
-xmk4p     plate4  c4      vdda   vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=16
-
-* MIM units
-* 2.06 um square (6.7 fF). With its switch, keeper and about 3.1 fF of
-* drawn wire the unit carries 24 uA over the 0.64 V swing in about 300 ps,
-* 4 % short at trim 16, which the trim takes up. The switched plate is the
-* Metal5 bottom plate and every top plate is on vss TopMetal1, so the top
-* plate (first pin) is vss.
-xcu0      vss     plate0  cap_cmim w=2.06e-6 l=2.06e-6 m=1
-xcu1      vss     plate1  cap_cmim w=2.06e-6 l=2.06e-6 m=2
-xcu2      vss     plate2  cap_cmim w=2.06e-6 l=2.06e-6 m=4
-xcu3      vss     plate3  cap_cmim w=2.06e-6 l=2.06e-6 m=8
-xcu4      vss     plate4  cap_cmim w=2.06e-6 l=2.06e-6 m=16
+* antenna diodes where the code lines enter
+xdc0      vss     c0      dantenna l=0.48e-6 w=0.48e-6
+xdc1      vss     c1      dantenna l=0.48e-6 w=0.48e-6
+xdc2      vss     c2      dantenna l=0.48e-6 w=0.48e-6
+xdc3      vss     c3      dantenna l=0.48e-6 w=0.48e-6
+xdc4      vss     c4      dantenna l=0.48e-6 w=0.48e-6
+xdc5      vss     c5      dantenna l=0.48e-6 w=0.48e-6
 
 * restoring stages
 * The first stage sets the trip, so it is sized for matching: 1.25 um2 of
@@ -115,3 +139,4 @@ xmr5n     dout    y4      vss  vss  sg13_lv_nmos w=1e-6   l=0.13e-6 ng=1 ad=0.34
 xmr5p     dout    y4      vdda vdda sg13_lv_pmos w=2e-6   l=0.13e-6 ng=1 ad=0.68e-12  as=0.68e-12  pd=4.68e-6 ps=4.68e-6 m=1
 
 .ends wtv_vdelay
+

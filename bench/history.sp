@@ -57,7 +57,7 @@ rlaunch   lsource launch  2k
 
 * channel, width 0, into the pulser gate
 xbias     iref istv ios trim0 trim1 trim2 trim3 trim4 vdda 0 wtv_bias
-xdelay    launch istv c0 c1 c2 c3 c4 dout vdda 0 wtv_vdelay
+xdelay    launch istv c0 c1 c2 c3 c4 0 dout vdda 0 wtv_vdelay
 xshot     dout ios 0 0 0 pulse porb vdda 0 wtv_oneshot
 xshift    pulse porb hvin vdda vddh 0 wtv_lshv
 xdriver   hvin out vddh 0 wtv_driver

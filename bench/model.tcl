@@ -151,7 +151,7 @@ dict set circuits core {
 xlaunch   launch  clk     fire    rst_n   vdda    0       sg13g2_dfrbpq_1
 xbias     iref istv_b ios trim0 trim1 trim2 trim3 trim4 vdda 0 wtv_bias
 vistv     istv    istv_b  0
-xdelay    launch istv c0 c1 c2 c3 c4 dout vdda 0 wtv_vdelay
+xdelay    launch istv c0 c1 c2 c3 c4 0 dout vdda 0 wtv_vdelay
 xshot     dout ios w0 w1 w2 pulse porb vdda 0 wtv_oneshot
 cw_launch launch  0       3f
 cw_istv   istv    0       4f
@@ -170,7 +170,7 @@ dict set circuits chain {
 vdout     dout_s  0       pwl(0 0 {tdout} 0 {tdout+tramp} {vdd})
 rdout     dout_s  dout    1k
 xbias     iref istv ios trim0 trim1 trim2 trim3 trim4 vdda 0 wtv_bias
-xdelay    0 istv c0 c1 c2 c3 c4 idle vdda 0 wtv_vdelay
+xdelay    0 istv c0 c1 c2 c3 c4 0 idle vdda 0 wtv_vdelay
 xshot     dout ios w0 w1 w2 pulse porb vdda 0 wtv_oneshot
 xlshv     pulse porb gate vdda vddh 0 wtv_lshv
 xdriver   gate out vddh 0 wtv_driver

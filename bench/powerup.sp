@@ -51,7 +51,7 @@ rhib    vddab  hib   1k
 * Chain a
 * ----------------------------------------------------------------------------
 xbiasa  irefa istva iosa lowa lowa lowa lowa hia vddaa 0 wtv_bias
-xdlya   launa istva lowa lowa lowa lowa lowa douta vddaa 0 wtv_vdelay
+xdlya   launa istva lowa lowa lowa lowa lowa lowa douta vddaa 0 wtv_vdelay
 xosa    douta iosa lowa lowa lowa pulsea porba vddaa 0 wtv_oneshot
 xlsa    pulsea porba drivea vddaa vddha 0 wtv_lshv
 xdrva   drivea outa vddha 0 wtv_driver
@@ -62,7 +62,7 @@ cgatea  outa   0     2.5p
 * Chain b
 * ----------------------------------------------------------------------------
 xbiasb  irefb istvb iosb lowb lowb lowb lowb hib vddab 0 wtv_bias
-xdlyb   launb istvb lowb lowb lowb lowb lowb doutb vddab 0 wtv_vdelay
+xdlyb   launb istvb lowb lowb lowb lowb lowb lowb doutb vddab 0 wtv_vdelay
 xosb    doutb iosb lowb lowb lowb pulseb porbb vddab 0 wtv_oneshot
 xlsb    pulseb porbb driveb vddab vddhb 0 wtv_lshv
 xdrvb   driveb outb vddhb 0 wtv_driver

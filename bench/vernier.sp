@@ -38,7 +38,7 @@ rcode4    c4_s    c4      2k
 
 * core, with the one-shot as the load of dout
 xbias     iref istv ios trim0 trim1 trim2 trim3 trim4 vdda 0 wtv_bias
-xdelay    launch istv c0 c1 c2 c3 c4 dout vdda 0 wtv_vdelay
+xdelay    launch istv c0 c1 c2 c3 c4 0 dout vdda 0 wtv_vdelay
 xshot     dout ios 0 0 0 pulse porb vdda 0 wtv_oneshot
 
 * latch as the power-on reset leaves it
@@ -50,7 +50,7 @@ let maxstep = 20p
 let delays = vector(32)
 let lags = vector(3)
 let code = 0
-save launch dout vdda xdelay.x xdelay.y1 xdelay.plate0 xdelay.plate4
+save launch dout vdda xdelay.x xdelay.y1 xdelay.xu0u08_plate xdelay.plate4u01
 while code < 32
   let bit0 = code % 2
   let bit1 = floor(code / 2) % 2
@@ -89,15 +89,16 @@ while code < 32
   let delays[code] = (td - ta) * 1e9
 
   * switch lag at code 31, where the first restoring stage trips: a plate
-  * that follows x through Ron stays Ron Cu times the slope above it
+  * that follows x through Ron stays Ron Cu times the slope above it. The
+  * bit-0 unit sits mid-array and plate4u01 at the far end of the x bus.
   if code = 31
     let ky = vecmin(index + none*(v(xdelay.y1) lt half))
     let kn = ky + 1
     let kb = ky - 1
     let slope = (v(xdelay.x)[kb] - v(xdelay.x)[kn]) / (time[kn] - time[kb])
     let lags[0] = v(xdelay.x)[ky]
-    let lags[1] = (v(xdelay.plate0)[ky] - v(xdelay.x)[ky]) / slope * 1e12
-    let lags[2] = (v(xdelay.plate4)[ky] - v(xdelay.x)[ky]) / slope * 1e12
+    let lags[1] = (v(xdelay.xu0u08_plate)[ky] - v(xdelay.x)[ky]) / slope * 1e12
+    let lags[2] = (v(xdelay.plate4u01)[ky] - v(xdelay.x)[ky]) / slope * 1e12
   end
   destroy all
   let code = code + 1

@@ -2,8 +2,9 @@
 # wtv_vdelay.tcl   layout of the vernier delay element
 # ----------------------------------------------------------------------------
 # Run by Magic in build/layout/wtv_vdelay; writes ../wtv_vdelay.gds.
-# Units are um. Columns are 4.5 um wide: column 0 and 32 are dummies, 1 to
-# 31 hold one MIM unit each, with its switch and keeper underneath.
+# Units are um. Two rows of 16 units, 4.5 um columns with a dummy column at
+# each end, share the code lines between them. The lower row is the upper
+# one mirrored about the middle of the code lines.
 
 drc off
 cellname rename (UNNAMED) wtv_vdelay
@@ -12,15 +13,27 @@ set cells [dict create]
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
+# Everything of a row is drawn in the upper row's coordinates. With mirror
+# set, y is reflected about yaxis and kit cells are placed flipped.
+set mirror 0
+set yaxis  -0.62
+
 proc um {value} { return [format %.3fum $value] }
 
+proc Y {y} {
+    global mirror yaxis
+    if {$mirror} { return [expr {2.0 * $yaxis - $y}] }
+    return $y
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    set a [Y $y1]
+    set b [Y $y2]
+    box values [um $x1] [um [expr {min($a, $b)}]] [um $x2] [um [expr {max($a, $b)}]]
     paint $layer
 }
 
-# one cut a layer centred on (x, y); pads of 0.145 um2 where a metal is
-# only there for the stack
+# one cut a layer centred on (x, y)
 proc via {layers x y {w 0.29} {h 0.29}} {
     foreach layer $layers {
         rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
@@ -29,7 +42,7 @@ proc via {layers x y {w 0.29} {h 0.29}} {
 
 # kit generator, one cell per parameter set, placed by its origin
 proc place {device x y args} {
-    global cells
+    global cells mirror
     set key [list $device {*}$args]
     if {![dict exists $cells $key]} {
         box values 0 0 0 0
@@ -38,7 +51,11 @@ proc place {device x y args} {
         dict set cells $key [lindex [instance list celldef probe] 0]
         delete
     }
-    getcell [dict get $cells $key] child 0 0 parent [um $x] [um $y]
+    if {$mirror} {
+        getcell [dict get $cells $key] v child 0 0 parent [um $x] [um [Y $y]]
+    } else {
+        getcell [dict get $cells $key] child 0 0 parent [um $x] [um $y]
+    }
     select clear
 }
 
@@ -54,44 +71,50 @@ proc port_label {name layer x1 y1 x2 y2} {
 # Floor plan
 # ----------------------------------------------------------------------------
 set pitch    4.5
-set columns  33
-set centre   16
+set columns  18
 set ymid     8.65
 set ntop     8.2
 set pbottom  9.1
 set xbus     {6.15 6.35}
 set vssrail  {4.7 5.2}
 set vddrail  {11.7 12.2}
-set gate0    -2.5
+set gate0    -3.5
 set xleft    -1.2
 set xend     [expr {$pitch * $columns}]
-set xs       [expr {$xend + 3.5}]
-set xright   [expr {$xs + 29.25}]
+set xlink    [expr {$xend + 1.9}]
+set xs       [expr {$xend + 5.0}]
+set xright   [expr {$xs + 31.25}]
 
-# Active row centred on the switch row. The bottom dummy row is kept
-# 2.24 um below it and the top dummy row above the links, which trims the
-# islands' edge capacitance.
+# Dummy rows 5.5 um above and below the active row, so that every island
+# sees vss Metal5 2.24 um away on all four sides.
 set yrow     $ymid
 set half     1.63
 set ystack   [expr {$yrow + $half - 0.3}]
-set ylow     [expr {$yrow - $pitch - 1.0}]
-set yhigh    19.8
-set ybottom  [expr {$ylow - $half - 0.62}]
+set ylow     [expr {$yrow - 5.5}]
+set yhigh    [expr {$yrow + 5.5}]
 set ytop     [expr {$yhigh + $half + 2.0}]
 set gapbot   [expr {$ylow + $half}]
 set gaptop   [expr {$yhigh - $half}]
+set ybottom  [expr {2.0 * $yaxis - $ytop}]
 
 set mos {nf 1 viasrc 0 viadrn 0 viagate 0 botc 0}
 
-proc bit_of {column} {
-    global centre
-    set d [expr {abs($column - $centre)}]
-    if {$d == 0} { return 0 }
-    return [expr {int(floor(log($d) / log(2))) + 1}]
-}
+# Bits by column, 1 to 16. The lower row holds the upper row's partner
+# rotated about the array centre, so every bit of two or more units has
+# its centroid on the centre. Bit 0 and the spare unit (5, pin c5) share
+# the middle pair.
+set bits(upper) {4 4 4 4 3 3 2 0 1 2 3 3 4 4 4 4}
+set bits(lower) {4 4 4 4 3 3 2 1 5 2 3 3 4 4 4 4}
+
 proc column_x {column} {
     global pitch
     return [expr {$pitch * ($column + 0.5)}]
+}
+
+# Code lines c0 to c5, then c0b to c5b, 0.5 um apart, symmetric about yaxis
+proc gate_line {i} {
+    global gate0
+    return [expr {$gate0 + 0.5 * $i + 0.13}]
 }
 
 # N below and P above with one gate of length l, contacted on the left at ymid
@@ -132,44 +155,22 @@ proc right_strip {xn y1 y2 {l 0.13}} {
 }
 
 # ----------------------------------------------------------------------------
-# Rails, wells and taps
+# Unit: switch, keeper and MIM of one column, under its own island
 # ----------------------------------------------------------------------------
-lassign $vssrail vss1 vss2
-rect m1 $xleft $vss1 $xright $vss2
-rect psd $xleft [expr {$vss1 + 0.1}] $xright [expr {$vss2 - 0.1}]
-rect psc [expr {$xleft + 0.1}] [expr {$vss1 + 0.17}] [expr {$xright - 0.1}] [expr {$vss2 - 0.17}]
-rect nwell 0 8.55 $xright 12.6
-rect m1 0 [lindex $vddrail 0] $xright [lindex $vddrail 1]
-rect nsd 0.5 11.8 [expr {$xright - 0.5}] 12.1
-rect nsc 0.6 11.87 [expr {$xright - 0.6}] 12.03
-
-# code lines c0..c4 then c0b..c4b, kept 3 um below the x bus
-for {set i 0} {$i < 10} {incr i} {
-    rect m3 4.0 [expr {$gate0 + 0.5 * $i}] $xright [expr {$gate0 + 0.5 * $i + 0.26}]
-}
-proc gate_line {i} {
-    global gate0
-    return [expr {$gate0 + 0.5 * $i + 0.13}]
-}
-
-# timing node bus
-rect m3 5.0 {*}[lindex $xbus 0] [expr {$xs + 0.5}] [lindex $xbus 1]
-
-# ----------------------------------------------------------------------------
-# Switch row: switch and keeper of every unit, under its own island
-# ----------------------------------------------------------------------------
-# The plate leaves each unit by one stack, Metal1 to Metal5, in the top
-# ring of its own island; only the gate-line taps differ between units.
-for {set c 1} {$c < $columns - 1} {incr c} {
+# The plate leaves the switch row by one stack, Metal1 to Metal5, in the
+# top rim of its own island. Only the gate-line taps differ between units.
+# The lower row's taps sit about 0.55 um left of the upper row's, because both
+# cross the shared code lines in the same column.
+proc unit {c k row} {
+    global pitch ymid vddrail ystack
     set x0 [expr {$pitch * $c + ($pitch - 4.0) / 2.0}]
-    set k  [bit_of $c]
     set xn [expr {$x0 + 1.745}]
     set xt [expr {$x0 + 2.845}]
 
     pair $xn 1.3 0.3
-    place sg13_lv_pmos $xt [expr {$pbottom + 0.245}] w 0.3 l 0.13 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0 topc 1
+    place sg13_lv_pmos $xt [expr {9.1 + 0.245}] w 0.3 l 0.13 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0 topc 1
 
-    # x from the NMOS and the PMOS gate
+    # x from the NMOS and the PMOS
     left_down $xn 1.3 6.105
     via {via1 via2} [expr {$xn - 0.255}] 6.25 0.29 0.5
     rect m1 [expr {$xt + 0.125}] 6.105 [expr {$xt + 0.385}] 9.33
@@ -178,129 +179,138 @@ for {set c 1} {$c < $columns - 1} {incr c} {
     # keeper source
     left_up $xn 0.3 [lindex $vddrail 0]
 
-    # plate: NMOS, keeper and PMOS gate, then the stack to the island
+    # plate: NMOS, keeper and PMOS, then the stack to the island
     right_strip $xn 6.97 [expr {$ystack + 0.25}]
     rect m1 [expr {$xn + 0.125}] 9.17 [expr {$xt - 0.125}] 9.33
     via {via1 via2 via3 via4} [column_x $c] $ystack 0.29 0.5
+    set x [column_x $c]
+    set y [Y $ymid]
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label [format plate%d%s%02d $k [string index $row 0] $c] c metal5
+
+    # frame tie, Metal5 down to the vss rail
+    rect m1 [expr {$x0 + 2.155}] 4.2 [expr {$x0 + 2.445}] 4.75
+    via {via1 via2 via3 via4} [expr {$x0 + 2.3}] 4.45 0.29 0.5
+
+    if {$row eq "upper"} {
+        set xc  [expr {$x0 + 0.75}]
+        set xcb [expr {$x0 + 4.15}]
+        set yk  [gate_line $k]
+        set ykb [gate_line [expr {$k + 6}]]
+    } else {
+        set xc  [expr {$x0 + 0.22}]
+        set xcb [expr {$x0 + 3.57}]
+        set yk  [gate_line [expr {11 - $k}]]
+        set ykb [gate_line [expr {5 - $k}]]
+        rect m1 [expr {$xc - 0.145}] [expr {$ymid - 0.13}] [expr {$x0 + 0.9}] [expr {$ymid + 0.13}]
+    }
 
     # c_k to the NMOS and keeper gate
-    set yk [gate_line $k]
-    rect m2 [expr {$x0 + 0.65}] [expr {$yk - 0.145}] [expr {$x0 + 0.85}] [expr {$ymid + 0.145}]
-    via via1 [expr {$x0 + 0.75}] $ymid
-    via via2 [expr {$x0 + 0.75}] $yk
+    rect m2 [expr {$xc - 0.1}] [expr {$yk - 0.145}] [expr {$xc + 0.1}] [expr {$ymid + 0.145}]
+    via via1 $xc $ymid
+    via via2 $xc $yk
 
     # c_kb to the PMOS gate
-    set ykb [gate_line [expr {$k + 5}]]
     rect m1 [expr {$xt - 0.13}] 9.54 [expr {$xt + 0.13}] 10.1
     via via1 $xt 9.955
-    rect m2 $xt 9.81 [expr {$x0 + 4.1}] 10.1
-    rect m2 [expr {$x0 + 3.9}] [expr {$ykb - 0.145}] [expr {$x0 + 4.1}] 10.1
-    via via2 [expr {$x0 + 4.0}] $ykb
+    rect m2 $xt 9.81 [expr {$xcb + 0.1}] 10.1
+    rect m2 [expr {$xcb - 0.1}] [expr {$ykb - 0.145}] [expr {$xcb + 0.1}] 10.1
+    via via2 $xcb $ykb
 }
 
 # ----------------------------------------------------------------------------
-# MIM array
+# Row: rails, x bus, units, MIM rows and the vss frame
 # ----------------------------------------------------------------------------
-# Switched node on the bottom plate: one Metal5 island a unit. All top
-# plates sit on vss through one TopMetal1 strip a column, joined above the
-# top dummy row, so that no TopMetal1 lies over the islands' rims. The
-# dummy rows and end columns are joined into one vss Metal5 frame.
-foreach y [list $ylow $yrow $yhigh] {
-    for {set c 0} {$c < $columns} {incr c} {
-        place cap_cmim [column_x $c] $y w 2.06 l 2.06
-    }
-}
-set xframe [expr {$xend + 1.2}]
-rect m5 $xleft $ybottom $xframe $gapbot
-rect m5 $xleft $gaptop $xframe $ytop
-rect m5 $xleft $ybottom [expr {$pitch + 0.1}] $ytop
-rect m5 [expr {$xend - $pitch - 0.1}] $ybottom $xframe $ytop
-for {set c 0} {$c < $columns} {incr c} {
-    set x [column_x $c]
-    rect m6 [expr {$x - 1.03}] $ybottom [expr {$x + 1.03}] $ytop
-}
-rect m6 0 [expr {$ytop - 1.8}] $xend $ytop
-for {set c 0} {$c < $columns} {incr c} {
-    set x [column_x $c]
-    rect via5 [expr {$x - 0.31}] [expr {$ytop - 1.31}] [expr {$x + 0.31}] [expr {$ytop - 0.69}]
-}
+# Every top plate sits on vss through one TopMetal1 strip a column, so no
+# switched wire runs on TopMetal1. Islands are parted by vss Metal5 lines,
+# and the dummy rows and end columns are one vss Metal5 frame.
+proc row {name} {
+    global bits columns pitch xleft xright xend xlink xs vssrail vddrail xbus
+    global ylow yrow yhigh yaxis gapbot gaptop ytop half
+    lassign $vssrail vss1 vss2
 
-# Between two bits a vss line runs midway in the gap. Between two units
-# of one bit a bridge joins the islands, and the vss line stops short of
-# it on both sides, so that every island sees the same edges.
-set bridge   0.4
-set notch    0.3
-for {set c 2} {$c < $columns - 1} {incr c} {
-    set x [expr {$pitch * $c}]
-    if {[bit_of $c] == [bit_of [expr {$c - 1}]]} {
-        set y1 [expr {$yrow - $bridge / 2.0}]
-        set y2 [expr {$yrow + $bridge / 2.0}]
-        rect m5 [expr {$x - 0.7}] $y1 [expr {$x + 0.7}] $y2
-        rect m5 [expr {$x - 0.1}] $gapbot [expr {$x + 0.1}] [expr {$y1 - $notch}]
-        rect m5 [expr {$x - 0.1}] [expr {$y2 + $notch}] [expr {$x + 0.1}] $gaptop
+    # rails, wells and taps
+    rect m1 $xleft $vss1 $xright $vss2
+    rect psd [expr {$xleft + 0.2}] [expr {$vss1 + 0.1}] [expr {$xright - 0.2}] [expr {$vss2 - 0.1}]
+    rect psc [expr {$xleft + 0.3}] [expr {$vss1 + 0.17}] [expr {$xright - 0.3}] [expr {$vss2 - 0.17}]
+    rect nwell 0 8.55 $xright 12.6
+    rect m1 0 [lindex $vddrail 0] $xright [lindex $vddrail 1]
+    rect nsd 0.5 11.8 [expr {$xright - 0.5}] 12.1
+    rect nsc 0.6 11.87 [expr {$xright - 0.6}] 12.03
+
+    # timing node bus, out to the steering pair or to the link
+    if {$name eq "upper"} {
+        rect m3 5.0 {*}[lindex $xbus 0] [expr {$xs + 0.5}] [lindex $xbus 1]
     } else {
+        rect m3 5.0 {*}[lindex $xbus 0] [expr {$xlink + 0.3}] [lindex $xbus 1]
+    }
+
+    set c 1
+    foreach k $bits($name) {
+        unit $c $k $name
+        incr c
+    }
+
+    # frame ties of the end columns
+    foreach c [list 0 [expr {$columns - 1}]] {
+        set x [expr {$pitch * $c + 2.55}]
+        rect m1 [expr {$x - 0.145}] 4.2 [expr {$x + 0.145}] 4.75
+        via {via1 via2 via3 via4} $x 4.45 0.29 0.5
+    }
+
+    # MIM rows
+    foreach y [list $ylow $yrow $yhigh] {
+        for {set c 0} {$c < $columns} {incr c} {
+            place cap_cmim [column_x $c] $y w 2.06 l 2.06
+        }
+    }
+
+    # vss frame, joined to the other row's across the code lines
+    set xframe [expr {$xend + 1.2}]
+    rect m5 $xleft $yaxis $xframe $gapbot
+    rect m5 $xleft $gaptop $xframe $ytop
+    rect m5 $xleft $yaxis [expr {$pitch + 0.1}] $ytop
+    rect m5 [expr {$xend - $pitch - 0.1}] $yaxis $xframe $ytop
+    for {set c 2} {$c < $columns - 1} {incr c} {
+        set x [expr {$pitch * $c}]
         rect m5 [expr {$x - 0.1}] $gapbot [expr {$x + 0.1}] $gaptop
     }
-}
 
-# frame to the vss rail at both ends
-foreach x [list -0.6 [expr {$xend + 0.6}]] {
-    via {via1 via2 via3 via4} $x [expr {($vss1 + $vss2) / 2.0}] 0.5 0.29
-}
-
-# ----------------------------------------------------------------------------
-# Links between the halves of each bit
-# ----------------------------------------------------------------------------
-# Each bit's halves sit either side of the lower bits, so a Metal2 link
-# runs between the active row and the top dummy row, with a vss line
-# between links. A Metal3 riser climbs from the stack of the innermost
-# unit of each half. Links are lengthened so that every bit carries the
-# same link and riser a unit; bit 0 gets a bare riser of that length.
-set slot0    10.7
-set slotstep 2.0
-proc slot_y {k} {
-    global slot0 slotstep
-    return [expr {$slot0 + $slotstep * ($k - 1)}]
-}
-
-# one pitch plus the longest riser for its weight, a unit
-set reach 0.0
-for {set k 1} {$k <= 4} {incr k} {
-    set reach [expr {max($reach, 2.0 * ([slot_y $k] - $ystack) / (1 << $k))}]
-}
-set extend [dict create]
-for {set k 1} {$k <= 4} {incr k} {
-    dict set extend $k [expr {(1 << $k) * $reach - 2.0 * ([slot_y $k] - $ystack)}]
-}
-set riser0 [expr {$pitch + $reach}]
-
-# Trims from the extraction: a riser costs more than a link of the same
-# length where it crosses the vdda rail.
-set trim [dict create 0 1.4 1 0.3 2 1.0 3 5.8 4 12.0]
-for {set k 1} {$k <= 4} {incr k} {
-    dict set extend $k [expr {[dict get $extend $k] + [dict get $trim $k]}]
-}
-set riser0 [expr {$riser0 + [dict get $trim 0]}]
-
-for {set k 1} {$k <= 4} {incr k} {
-    set y [slot_y $k]
-    set left  [expr {$centre - (1 << ($k - 1))}]
-    set right [expr {$centre + (1 << ($k - 1))}]
-    set e [expr {[dict get $extend $k] / 2.0}]
-    rect m2 [expr {[column_x $left] - $e - 0.1}] [expr {$y - 0.1}] [expr {[column_x $right] + $e + 0.1}] [expr {$y + 0.1}]
-    foreach c [list $left $right] {
+    # top plates
+    for {set c 0} {$c < $columns} {incr c} {
         set x [column_x $c]
-        rect m3 [expr {$x - 0.1}] $ystack [expr {$x + 0.1}] $y
-        via via2 $x $y
+        rect m6 [expr {$x - 1.03}] $yaxis [expr {$x + 1.03}] $ytop
+        rect via5 [expr {$x - 0.31}] [expr {$ytop - 1.31}] [expr {$x + 0.31}] [expr {$ytop - 0.69}]
     }
-    set yv [expr {$y + $slotstep / 2.0}]
-    rect m2 -0.745 [expr {$yv - 0.1}] [expr {$xend + 0.5}] [expr {$yv + 0.1}]
+    rect m6 0 [expr {$ytop - 1.8}] $xend $ytop
 }
-set x [column_x $centre]
-rect m3 [expr {$x - 0.1}] $ystack [expr {$x + 0.1}] [expr {$ystack + $riser0}]
 
-# vss spine of the link shields
-rect m2 -0.745 [expr {($vss1 + $vss2) / 2.0}] -0.455 [expr {[slot_y 4] + $slotstep / 2.0 + 0.1}]
+row upper
+set mirror 1
+row lower
+set mirror 0
+
+# code lines across the array and the logic to the right edge
+for {set i 0} {$i < 12} {incr i} {
+    rect m3 0.0 [expr {$gate0 + 0.5 * $i}] $xright [expr {$gate0 + 0.5 * $i + 0.26}]
+}
+
+# x of the lower row up to the upper row's bus
+set ylower [expr {2.0 * $yaxis - 6.25}]
+rect m4 [expr {$xlink - 0.15}] [expr {$ylower - 0.145}] [expr {$xlink + 0.15}] 6.395
+via via3 $xlink 6.25
+via via3 $xlink $ylower
+
+# supplies of the two rows joined at both ends
+set yvss  [expr {([lindex $vssrail 0] + [lindex $vssrail 1]) / 2.0}]
+set yvdd  [expr {([lindex $vddrail 0] + [lindex $vddrail 1]) / 2.0}]
+set xsupply [expr {$xright - 0.6}]
+rect m2 [expr {$xsupply - 0.15}] [expr {2.0 * $yaxis - $yvdd - 0.145}] [expr {$xsupply + 0.15}] [expr {$yvdd + 0.145}]
+via via1 $xsupply $yvdd
+via via1 $xsupply [expr {2.0 * $yaxis - $yvdd}]
+rect m2 -0.745 [expr {2.0 * $yaxis - $yvss - 0.145}] -0.455 [expr {$yvss + 0.145}]
+via via1 -0.6 $yvss
+via via1 -0.6 [expr {2.0 * $yaxis - $yvss}]
 
 # ----------------------------------------------------------------------------
 # Timing node, launch and restoring stages
@@ -417,7 +427,7 @@ via {via1 via2} [expr {$xa - 0.995}] $ymid 0.29 0.5
 rect m3 [expr {$xs - 1.14}] [expr {$ymid - 0.145}] [expr {$xa - 0.85}] [expr {$ymid + 0.145}]
 
 # code complements
-for {set k 0} {$k < 5} {incr k} {
+for {set k 0} {$k < 6} {incr k} {
     set xc [expr {$xd + 2.3 + 2.0 * $k}]
     pair $xc 0.3 0.3
     left_down $xc 0.3 [lindex $vssrail 1]
@@ -427,33 +437,63 @@ for {set k 0} {$k < 5} {incr k} {
     rect m2 [expr {$xc - 1.095}] [expr {$yk - 0.145}] [expr {$xc - 0.895}] [expr {$ymid + 0.145}]
     via via1 [expr {$xc - 0.995}] $ymid
     via via2 [expr {$xc - 0.995}] $yk
-    set ykb [gate_line [expr {$k + 5}]]
+    set ykb [gate_line [expr {$k + 6}]]
     via via1 [expr {$xc + 0.255}] 8.05
     rect m2 [expr {$xc + 0.155}] [expr {$ykb - 0.145}] [expr {$xc + 0.355}] 8.195
     via via2 [expr {$xc + 0.255}] $ykb
 }
 
 # ----------------------------------------------------------------------------
+# Antenna diodes and pins
+# ----------------------------------------------------------------------------
+# Each code line gets a diode between the code lines and the vss rail,
+# with its guard ring on the rail, because the lines' Metal3 is about 150
+# times the LSB switch's gate area. launch, istv and dout leave on Metal4
+# at the top edge, the code lines on Metal3 at the right edge.
+set ydiode  3.4
+set xlaunch [expr {$xa - 0.95}]
+set xistv   [expr {$xa + 0.7}]
+set xout    [expr {$xdout + 0.255}]
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {$xs + 1.0 + 2.0 * $k}]
+    set yline [gate_line $k]
+    place dantenna $x $ydiode w 0.48 l 0.48
+    rect m1 [expr {$x - 0.3}] [expr {$ydiode + 0.6}] [expr {$x + 0.3}] [lindex $vssrail 0]
+    rect m2 [expr {$x - 0.1}] [expr {$yline - 0.145}] [expr {$x + 0.1}] $ydiode
+    via via2 $x $yline
+}
+
+via via3 $xlaunch $ymid 0.29 0.5
+rect m4 [expr {$xlaunch - 0.15}] [expr {$ymid - 0.25}] [expr {$xlaunch + 0.15}] $ytop
+
+via {via2 via3} $xistv 5.55 0.29 0.5
+rect m4 [expr {$xistv - 0.15}] 5.3 [expr {$xistv + 0.15}] $ytop
+
+via {via1 via2 via3} $xout 7.5 0.29 0.5
+rect m4 [expr {$xout - 0.15}] 7.25 [expr {$xout + 0.15}] $ytop
+
+# ----------------------------------------------------------------------------
 # Fill block
 # ----------------------------------------------------------------------------
 # The kit's NoMetFiller (160/0) keeps metal fill of every level off the MIM
-# array, its links and the x bus, so that no floating tile sits under a
-# unit. The per-layer nofill types (obsm1 to obsm7) are not used, because
-# Magic reads them back as shields and drops half of the wire capacitance.
-rect fillblock $xleft $ybottom [expr {$xs + 0.5}] $ytop
+# array, the code lines and both x buses, so that no floating tile sits
+# under a unit. The per-layer nofill types (obsm1 to obsm7) are not used,
+# because Magic reads them back as shields and drops half of the wire
+# capacitance.
+rect fillblock $xleft $ybottom [expr {$xlink + 0.5}] $ytop
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-port_label launch metal3 [expr {$xs + 1.0}] [expr {$ymid - 0.1}] [expr {$xs + 1.2}] [expr {$ymid + 0.1}]
-port_label istv   metal2 [expr {$xs + 1.0}] 5.45 [expr {$xs + 1.2}] 5.65
-for {set k 0} {$k < 5} {incr k} {
+port_label launch metal4 [expr {$xlaunch - 0.15}] [expr {$ytop - 0.3}] [expr {$xlaunch + 0.15}] $ytop
+port_label istv   metal4 [expr {$xistv - 0.15}] [expr {$ytop - 0.3}] [expr {$xistv + 0.15}] $ytop
+port_label dout   metal4 [expr {$xout - 0.15}] [expr {$ytop - 0.3}] [expr {$xout + 0.15}] $ytop
+for {set k 0} {$k < 6} {incr k} {
     set y [gate_line $k]
-    port_label c$k metal3 [expr {$xright - 0.4}] [expr {$y - 0.1}] [expr {$xright - 0.2}] [expr {$y + 0.1}]
+    port_label c$k metal3 [expr {$xright - 0.3}] [expr {$y - 0.13}] $xright [expr {$y + 0.13}]
 }
-port_label dout   metal1 [expr {$xdout + 0.155}] [expr {$ymid + 0.3}] [expr {$xdout + 0.355}] [expr {$ymid + 0.5}]
-port_label vdda   metal1 1.0 11.8 1.2 12.1
-port_label vss    metal1 -1.0 [expr {$vss1 + 0.1}] -0.8 [expr {$vss2 - 0.1}]
+port_label vdda   metal1 [expr {$xright - 0.3}] [lindex $vddrail 0] $xright [lindex $vddrail 1]
+port_label vss    metal1 $xleft [lindex $vssrail 0] [expr {$xleft + 0.3}] [lindex $vssrail 1]
 
 select top cell
 gds write ../wtv_vdelay.gds
