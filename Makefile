@@ -46,6 +46,13 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	cd $(LAYOUT)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	test -s $@
 
+# The kit's filler on a sealed copy of the delay element must place no
+# tile under its fill block
+.PHONY: fill
+
+fill: $(LAYOUT)/wtv_vdelay.gds
+	$(PYTHON_EXE) layout/fillcheck.py $< build/fill
+
 # Picture of the core for the datasheet, committed as doc/core_layout.png
 
 plot: layout
@@ -102,7 +109,7 @@ signoff: cosim extracted
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
-test: cosim tcltest antenna density pins signoff
+test: cosim tcltest antenna density pins fill signoff
 
 clean:
 	rm -rf build spec

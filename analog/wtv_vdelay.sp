@@ -9,13 +9,15 @@
 * vdda. A disengaged plate is held at vdda by the keeper instead of
 * floating, so it joins x with no charge step when its bit is set, and the
 * operating point has no floating node (it failed at ss and 0 C without).
-* The MIM is 2.06 um square (6.7 fF); its switched plate is the Metal5
-* bottom plate, and the top plate (first pin) sits on vss TopMetal1.
+* The MIM is 2.19 um square (7.5 fF), which with the unit's 1.9 fF of
+* static wire and its junctions puts the span at trim 16 at 9.69 ns at tt
+* on the drawn core, so the trim sits mid-range. Its switched plate is the
+* Metal5 bottom plate, and the top plate (first pin) sits on vss TopMetal1.
 .subckt wtv_vunit x c cb vdda vss
 xmn       x       c       plate vss  sg13_lv_nmos w=1.3e-6 l=0.13e-6 ng=1 ad=0.442e-12 as=0.442e-12 pd=3.28e-6 ps=3.28e-6 m=1
 xmp       x       cb      plate vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
 xmk       plate   c       vdda  vdda sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28e-6 ps=1.28e-6 m=1
-xcu       vss     plate   cap_cmim w=2.06e-6 l=2.06e-6 m=1
+xcu       vss     plate   cap_cmim w=2.19e-6 l=2.19e-6 m=1
 .ends wtv_vunit
 
 .subckt wtv_vdelay launch istv c0 c1 c2 c3 c4 c5 dout vdda vss

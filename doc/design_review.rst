@@ -214,12 +214,14 @@ or run that covers it.
        to Metal4 lay at 0 to 11 % over it with no fill-blocking shape, so
        a chip filler would put unequal floating tiles under the units.
      - Unextracted fill moves the DNL in silicon
-     - A fill block (the kit's NoMetFiller) covers the array, the links and
-       the timing-node bus. Active and poly fill are not yet blocked, and
-       no vss-tied pattern yet meets the density inside the cell.
-     - ``make density`` in CI reports every metal layer of both cells;
-       the kit's filler on a copy places no metal fill under the block;
-       open items layout_fill_active and layout_fill_pattern
+     - A fill block (the kit's NoMetFiller) covers the array, the code
+       lines and both timing-node buses, and Activ and GatPoly no-fill
+       marks are added to the GDS after Magic, 1 um clear of every device.
+       No vss-tied pattern meets the density inside the cell.
+     - ``make fill`` in CI (the kit's filler on a sealed copy places no
+       tile of any layer under the block, and 357.8 um2 of Activ without
+       the marks); ``make density`` in CI reports every metal layer of
+       both cells; open item layout_fill_pattern
    * - 21
      - The kit draws a width and length error once per instance, not
        scaled by m, so a merged group or an m copy carries one unit's
@@ -237,18 +239,22 @@ or run that covers it.
        against 10.02 fF), which predicts 0.065 LSB at the 15 to 16 step.
      - DNL margin, and a claim of equal units that is not true
      - Self-contained units (own plate, switch and keeper, no links or
-       bridges, vss between units), to be drawn with the 32nd unit.
-     - Open: layout_equal_units in ``signoff/pending``
+       bridges, vss between units) in two mirrored rows of 16, with a
+       32nd unit on its own pin c5.
+     - ``tcl/capacitance.tcl -on x`` on the extraction, in
+       ``doc/layout.rst``: 1.896 to 1.901 fF a unit with the other bits on,
+       the four row-end units 1.923 to 1.928 fF; ``vernier`` bench DNL
+       0.020 LSB at tt
    * - 23
      - Antennas were never checked. The c0 line carries about 45 um2 of
        Metal3 over 0.29 um2 of gate and no diffusion, 175:1 against the
        kit's 200:1, so a top-level route on Metal2 or Metal3 can tip it.
      - Gate damage at the LSB switch
      - The kit's antenna deck runs on both cells as the project's own
-       check, and a missing or unread report fails. Diodes where the code
-       lines enter are still to be drawn.
-     - ``make antenna`` in CI (0 violations in both cells); open item
-       layout_antenna_diodes
+       check, and a missing or unread report fails. A kit antenna diode
+       sits where each code line enters.
+     - ``make antenna`` in CI (0 violations in both cells); LVS with the
+       six diodes; failure note 34 (none on launch)
    * - 24
      - The rppd body of the bias resistor extracts as a floating node
        with 3.75 fF.
@@ -262,9 +268,10 @@ or run that covers it.
      - The vss frame returns through single-cut via stacks, and dout,
        istv, launch and the trim pins lie inside the cells.
      - Robustness and integration
-     - Multi-cut frame ties and pins at the cell edges, to be drawn with
-       the 32nd unit.
-     - Open: layout_frame_and_pins in ``signoff/pending``
+     - The frame is tied to the vss rails by a via stack in every column
+       (36 in all), and every pin of both cells reaches the cell edge.
+     - ``make pins`` in CI, which fails on a port inside a cell; the
+       extracted netlist
    * - 26
      - The hand-back broke before it made. xmstop and the dummy's NAND
        were both on y2, and xmstop's gate-source voltage collapsed (its

@@ -21,8 +21,7 @@ writes is committed. ``doc/core_layout.png`` is drawn from that GDS by
 .. image:: core_layout.png
 
 The cell figures below come from ``signoff run signoff/core.toml --only
-drc,lvs,pex`` and from ``make extracted`` on the drawn cells of the delay
-element whose hand-back makes before it breaks (failure notes 32 and 33).
+drc,lvs`` and from ``make extracted`` on the drawn cells.
 
 .. list-table::
    :header-rows: 1
@@ -39,19 +38,19 @@ element whose hand-back makes before it breaks (failure notes 32 and 33).
      - 3519.5
      - 388 (126)
      - 16, and the rppd
-     - 594.7
+     - 613.1
    * - ``wtv_vdelay``
-     - 182.5 x 26.0
-     - 4735.2
-     - 123 (none)
-     - 45, and 99 MIM units
-     - 557.9
+     - 118.5 x 36.8
+     - 4359.0
+     - 128 (none)
+     - 128, 32 MIM units and 6 diodes
+     - 501.5
 
 Both cells show zero DRC errors in the kit's KLayout deck and match their
-schematics in LVS (Netgen compares 27 and 60 devices once it has merged parallel ones).
-The kit's antenna deck finds no violation in either cell (``make
-antenna``, which CI runs, and which fails on a violation or on a report
-that is missing or cannot be read).
+schematics in LVS (Netgen compares 27 and 177 devices, pins included, once
+it has merged parallel ones). The kit's antenna deck finds no violation in
+either cell (``make antenna``, which CI runs, and which fails on a
+violation or on a report that is missing or cannot be read).
 
 2. Trim mirror
 ==============
@@ -72,62 +71,109 @@ Magic writes rppd without the EXTBlock layer. The script sets the
 ``MASKHINTS_EXTBLOCK`` property on the top cell, so the GDS carries it with
 no post step, and the resistor is drawn with ``bar 0``.
 
+Every port reaches the cell edge and is labelled on the last 0.5 um of its
+strap. istv leaves on Metal3 at the left edge, ios and iref on Metal2 at
+the top. The trim lines pass between the cascode array and the head of the
+rppd to the top edge (trim3 and trim4 on Metal1, trim0 to trim2 on Metal3),
+so none crosses the resistor body or runs beside vbn. The straps added
+0.18 fF to istv and 0.003 fF to vbn (Magic's extraction before and after).
+The trim lines gained 2.5 to 10.3 fF each, mostly to one another and to
+vss, which a static line does not feel.
+
 3. Delay element
 ================
 
-The switched node is on the MIM bottom plates. Each of the 31 units is a
-Metal5 island, and every top plate sits on vss through one TopMetal1 strip
-a column, so no switched wire runs on TopMetal1. The units form one row of
-33 columns at 4.5 um, with a dummy column at each end and a dummy row above
-and below, all joined into one vss Metal5 frame. The bits are nested about
-the centre column, so every bit is centred on the array.
+The switched node is on the MIM bottom plates. The 32 units sit in two
+rows of 16, and every unit is drawn alone: its own Metal5 island, with its
+NMOS switch, PMOS switch and keeper directly below it and one straight via
+stack between them. No wire joins two units. A vss Metal5 line runs between
+every two islands, and the dummy rows above and below each row and the
+dummy column at each end form one vss Metal5 frame, so every island sees
+vss 0.52 um away at its sides and 2.24 um away above and below. Every top
+plate sits on vss through one TopMetal1 strip a column, so no switched wire
+runs on TopMetal1.
+
+The twelve code lines (c0 to c5, then their complements) run on Metal3
+between the two rows, and the lower row is the upper row mirrored about
+their middle. Both rows therefore reach the same lines, and the units
+differ only in which line their gate taps land on. The lower row's taps sit
+about half a micron to the left of the upper row's, because the two taps
+of one column cross the same lines. Each row has its own Metal3 x bus below
+its switches, and the two buses meet on a Metal4 riser at the right end of
+the array.
+
+The bits are placed as a common centroid. Every unit of the lower row is
+the partner of the upper row's unit rotated by half a turn about the array
+centre, so every bit of two or more units has its centroid exactly on the
+centre. Bit 0 and the spare unit on c5 share the middle pair, each half a
+column and half a row off the centre. The columns of each bit are listed
+below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 20 40 40
 
    * - Bit
-     - Columns
+     - Upper row
+     - Lower row
    * - 0
-     - 16
+     - 8
+     -
    * - 1
-     - 15 and 17
+     - 9
+     - 8
    * - 2
-     - 13 to 14 and 18 to 19
+     - 7 and 10
+     - 7 and 10
    * - 3
-     - 9 to 12 and 20 to 23
+     - 5, 6, 11 and 12
+     - 5, 6, 11 and 12
    * - 4
-     - 1 to 8 and 24 to 31
+     - 1 to 4 and 13 to 16
+     - 1 to 4 and 13 to 16
+   * - spare (c5)
+     -
+     - 9
 
-Each unit's NMOS switch, PMOS switch and keeper sit directly below its own
-island, which they reach through one straight via stack. Units of one bit
-that touch are joined by a Metal5 bridge, and a vss Metal5 line runs in the
-gap wherever the bit changes. The two halves of each bit are joined by a
-Metal2 link above the row, and the links are lengthened so that every bit
-carries the same link and riser a unit. The timing node x runs as a Metal3
-bus under the islands, and the code lines lie 2.5 um below it.
+The spare unit makes the bank 32 units. It is tied off in the channel
+(c5 low), and it is there for a replica of 32 units in a locked-span mode.
 
 The steering pair, the stop device under it, the pull-down of x, the five
-restoring stages, the NAND that drives the dummy and the code complements
-sit in one row to the right of the array, in the order of the signal. The
-stop device fills the gap left of the steering pair, and the pull-down sits
-between the steering pair and the first stage, so that x gains 0.38 fF of
-wire in all (42.8 fF of fixed wire on x, against 42.4 fF before). The
-steering NMOS (2.0/0.4 um) and the precharge PMOS (0.8/0.13 um) share one
-vertical gate, with the shorter gate set against the longer one's drain
-edge so that both drains meet on one strip. y2 runs
+restoring stages, the NAND that drives the dummy and the six code
+complements sit in one row to the right of the upper row, in the order of
+the signal. The steering NMOS (2.0/0.4 um) and the precharge PMOS
+(0.8/0.13 um) share one vertical gate, with the shorter gate set against
+the longer one's drain edge so that both drains meet on one strip. y2 runs
 on Metal2 above the PMOS row to the NAND, and y4 on a second Metal2 line
 just below it back to the stop device.
 
+Each of the six code lines has an antenna diode (the kit's dantenna,
+0.48 um square) where it enters, between the code lines and the vss rail,
+with its guard ring on the rail. The line's Metal3 is about a hundred times
+the gate area that c0 drives, so a top-level route can no longer tip its
+ratio. launch has no diode. Its wire inside the cell is about four times
+its gate area, and a diode on it made every transient crawl (failure note
+34). The kit's antenna deck finds no violation in either cell.
+
+The frame is tied to the vss rail of each row by one stack of single cuts,
+Metal1 to Metal5, in every column, 36 in all. Every pin reaches the cell
+edge: launch, istv and dout leave on Metal4 at the top, c0 to c5 on Metal3
+at the right, vdda and vss on their Metal1 rails. ``make pins`` checks it
+for both cells in CI.
+
 A fill block (the kit's NoMetFiller layer, drawn as Magic's fillblock)
-covers the MIM array, the links and the x bus, so that a chip filler puts
-no metal tile under a unit. The kit's filler, run on a copy of the cell in
-a seal frame, placed metal fill outside the block and none inside it. It
-still places active and poly fill under the units (98.8 and 47.9 um2),
-which the kit marks with layers that Magic's extraction reads as shields,
-so they are not blocked yet. The metal density of each cell, from the
-kit's deck (``make density``, which CI runs and which only reports), is
-listed below.
+covers the MIM array, the code lines and both x buses, so that a chip
+filler puts no metal tile under a unit. Magic has no GDS layer for the
+kit's Activ and GatPoly no-fill marks, and reading them back erases the
+devices' own active and poly, so ``layout/nofill.py`` adds them to the GDS
+after Magic, over the fill block and 1 um clear of every device. Magic's
+extraction is unchanged by them (47.396 against 47.395 fF on x, the
+plates equal to 0.001 fF) and LVS still matches. ``make fill``, which CI
+runs, puts a copy of the cell in a seal ring and runs the kit's filler on
+it: it places no tile of any layer inside the block (Activ 357.8 um2 and
+GatPoly 240.0 um2 without the marks), and it fails if one appears. The
+metal density of each cell, from the kit's deck (``make density``, which
+CI runs and which only reports), is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -142,94 +188,95 @@ listed below.
      - TopMetal1 (%)
      - TopMetal2 (%)
    * - ``wtv_bias``
-     - 25.2
-     - 7.8
-     - 5.9
+     - 25.3
+     - 7.9
+     - 6.5
      - 0.6
      - 0.0
      - 0.0
      - 0.0
    * - ``wtv_vdelay``
-     - 6.8
-     - 6.9
-     - 10.8
-     - 0.1
-     - 41.2
-     - 35.4
+     - 9.1
+     - 5.0
+     - 9.6
+     - 0.6
+     - 53.8
+     - 34.9
      - 0.0
 
 Metal1 to Metal4 lie below the kit's 35 % minimum in both cells. The
 minimum is a chip rule over 800 um windows, which the filler meets around
-the cells, and the fill block covers 0.5 % of one window. A vss-tied
-pattern, identical in every unit, that meets the density inside the cell
-is not drawn yet.
+the cells, and the fill block covers 3113 um2, 0.5 % of one window. A
+vss-tied pattern, identical in every unit, that meets the density inside
+the cell is not drawn.
 
 4. Switched capacitance
 =======================
 
-The wire capacitance of each switched plate, divided by its weight, is
-listed below, from ``tclsh tcl/capacitance.tcl`` on Magic's extraction
-(``build/extracted/wtv_vdelay.spice``, written by ``make extracted``). It
-counts wire only. The MIM unit and the switch and keeper junctions are the
-same in every unit and come from their own models.
+The wire capacitance of every switched plate is listed below by bit, from
+``tclsh tcl/capacitance.tcl build/extracted/wtv_vdelay.spice -on x`` with
+all 32 plates named, on Magic's extraction (written by ``make
+extracted``). It counts wire only. The MIM unit and the switch and keeper
+junctions are the same in every unit and come from their own models. The
+load with the other bits on leaves out the coupling to x and to the other
+plates, which move with the unit while their bits are on.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 18 18 18 18
+   :widths: 16 14 24 24 22
 
    * - Bit
-     - Weight
+     - Units
      - Plate wire (fF)
-     - Wire a unit (fF)
-     - To supplies a unit (fF)
-     - Largest coupling (fF)
+     - With the other bits on (fF)
+     - Coupling to x (fF)
    * - 0
      - 1
-     - 3.056
-     - 3.056
-     - 2.249
-     - 0.365 to x
+     - 2.302
+     - 1.900
+     - 0.365
    * - 1
      - 2
-     - 6.110
-     - 3.055
-     - 2.222
-     - 0.748 to x
+     - 2.298 to 2.302
+     - 1.896 to 1.900
+     - 0.365
    * - 2
      - 4
-     - 12.271
-     - 3.068
-     - 2.442
-     - 1.470 to x
+     - 2.298 to 2.302
+     - 1.896 to 1.900
+     - 0.365
    * - 3
      - 8
-     - 24.470
-     - 3.059
-     - 2.449
-     - 2.942 to x
+     - 2.298 to 2.303
+     - 1.896 to 1.901
+     - 0.365
    * - 4
      - 16
-     - 48.979
-     - 3.061
-     - 2.462
-     - 5.881 to x
+     - 2.298 to 2.311
+     - 1.896 to 1.928
+     - 0.356 to 0.365
+   * - spare
+     - 1
+     - 2.297
+     - 1.896
+     - 0.365
 
-The wire a unit agrees within 0.013 fF across the bits only when every
-coupling is counted. The coupling from a plate to x counts only while that
-bit is off, and coupling to a plate of another bit that is switched on
-moves with x and loads nothing. With the other bits on, a unit therefore
-carries its wire to the supplies and the static nets, 2.249 fF for bit 0
-against 2.462 fF for bit 4. That is about 2 % of the 10 fF unit and
-predicts about 0.065 LSB at the 15 to 16 step. Units of their own (plate, switch and keeper, with no links or
-bridges and vss between units) would remove it, and are not drawn yet.
-Coupling between two bits is 0.13 fF at most (bits 0 and 1). The timing
-node carries 42.8 fF of fixed wire.
+Every unit inside the array carries 1.896 to 1.901 fF with the other bits
+on. The four units at the row ends (bit 4, columns 1 and 16) carry 1.923
+to 1.928 fF, about 0.03 fF more, because their outer neighbour is the end
+column with no switch row under it. That is 0.3 % of a unit for 4 of the 16
+bit-4 units, and it predicts under 0.02 LSB at the 15 to 16 step. The
+earlier single-row array, whose bits shared links and bridges, gave
+2.249 fF for bit 0 against 2.462 fF for bit 4, and its claim of equal wire
+within 0.013 fF held only with every coupling counted, which is not the
+load a unit sees.
 
-The drawn wire of about 3.1 fF a unit is three times the 1 fF that was
-budgeted. The starving current was raised from 20 to 24 uA at trim 16 to
-carry the larger unit (section 7 of the README), so that the span at trim
-16 on the extracted core is 9.275 ns at tt, 9.428 ns at slow and 9.204 ns
-at fast (``vernier`` bench), well inside the trim's reach.
+The timing node carries 47.4 fF of wire in all, 21.2 fF of it to vss. The
+two x buses and their riser make it about 4.6 fF more than the single row,
+which lengthens the code-0 delay at trim 16 from 3.90 to 4.10 ns at tt
+(``vernier`` bench). The units are about 0.8 fF lighter than before, so the
+span at trim 16 fell from 9.47 to 8.80 ns at tt, and the trim takes it up
+(section 6 of the datasheet).
 
 5. Extracted netlist
 ====================
@@ -246,6 +293,16 @@ for its whole area, as in the schematic. Signoff holds the merged netlist
 to the schematic and to at least half of Magic's capacitance before any
 bench uses it. Every figure from it is marked "extracted core, parallel
 units merged".
+
+In ``wtv_vdelay`` no two devices are parallel, because every unit has a
+plate of its own, so its netlist is simulated unit by unit: 128 MOS, 32
+MIM units (the 76 dummies sit on vss) and six antenna diodes. Every unit
+switch and MIM unit keeps its own mismatch draw. Joining the 32 plates into
+one node a bit would be exact for equal units and would let the switches
+merge again, but signoff holds the merged netlist to the schematic's
+parallel groups, which keep the plates apart, and refuses it. A code-31
+transient of the ``vernier`` deck takes 3.7 s against 2.9 s for the
+single-row core.
 
 The estimated wire capacitors left the schematic of ``wtv_vdelay`` when it
 was drawn. ``wtv_bias`` never had any. The wire estimates at the top level

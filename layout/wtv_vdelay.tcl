@@ -86,9 +86,9 @@ set xs       [expr {$xend + 5.0}]
 set xright   [expr {$xs + 31.25}]
 
 # Dummy rows 5.5 um above and below the active row, so that every island
-# sees vss Metal5 2.24 um away on all four sides.
+# sees vss Metal5 2.11 um away above and below.
 set yrow     $ymid
-set half     1.63
+set half     1.695
 set ystack   [expr {$yrow + $half - 0.3}]
 set ylow     [expr {$yrow - 5.5}]
 set yhigh    [expr {$yrow + 5.5}]
@@ -261,7 +261,7 @@ proc row {name} {
     # MIM rows
     foreach y [list $ylow $yrow $yhigh] {
         for {set c 0} {$c < $columns} {incr c} {
-            place cap_cmim [column_x $c] $y w 2.06 l 2.06
+            place cap_cmim [column_x $c] $y w 2.19 l 2.19
         }
     }
 
@@ -279,7 +279,7 @@ proc row {name} {
     # top plates
     for {set c 0} {$c < $columns} {incr c} {
         set x [column_x $c]
-        rect m6 [expr {$x - 1.03}] $yaxis [expr {$x + 1.03}] $ytop
+        rect m6 [expr {$x - 1.095}] $yaxis [expr {$x + 1.095}] $ytop
         rect via5 [expr {$x - 0.31}] [expr {$ytop - 1.31}] [expr {$x + 0.31}] [expr {$ytop - 0.69}]
     }
     rect m6 0 [expr {$ytop - 1.8}] $xend $ytop

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # capacitance.tcl   wire capacitance of nets in an extracted netlist
 # ----------------------------------------------------------------------------
-# Usage: tclsh tcl/capacitance.tcl NETLIST NET:WEIGHT [NET:WEIGHT ...]
+# Usage: tclsh tcl/capacitance.tcl NETLIST [-on NET,NET...] NET:WEIGHT [NET:WEIGHT ...]
 #
 # Prints, for each net, its wire capacitance to every other net and that
 # total divided by the weight, in fF. Devices are not counted; the
@@ -90,27 +90,73 @@ proc capacitance::net {wires name {grounds {vss vdda 0}}} {
     return [list $total $toGround $largest $coupling]
 }
 
+# Wire capacitance of one net to every net outside a set that moves with
+# it, in farads. With the set {x and every switched plate}, it is the load
+# a unit carries while every other unit is switched on.
+proc capacitance::static {wires name moving} {
+    set total 0.0
+    set found 0
+    foreach wire $wires {
+        lassign $wire a b farads
+        if {$a eq $b} continue
+        if {$a eq $name} {
+            set other $b
+        } elseif {$b eq $name} {
+            set other $a
+        } else {
+            continue
+        }
+        set found 1
+        if {$other ni $moving} {
+            set total [expr {$total + $farads}]
+        }
+    }
+    if {!$found} {
+        error "capacitance: net $name has no wire capacitor"
+    }
+    return $total
+}
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh capacitance.tcl NETLIST NET:WEIGHT \[NET:WEIGHT ...\]"
+    set arguments $argv
+    set moving {}
+    if {[lindex $arguments 1] eq "-on"} {
+        set moving [split [lindex $arguments 2] ,]
+        set arguments [lreplace $arguments 1 2]
+    }
+    if {[llength $arguments] < 2 || [lsearch $moving ""] >= 0} {
+        puts stderr "usage: tclsh capacitance.tcl NETLIST \[-on NET,NET...\] NET:WEIGHT \[NET:WEIGHT ...\]"
         exit 2
     }
     if {[catch {
-        set channel [open [lindex $argv 0] r]
+        set channel [open [lindex $arguments 0] r]
         set wires [capacitance::wires [read $channel]]
         close $channel
-        puts [format "%-10s %6s %10s %10s %10s  %s" net weight total_fF per_unit_fF ground_fF "largest coupling"]
-        foreach entry [lrange $argv 1 end] {
+        set names {}
+        foreach entry [lrange $arguments 1 end] {
             if {![regexp {^([^:]+):([0-9]+)$} $entry -> name weight] || $weight < 1} {
                 error "'$entry' is not NET:WEIGHT"
             }
+            lappend names $name $weight
+        }
+        set heading [format "%-10s %6s %10s %10s %10s  %s" net weight total_fF per_unit_fF ground_fF "largest coupling"]
+        if {[llength $moving]} {
+            append heading [format "  %s" "on_fF (the listed nets and [join $moving ,] moving)"]
+        }
+        puts $heading
+        foreach {name weight} $names {
             lassign [capacitance::net $wires $name] total toGround other coupling
-            puts [format "%-10s %6d %10.3f %10.3f %10.3f  %s %.3f fF" $name $weight \
+            set line [format "%-10s %6d %10.3f %10.3f %10.3f  %s %.3f fF" $name $weight \
                 [expr {$total * 1e15}] [expr {$total * 1e15 / $weight}] \
                 [expr {$toGround * 1e15}] [expr {$other eq "" ? "none" : $other}] [expr {$coupling * 1e15}]]
+            if {[llength $moving]} {
+                set static [capacitance::static $wires $name [concat $moving [dict keys $names]]]
+                append line [format "  %.3f" [expr {$static * 1e15}]]
+            }
+            puts $line
         }
     } message]} {
         puts stderr "capacitance.tcl: $message"

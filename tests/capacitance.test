@@ -49,6 +49,21 @@ test capacitance-1.5 {the command prints the capacitance a unit} -body {
     regexp -line {^plate1\s+2\s+6\.000\s+3\.000\s+4\.000\s+plate0 2\.000 fF$} $output
 } -result 1
 
+test capacitance-1.6 {the load with the other nets on leaves out only the moving nets} -body {
+    set wires [capacitance::wires $netlist]
+    list [near [capacitance::static $wires plate0 {plate0 plate1 x}] 1e-15] \
+        [near [capacitance::static $wires plate0 {plate0 x}] 3e-15] \
+        [near [capacitance::static $wires plate0 {}] 3.5e-15] \
+        [near [capacitance::static $wires plate1 {plate0 plate1}] 4e-15]
+} -result {1 1 1 1}
+
+test capacitance-1.7 {the command prints the load with the listed nets and x on} -body {
+    set path [makeFile $netlist capacitance_core.spice]
+    set output [exec [info nameofexecutable] [file join $root tcl capacitance.tcl] $path -on x plate0:1 plate1:1]
+    list [regexp -line {^plate0\s+1\s+3\.500\s.*fF\s+1\.000$} $output] \
+        [regexp -line {^plate1\s+1\s+6\.000\s.*fF\s+4\.000$} $output]
+} -result {1 1}
+
 # ----------------------------------------------------------------------------
 # Refused inputs
 # ----------------------------------------------------------------------------
@@ -71,6 +86,15 @@ test capacitance-2.4 {a netlist without capacitors is refused} -body {
 test capacitance-2.5 {the command fails on a missing netlist} -body {
     catch {exec [info nameofexecutable] [file join $root tcl capacitance.tcl] \
         [file join $root tests cases no_such.spice] plate0:1}
+} -result 1
+
+test capacitance-2.6 {the load of a net with no capacitor is refused} -body {
+    capacitance::static [capacitance::wires $netlist] plate7 {x}
+} -returnCodes error -match glob -result {*plate7 has no wire capacitor*}
+
+test capacitance-2.7 {the command refuses -on without nets} -body {
+    set path [makeFile $netlist capacitance_core.spice]
+    catch {exec [info nameofexecutable] [file join $root tcl capacitance.tcl] $path -on , plate0:1}
 } -result 1
 
 cleanupTests
