@@ -259,6 +259,7 @@ pins: layout
 	for cell in $(CORE_CELLS); do \
 	  mkdir -p $(PINS)/$$cell; \
 	  ( cd $(PINS)/$$cell && PINS_GDS=$(CURDIR)/$(LAYOUT)/$$cell.gds PINS_CELL=$$cell \
+	    PINS_SCHEMATIC=$(CURDIR)/analog/$$cell.sp \
 	    PINS_OUT=$(CURDIR)/$(PINS)/$$cell.txt \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/tcl/pins_magic.tcl </dev/null \
 	    > $(CURDIR)/$(PINS)/$$cell.log 2>&1 ) \

@@ -116,12 +116,13 @@ xu4l16    x       c4      c4b     vdda vss  wtv_vunit
 xu5l09    x       c5      c5b     vdda vss  wtv_vunit
 
 * antenna diodes where the code lines enter
-xdc0      vss     c0      dantenna l=0.48e-6 w=0.48e-6
-xdc1      vss     c1      dantenna l=0.48e-6 w=0.48e-6
-xdc2      vss     c2      dantenna l=0.48e-6 w=0.48e-6
-xdc3      vss     c3      dantenna l=0.48e-6 w=0.48e-6
-xdc4      vss     c4      dantenna l=0.48e-6 w=0.48e-6
-xdc5      vss     c5      dantenna l=0.48e-6 w=0.48e-6
+* p+ in the N well: the kit's N+ diode made switching nodes crawl in ngspice
+xdc0      c0      vdda    dpantenna l=0.48e-6 w=0.48e-6
+xdc1      c1      vdda    dpantenna l=0.48e-6 w=0.48e-6
+xdc2      c2      vdda    dpantenna l=0.48e-6 w=0.48e-6
+xdc3      c3      vdda    dpantenna l=0.48e-6 w=0.48e-6
+xdc4      c4      vdda    dpantenna l=0.48e-6 w=0.48e-6
+xdc5      c5      vdda    dpantenna l=0.48e-6 w=0.48e-6
 
 * restoring stages
 * The first stage sets the trip, so it is sized for matching: 1.25 um2 of

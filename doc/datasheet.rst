@@ -54,7 +54,7 @@ The channel is built from the logic, the launch flop and five analog blocks.
        |                  |  (kit dfrbpq, vdda) | istv (steered)         |
   +----v------------------v---------------------v---+   +----------------v--+
   | wtv_vdelay: steered starved inverter, binary     |-->| wtv_oneshot       |
-  | cap_cmim bank (1..16 units), restoring stages    |   | Ct, (8-w) x 1 uA  |
+  | cap_cmim bank (1..16 units, spare off), stages   |   | Ct, (8-w) x 1 uA  |
   +--------------------------------------------------+   +---------+---------+
                                            +---------------+  +----v-------+
                              out  <--------| wtv_driver    |<-| wtv_lshv   |
@@ -804,13 +804,18 @@ below.
 The drawn core is the trim mirror ``wtv_bias`` and the delay element
 ``wtv_vdelay``, drawn in Magic Tcl from the kit's device generators
 (``layout/``). Every mirror device is one 0.5/6 um unit in a
-common-centroid array inside a ring of dummies. Each MIM unit (2.06 um
-square) carries its own bank switch and keeper beneath it, the switched
-node is on the bottom plates and every top plate sits on one vss sheet. A
-unit carries 3.06 fF of wire with every coupling counted, and with the
-other bits switched on bit 0 carries 2 % less than bit 4
-(``doc/layout.rst``). A fill block keeps a chip's metal fill off the MIM
-array. Both cells show zero DRC errors in the kit's deck and match their
+common-centroid array inside a ring of dummies. The delay element's 32
+switched units are drawn each alone, a MIM unit (2.19 um square) with its
+own bank switch and keeper beneath it and vss between units, in two rows
+of 16 mirrored about the code lines between them. The bits form a common
+centroid, and the 32nd unit, on its own pin c5, is tied off in the
+channel. The switched node is on the bottom plates and every top plate
+sits on vss. With the other bits switched on, a unit carries 2.069 to
+2.076 fF of wire, and the four units at the row ends 0.03 fF more
+(``doc/layout.rst``). A fill block and Activ and GatPoly no-fill marks
+keep a chip's fill off the MIM array (``make fill``), a kit antenna diode
+sits on each code line, and every pin reaches the cell edge (``make
+pins``). Both cells show zero DRC errors in the kit's deck and match their
 schematics in LVS (``signoff run signoff/core.toml``), and the kit's
 antenna deck finds no violation in either (``make antenna``). The floor
 plans, densities and open layout items are described in
@@ -829,9 +834,9 @@ plans, densities and open layout items are described in
      - 3519.5
      - 388 (126)
    * - ``wtv_vdelay``
-     - 182.5 x 26.0
-     - 4735.2
-     - 123, and 99 MIM units (68 dummies)
+     - 118.5 x 36.9
+     - 4374.4
+     - 128, 108 MIM units (76 dummies) and 6 antenna diodes
 
 .. image:: core_layout.png
 

@@ -252,7 +252,7 @@ or run that covers it.
      - Gate damage at the LSB switch
      - The kit's antenna deck runs on both cells as the project's own
        check, and a missing or unread report fails. A kit antenna diode
-       sits where each code line enters.
+       (p+ in an N well) sits where each code line enters.
      - ``make antenna`` in CI (0 violations in both cells); LVS with the
        six diodes; failure note 34 (none on launch)
    * - 24

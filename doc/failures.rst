@@ -382,17 +382,21 @@ spread is a row of the specification and the trimmed gain was not
 resolved at every code and corner. Two-finger stop devices with a quarter
 of the offset are the next step, with the redrawn core.
 
-34. An antenna diode on launch
-==============================
+34. The kit's N+ antenna diode on switching nodes
+=================================================
 
-The redrawn delay element first had a kit antenna diode (dantenna,
-0.48 um square) on launch as well as on the six code lines. LVS matched,
-but a single code-31 transient of the ``vernier`` deck, 20 ns long at
-tt, had not finished after 10 minutes, against 3.7 s without that diode.
-Replacing the kit's diode with its parts one at a time showed the area
-diode (darea, with its 219 kOhm series resistance and 0.7 us transit time)
-to be the cause, and only on a node that swings at the launch edge. The
-code lines are static during a firing and their diodes cost nothing. The
-launch diode was taken out. launch carries about four times its gate
-area in metal inside the cell, and at the top level it is driven by the
-launch flop's drain, whose diffusion protects it once connected.
+The redrawn delay element first had a kit antenna diode (dantenna, N+ in
+the substrate, 0.48 um square) on launch as well as on the six code lines.
+LVS matched, but a single code-31 transient of the ``vernier`` deck, 20 ns
+long at tt, had not finished after 10 minutes, against 3.7 s without the
+launch diode. Replacing the kit's diode with its parts one at a time showed
+the area diode (darea, with its 219 kOhm series resistance and 0.7 us
+transit time) to be the cause, and only on a node that switches during
+the run. The launch diode was taken out. launch carries about four times
+its gate area in metal inside the cell, and at the top level the launch
+flop's drain protects it once connected. The code lines are static in the
+``vernier`` deck, but they switch in every whole-channel run when a code is
+loaded, and one ``latency`` sample had not finished after 13 minutes. The
+code-line diodes are now the kit's p+ diode in an N well (dpantenna, whose
+area diode has a 1 ps transit time): that sample takes 27.0 CPU s, against
+25.9 CPU s with no diode at all.

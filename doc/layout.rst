@@ -40,11 +40,11 @@ drc,lvs`` and from ``make extracted`` on the drawn cells.
      - 16, and the rppd
      - 613.1
    * - ``wtv_vdelay``
-     - 118.5 x 36.8
-     - 4359.0
+     - 118.5 x 36.9
+     - 4374.4
      - 128 (none)
      - 128, 32 MIM units and 6 diodes
-     - 501.5
+     - 507.2
 
 Both cells show zero DRC errors in the kit's KLayout deck and match their
 schematics in LVS (Netgen compares 27 and 177 devices, pins included, once
@@ -89,7 +89,8 @@ NMOS switch, PMOS switch and keeper directly below it and one straight via
 stack between them. No wire joins two units. A vss Metal5 line runs between
 every two islands, and the dummy rows above and below each row and the
 dummy column at each end form one vss Metal5 frame, so every island sees
-vss 0.52 um away at its sides and 2.24 um away above and below. Every top
+vss 0.455 um away at its sides and 2.11 um away above and below. Each MIM
+is 2.19 um square. Every top
 plate sits on vss through one TopMetal1 strip a column, so no switched wire
 runs on TopMetal1.
 
@@ -147,13 +148,14 @@ the longer one's drain edge so that both drains meet on one strip. y2 runs
 on Metal2 above the PMOS row to the NAND, and y4 on a second Metal2 line
 just below it back to the stop device.
 
-Each of the six code lines has an antenna diode (the kit's dantenna,
-0.48 um square) where it enters, between the code lines and the vss rail,
-with its guard ring on the rail. The line's Metal3 is about a hundred times
-the gate area that c0 drives, so a top-level route can no longer tip its
-ratio. launch has no diode. Its wire inside the cell is about four times
-its gate area, and a diode on it made every transient crawl (failure note
-34). The kit's antenna deck finds no violation in either cell.
+Each of the six code lines has an antenna diode (the kit's dpantenna,
+0.48 um square p+ in the lower row's N well under the logic) where it
+enters, with its guard ring on that row's vdda rail. The line's Metal3 is
+about a hundred times the gate area that c0 drives, so a top-level route
+can no longer tip its ratio. launch has no diode. Its wire inside the cell
+is about four times its gate area, and the kit's diodes slow every
+transient in which their node switches (failure note 34). The kit's
+antenna deck finds no violation in either cell.
 
 The frame is tied to the vss rail of each row by one stack of single cuts,
 Metal1 to Metal5, in every column, 36 in all. Every pin reaches the cell
@@ -232,38 +234,38 @@ plates, which move with the unit while their bits are on.
      - Coupling to x (fF)
    * - 0
      - 1
-     - 2.302
-     - 1.900
-     - 0.365
+     - 2.484
+     - 2.074
+     - 0.370
    * - 1
      - 2
-     - 2.298 to 2.302
-     - 1.896 to 1.900
-     - 0.365
+     - 2.479 to 2.484
+     - 2.069 to 2.074
+     - 0.370
    * - 2
      - 4
-     - 2.298 to 2.302
-     - 1.896 to 1.900
-     - 0.365
+     - 2.479 to 2.485
+     - 2.070 to 2.074
+     - 0.370
    * - 3
      - 8
-     - 2.298 to 2.303
-     - 1.896 to 1.901
-     - 0.365
+     - 2.479 to 2.485
+     - 2.070 to 2.075
+     - 0.370
    * - 4
      - 16
-     - 2.298 to 2.311
-     - 1.896 to 1.928
-     - 0.356 to 0.365
+     - 2.479 to 2.493
+     - 2.070 to 2.103
+     - 0.360 to 0.370
    * - spare
      - 1
-     - 2.297
-     - 1.896
-     - 0.365
+     - 2.479
+     - 2.069
+     - 0.370
 
-Every unit inside the array carries 1.896 to 1.901 fF with the other bits
-on. The four units at the row ends (bit 4, columns 1 and 16) carry 1.923
-to 1.928 fF, about 0.03 fF more, because their outer neighbour is the end
+Every unit inside the array carries 2.069 to 2.076 fF with the other bits
+on. The four units at the row ends (bit 4, columns 1 and 16) carry 2.098
+to 2.103 fF, about 0.03 fF more, because their outer neighbour is the end
 column with no switch row under it. That is 0.3 % of a unit for 4 of the 16
 bit-4 units, and it predicts under 0.02 LSB at the 15 to 16 step. The
 earlier single-row array, whose bits shared links and bridges, gave
@@ -271,12 +273,16 @@ earlier single-row array, whose bits shared links and bridges, gave
 within 0.013 fF held only with every coupling counted, which is not the
 load a unit sees.
 
-The timing node carries 47.4 fF of wire in all, 21.2 fF of it to vss. The
-two x buses and their riser make it about 4.6 fF more than the single row,
+The timing node carries 47.6 fF of wire in all, 21.6 fF of it to vss. The
+two x buses and their riser make it about 4.8 fF more than the single row,
 which lengthens the code-0 delay at trim 16 from 3.90 to 4.10 ns at tt
-(``vernier`` bench). The units are about 0.8 fF lighter than before, so the
-span at trim 16 fell from 9.47 to 8.80 ns at tt, and the trim takes it up
-(section 6 of the datasheet).
+(``vernier`` bench). With 2.06 um MIM units, as in the single row, the
+drawn units carried about 0.8 fF less wire than before, and the span at
+trim 16 fell from 9.47 to 8.80 ns at tt. The trim then sat at codes 8 to
+11 at tt, where the lower current stretched every delay, and the trimmed
+sigma at code 16 rose to 52 ps (trim bench, 20 samples). The MIM units
+were grown to 2.19 um square, which puts the span at trim 16 at 9.689 ns
+at tt, so the trim sits mid-range again.
 
 5. Extracted netlist
 ====================
@@ -302,7 +308,8 @@ one node a bit would be exact for equal units and would let the switches
 merge again, but signoff holds the merged netlist to the schematic's
 parallel groups, which keep the plates apart, and refuses it. A code-31
 transient of the ``vernier`` deck takes 3.7 s against 2.9 s for the
-single-row core.
+single-row core, and one sample of the ``latency`` deck 27.0 CPU s against
+18.0 CPU s (25.9 CPU s with the antenna diodes taken out).
 
 The estimated wire capacitors left the schematic of ``wtv_vdelay`` when it
 was drawn. ``wtv_bias`` never had any. The wire estimates at the top level

@@ -446,20 +446,23 @@ for {set k 0} {$k < 6} {incr k} {
 # ----------------------------------------------------------------------------
 # Antenna diodes and pins
 # ----------------------------------------------------------------------------
-# Each code line gets a diode between the code lines and the vss rail,
-# with its guard ring on the rail, because the lines' Metal3 is about 150
-# times the LSB switch's gate area. launch, istv and dout leave on Metal4
-# at the top edge, the code lines on Metal3 at the right edge.
-set ydiode  3.4
+# Each code line gets a diode where it enters, p+ in the lower row's N
+# well under the logic, with its guard ring on that row's vdda rail, because
+# the lines' Metal3 is about a hundred times the gate area of c0. The kit's
+# N+ diode in the substrate was tried first and made every transient in
+# which its node switches crawl. launch, istv and dout leave on Metal4 at
+# the top edge, the code lines on Metal3 at the right edge.
+set ydiode  [expr {2.0 * $yaxis - 10.56}]
 set xlaunch [expr {$xa - 0.95}]
 set xistv   [expr {$xa + 0.7}]
 set xout    [expr {$xdout + 0.255}]
+set yrailb  [expr {2.0 * $yaxis - [lindex $vddrail 0]}]
 for {set k 0} {$k < 6} {incr k} {
     set x [expr {$xs + 1.0 + 2.0 * $k}]
     set yline [gate_line $k]
-    place dantenna $x $ydiode w 0.48 l 0.48
-    rect m1 [expr {$x - 0.3}] [expr {$ydiode + 0.6}] [expr {$x + 0.3}] [lindex $vssrail 0]
-    rect m2 [expr {$x - 0.1}] [expr {$yline - 0.145}] [expr {$x + 0.1}] $ydiode
+    place dpantenna $x $ydiode w 0.48 l 0.48
+    rect m1 [expr {$x - 0.3}] $yrailb [expr {$x + 0.3}] [expr {$ydiode - 0.6}]
+    rect m2 [expr {$x - 0.1}] $ydiode [expr {$x + 0.1}] [expr {$yline + 0.145}]
     via via2 $x $yline
 }
 

@@ -1,14 +1,35 @@
 # ----------------------------------------------------------------------------
 # pins_magic.tcl   bounding box and port shapes of a GDS cell
 # ----------------------------------------------------------------------------
-# Run by make pins in magic -dnull -noconsole, with PINS_GDS, PINS_CELL and
-# PINS_OUT in the environment. Any failure exits with status 1, because
-# Magic stays at its prompt after a script error and then exits 0.
+# Run by make pins in magic -dnull -noconsole, with PINS_GDS, PINS_CELL,
+# PINS_SCHEMATIC and PINS_OUT in the environment. Any failure exits with
+# status 1, because Magic stays at its prompt after a script error and then
+# exits 0.
 
-proc pinsGather {gds cell out} {
+# Pins of the cell's .subckt line. Magic reads every label of the GDS back
+# as a port, net labels included, so the schematic names the pins.
+proc pinsOfSchematic {path cell} {
+    if {![file isfile $path]} {
+        error "$path: missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} {
+        error "$path: no .subckt $cell"
+    }
+    set names [regexp -all -inline {\S+} $pins]
+    if {[llength $names] == 0} {
+        error "$path: .subckt $cell has no pins"
+    }
+    return $names
+}
+
+proc pinsGather {gds cell schematic out} {
     if {![file isfile $gds]} {
         error "$gds: missing"
     }
+    set pins [pinsOfSchematic $schematic $cell]
     units microns
     gds read $gds
     if {$cell ni [cellname list allcells]} {
@@ -32,6 +53,12 @@ proc pinsGather {gds cell out} {
     if {[llength $names] == 0} {
         error "$cell: no ports"
     }
+    foreach pin $pins {
+        if {$pin ni $names} {
+            error "$cell: pin $pin of the schematic is no port of the layout"
+        }
+    }
+    set names $pins
 
     # labels of the top cell
     # Magic 8.3 gives the text and box of each selected label twice, and its
@@ -83,7 +110,7 @@ proc pinsGather {gds cell out} {
     close $channel
 }
 
-if {[catch {pinsGather $env(PINS_GDS) $env(PINS_CELL) $env(PINS_OUT)} message]} {
+if {[catch {pinsGather $env(PINS_GDS) $env(PINS_CELL) $env(PINS_SCHEMATIC) $env(PINS_OUT)} message]} {
     puts stderr "pins_magic.tcl: $message"
     exit 1
 }

@@ -31,7 +31,7 @@ the capacitors, so the trim leaves the vernier linearity alone.
       |                  |  (kit dfrbpq, vdda) | istv (steered)         |
  +----v------------------v---------------------v---+   +----------------v--+
  | wtv_vdelay: steered starved inverter, binary     |-->| wtv_oneshot       |
- | cap_cmim bank (1..16 units), restoring stages    |   | Ct, (8-w) x 1 uA  |
+ | cap_cmim bank (1..16 units, spare off), stages   |   | Ct, (8-w) x 1 uA  |
  +--------------------------------------------------+   +---------+---------+
                                           +---------------+  +----v-------+
                             out  <--------| wtv_driver    |<-| wtv_lshv   |
@@ -124,7 +124,7 @@ The same runs gave these datasheet figures, with no row of their own.
 | one-shot width at width 0 and 7, ns (model) | 50.8, 393.4 | 54.0, 417.3 | 47.8, 371.1 | schematic |
 | largest swing of the mirror gate during a firing, mV (history) | 2.92 | 2.90 | 3.39 | extracted core, parallel units merged |
 | one-shot width at code 31 against code 0, % (history, 100 ns) | -0.10 | -0.15 | -0.07 | extracted core, parallel units merged |
-| core area, um2 (`core.toml`) | `wtv_bias` 3519.5, `wtv_vdelay` 4735.2 | | | drawn core |
+| core area, um2 (`core.toml`) | `wtv_bias` 3519.5, `wtv_vdelay` 4374.4 | | | drawn core |
 
 The wrap step is taken at each run's own temperature and supply with the trim
 from 27 C and 1.2 V held, so it carries the drift of the span. At fast it is
@@ -252,11 +252,11 @@ committed bench.
 
 | block | choice | reason |
 |---|---|---|
-| `wtv_bias` | istv = 10 uA (56 + trim) / 30, 24 uA at trim 16 | the drawn switched unit carries about 3.1 fF of wire against the 1 fF first allowed for it; 24 uA carries it over the timing node's swing in one step, and the trim keeps its reach of -22 % to +21 % |
+| `wtv_bias` | istv = 10 uA (56 + trim) / 30, 24 uA at trim 16 | the drawn switched unit carries about 2.5 fF of wire against the 1 fF first allowed for it; 24 uA carries it over the timing node's swing in one step, and the trim keeps its reach of -22 % to +21 % |
 | `wtv_bias` | the one-shot leg is six mirror units (2.0 uA) | every mirror device is then one drawn unit in one common-centroid array |
 | `wtv_bias` | the cascode gates sit one 15 kOhm rppd drop (about 0.15 V) above the mirror gate, in the iref path | the high-swing cascode then needs no bias branch of its own and two devices fewer; istv holds within 1 % down to 0.25 V on the steering node |
-| `wtv_vdelay` | the switched node is on the MIM bottom plates (Metal5 islands), every top plate on vss, each unit's switch and keeper drawn under its own island | each unit then carries about the same wire (3.06 fF with every coupling counted) and no switched wire runs on TopMetal1; with the other bits on, bit 0 carries 2 % less than bit 4 (`doc/layout.rst`), which units of their own are to remove |
-| `wtv_vdelay` | MIM unit 2.06 um square | with its switch, keeper and wire the unit gives a span of 9.28 ns at trim 16 at tt on the extracted core, 4 % short, well inside the trim's reach at every corner |
+| `wtv_vdelay` | the switched node is on the MIM bottom plates (Metal5 islands), every top plate on vss, each unit drawn alone with its switch and keeper under its own island and vss between units, in two mirrored rows of 16 as a common centroid | with the other bits on, every unit carries 2.069 to 2.076 fF of wire and the four row-end units 0.03 fF more (`doc/layout.rst`); no switched wire runs on TopMetal1 |
+| `wtv_vdelay` | MIM unit 2.19 um square | with its switch, keeper and wire the unit gives a span of 9.689 ns at trim 16 at tt on the extracted core (`vernier` bench), so the trim sits mid-range; with 2.06 um it gave 8.80 ns, and the trim's lower current stretched every delay and widened the trimmed spread |
 | `wtv_vdelay` | NMOS-heavy bank switch (1.3 um against 0.3 um) | Ron x Cu, taken as the lag of a plate behind the timing node where the first restoring stage trips, is 72 ps at slow (0.49 V) on the extracted core; above the trip the lag no longer moves the edge |
 | `wtv_vdelay` | five restoring stages, the first tripping near 0.45 vdda | three stages gave a 0.17 ns edge at code 31 at slow; five give 0.07 ns, so the one-shot delay does not move with the code |
 | `wtv_vdelay` | the first restoring stage is 0.7/0.5 um NMOS and 1.8/0.5 um PMOS | its trip sets part of the code-0 spread: about 3.5 mV of trip sigma for about 12 fF on the timing node, against about 9 mV for the first cut's 0.6/0.13 and 0.3/0.13 um, with the trip kept at 0.54 V at tt |
