@@ -404,11 +404,15 @@ search on the dout deck, the sweep at 30 ps and the bench's own checks on
 one die a corner halved the trim bench, and the planted fault on the model
 now stops the model bench after three cases.
 
-Besides ``signoff``, ``make test`` runs two checks of the project's own on
+Besides ``signoff``, ``make test`` runs four checks of the project's own on
 the drawn core: ``make antenna``, the kit's antenna deck on both cells,
 which fails on a violation or on a report that is missing or cannot be
-read (``tcl/klayout.tcl``), and ``make density``, which prints each metal
-layer's density and gates nothing. Together they take about 25 CPU s. The
+read (``tcl/klayout.tcl``), ``make density``, which prints each metal
+layer's density and gates nothing, ``make pins``, which fails on a pin of
+either cell whose shape reaches no edge of the cell (``tcl/pins.tcl``),
+and ``make fill``, which runs the kit's filler on a sealed copy of the
+delay element and fails on any tile under its fill block
+(``layout/fillcheck.py``). Together they take about 40 CPU s. The
 mismatch budget (``make matching``, 27,267 CPU s and 66 min at eight jobs) and
 the firing memory at both spacings at every corner (``make history``) are
 make targets outside CI, recorded in the datasheet.

@@ -864,13 +864,13 @@ still open are the project's own:
 * The mirror gate swings by 2.9 to 3.4 mV during a firing, against the
   0.5 mV aimed at (section 4). A copy of the stop device under the dummy
   halved it, but the offset between the two widened the code-0 spread
-  (failure note 33); stop devices of a quarter of that offset are to be
-  drawn with the redrawn core.
-* The layout repairs of ``doc/layout.rst``: units of their own with vss
-  between them, a 32nd unit on its own switch pin, antenna diodes where
-  the code lines enter, active and poly fill blocked under the array, a
-  density pattern inside the cell, multi-cut frame ties and pins at the
-  cell edges.
+  (failure note 33). Stop devices with a quarter of that offset would
+  need sixteen times the area on the steering node's source, and are not
+  drawn.
+* No vss-tied pattern, identical in every unit, meets the metal density
+  inside the delay element (Metal1 to Metal4 at 9.1, 5.0, 9.6 and 0.6 %).
+  The fill block keeps the chip's filler off the array, and the kit's 35 %
+  is a chip rule over 800 um windows (``doc/layout.rst``).
 
 The crossings of the specification's ranges (``make crossings``, outside
 CI) were run on the circuits of commit 410c84f, and every row was met there

@@ -11,86 +11,86 @@
 
 // Supply, launch, chain and edges
 localparam real WTV_VDDH_V     = 3.3;
-localparam real WTV_T_CQ_NS    = 0.1845;
-localparam real WTV_T_CHAIN_NS = 2.4571;
-localparam real WTV_A_NS       = 0.4011;
-localparam real WTV_RISE_NS    = 1.1405;
+localparam real WTV_T_CQ_NS    = 0.1867;
+localparam real WTV_T_CHAIN_NS = 2.4578;
+localparam real WTV_A_NS       = 0.3968;
+localparam real WTV_RISE_NS    = 1.1404;
 localparam real WTV_FALL_NS    = 0.8892;
 
 // Delay element at trim 16, launch 50 % to dout 50 %
 function automatic real wtv_tvd16_ns(input int code);
   case (code)
-     0: return 3.9448;
-     1: return 4.2568;
-     2: return 4.5654;
-     3: return 4.8679;
-     4: return 5.1863;
-     5: return 5.4942;
-     6: return 5.8005;
-     7: return 6.0998;
-     8: return 6.4187;
-     9: return 6.7250;
-    10: return 7.0332;
-    11: return 7.3313;
-    12: return 7.6468;
-    13: return 7.9505;
-    14: return 8.2561;
-    15: return 8.5514;
-    16: return 8.8712;
-    17: return 9.1755;
-    18: return 9.4817;
-    19: return 9.7781;
-    20: return 10.0940;
-    21: return 10.3956;
-    22: return 10.6998;
-    23: return 10.9936;
-    24: return 11.3090;
-    25: return 11.6100;
-    26: return 11.9158;
-    27: return 12.2093;
-    28: return 12.5230;
-    29: return 12.8215;
-    30: return 13.1258;
-    31: return 13.4166;
+     0: return 4.1466;
+     1: return 4.4655;
+     2: return 4.7830;
+     3: return 5.0994;
+     4: return 5.4169;
+     5: return 5.7322;
+     6: return 6.0473;
+     7: return 6.3610;
+     8: return 6.6753;
+     9: return 6.9904;
+    10: return 7.3056;
+    11: return 7.6193;
+    12: return 7.9299;
+    13: return 8.2431;
+    14: return 8.5558;
+    15: return 8.8672;
+    16: return 9.1785;
+    17: return 9.4923;
+    18: return 9.8047;
+    19: return 10.1164;
+    20: return 10.4300;
+    21: return 10.7412;
+    22: return 11.0525;
+    23: return 11.3620;
+    24: return 11.6687;
+    25: return 11.9804;
+    26: return 12.2921;
+    27: return 12.6021;
+    28: return 12.9099;
+    29: return 13.2196;
+    30: return 13.5295;
+    31: return 13.8379;
     default: return 0.0;
   endcase
 endfunction
 
-// Starving current, the bias current plus 0.7004 uA that no trim sets
+// Starving current, the bias current plus 0.7122 uA that no trim sets
 function automatic real wtv_istv_ua(input int trim);
   case (trim)
-     0: return 19.65880;
-     1: return 19.99267;
-     2: return 20.32641;
-     3: return 20.66003;
-     4: return 20.99352;
-     5: return 21.32688;
-     6: return 21.66011;
-     7: return 21.99322;
-     8: return 22.32620;
-     9: return 22.65904;
-    10: return 22.99176;
-    11: return 23.32435;
-    12: return 23.65681;
-    13: return 23.98914;
-    14: return 24.32133;
-    15: return 24.65339;
-    16: return 24.98532;
-    17: return 25.31711;
-    18: return 25.64877;
-    19: return 25.98029;
-    20: return 26.31168;
-    21: return 26.64293;
-    22: return 26.97404;
-    23: return 27.30501;
-    24: return 27.63584;
-    25: return 27.96652;
-    26: return 28.29707;
-    27: return 28.62747;
-    28: return 28.95772;
-    29: return 29.28783;
-    30: return 29.61779;
-    31: return 29.94761;
+     0: return 19.67064;
+     1: return 20.00451;
+     2: return 20.33825;
+     3: return 20.67187;
+     4: return 21.00536;
+     5: return 21.33872;
+     6: return 21.67195;
+     7: return 22.00506;
+     8: return 22.33804;
+     9: return 22.67088;
+    10: return 23.00360;
+    11: return 23.33619;
+    12: return 23.66865;
+    13: return 24.00098;
+    14: return 24.33317;
+    15: return 24.66523;
+    16: return 24.99716;
+    17: return 25.32895;
+    18: return 25.66061;
+    19: return 25.99213;
+    20: return 26.32352;
+    21: return 26.65477;
+    22: return 26.98588;
+    23: return 27.31685;
+    24: return 27.64768;
+    25: return 27.97836;
+    26: return 28.30891;
+    27: return 28.63931;
+    28: return 28.96956;
+    29: return 29.29967;
+    30: return 29.62963;
+    31: return 29.95945;
     default: return 0.0;
   endcase
 endfunction
@@ -99,13 +99,13 @@ endfunction
 function automatic real wtv_width_ns(input int width);
   case (width)
      0: return 50.754;
-     1: return 57.875;
+     1: return 57.874;
      2: return 67.333;
      3: return 80.517;
-     4: return 100.212;
-     5: return 132.922;
+     4: return 100.211;
+     5: return 132.921;
      6: return 198.160;
-     7: return 393.433;
+     7: return 393.437;
     default: return 0.0;
   endcase
 endfunction
