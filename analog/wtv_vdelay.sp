@@ -115,14 +115,16 @@ xu4l15    x       c4      c4b     vdda vss  wtv_vunit
 xu4l16    x       c4      c4b     vdda vss  wtv_vunit
 xu5l09    x       c5      c5b     vdda vss  wtv_vunit
 
-* antenna diodes where the code lines enter
-* p+ in the N well: the kit's N+ diode made switching nodes crawl in ngspice
-xdc0      c0      vdda    dpantenna l=0.48e-6 w=0.48e-6
-xdc1      c1      vdda    dpantenna l=0.48e-6 w=0.48e-6
-xdc2      c2      vdda    dpantenna l=0.48e-6 w=0.48e-6
-xdc3      c3      vdda    dpantenna l=0.48e-6 w=0.48e-6
-xdc4      c4      vdda    dpantenna l=0.48e-6 w=0.48e-6
-xdc5      c5      vdda    dpantenna l=0.48e-6 w=0.48e-6
+* antenna protection where the code lines enter
+* The drain junction of an NMOS held off discharges each line while its
+* Metal3 is etched. The kit's antenna diodes upset ngspice on a line that
+* moves: the N+ one crawls, the p+ one fails a 100 us power-up ramp.
+xmac0     c0      vss     vss  vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
+xmac1     c1      vss     vss  vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
+xmac2     c2      vss     vss  vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
+xmac3     c3      vss     vss  vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
+xmac4     c4      vss     vss  vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
+xmac5     c5      vss     vss  vss  sg13_lv_nmos w=0.6e-6 l=0.13e-6 ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88e-6 ps=1.88e-6 m=1
 
 * restoring stages
 * The first stage sets the trip, so it is sized for matching: 1.25 um2 of

@@ -417,9 +417,23 @@ proc guess {condition trimCode} {
 # crosses, so the firing span is the dout span plus the chain delay of code
 # 31 less that of code 0, a few tenths of a ps at every trim. The spans
 # before and after trim come from the whole deck, and the chain difference
-# found there at the middle and the chosen trim must stay within 1 ps.
+# found there at the middle and the chosen trim must stay within 1 ps. A
+# die on which it does not is searched again on its firing span itself.
+# The search starts from the code that the bias law predicts from the span
+# at the middle trim (istv goes as 56 + trim units), and ends on the code
+# that a binary search would find.
+proc firingSpan {trimCode} {
+    return [span trim $trimCode]
+}
+
+proc predicted {spanAtMiddle} {
+    global middleTrim target
+    return [expr {int(round((56.0 + $middleTrim) * $spanAtMiddle / $target - 56.0))}]
+}
+
 if {[catch {
-    set search [trim::search searchSpan $target]
+    set start [predicted [searchSpan $middleTrim]]
+    set search [trim::search searchSpan $target -start $start]
     set trimCode [dict get $search code]
     set search [trim::measured $search [span trim $middleTrim] [span trim $trimCode] $target]
     log [trim::logline $search $target $lsb]
@@ -432,9 +446,13 @@ if {[catch {
             chain delay of code 31 less code 0 %+.3f ps" \
             $stage $trial [searchSpan $trial] $firingSpan [expr {$difference * 1000}]]
         if {abs($difference) > $searchLimit} {
-            error [format "chain delay of code 31 less code 0 at trim %d is %+.3f ps,\
-                so the dout span does not stand for the firing span" \
-                $trial [expr {$difference * 1000}]]
+            log [format "search: the chain delay of code 31 less code 0 at trim %d is %+.3f ps,\
+                so the search runs again on the firing span" $trial [expr {$difference * 1000}]]
+            set search [trim::search firingSpan $target -start $start]
+            set trimCode [dict get $search code]
+            set search [trim::measured $search [span trim $middleTrim] [span trim $trimCode] $target]
+            log [trim::logline $search $target $lsb]
+            break
         }
     }
 } message]} {

@@ -446,25 +446,29 @@ for {set k 0} {$k < 6} {incr k} {
 # ----------------------------------------------------------------------------
 # Antenna diodes and pins
 # ----------------------------------------------------------------------------
-# Each code line gets a diode where it enters, p+ in the lower row's N
-# well under the logic, with its guard ring on that row's vdda rail, because
-# the lines' Metal3 is about a hundred times the gate area of c0. The kit's
-# N+ diode in the substrate was tried first and made every transient in
-# which its node switches crawl. launch, istv and dout leave on Metal4 at
-# the top edge, the code lines on Metal3 at the right edge.
-set ydiode  [expr {2.0 * $yaxis - 10.56}]
+# Each code line ends on the drain of an NMOS held off (gate and source on
+# vss) where it enters, in the lower row's N row under the logic. The
+# drain's junction discharges the line's Metal3, about a hundred times the
+# gate area of c0, while it is etched. The kit's antenna diodes upset
+# ngspice on any node that moves (failure note 34). launch, istv and dout
+# leave on Metal4 at the top edge, the code lines on Metal3 at the right
+# edge.
 set xlaunch [expr {$xa - 0.95}]
 set xistv   [expr {$xa + 0.7}]
 set xout    [expr {$xdout + 0.255}]
-set yrailb  [expr {2.0 * $yaxis - [lindex $vddrail 0]}]
+set mirror 1
 for {set k 0} {$k < 6} {incr k} {
     set x [expr {$xs + 1.0 + 2.0 * $k}]
-    set yline [gate_line $k]
-    place dpantenna $x $ydiode w 0.48 l 0.48
-    rect m1 [expr {$x - 0.3}] $yrailb [expr {$x + 0.3}] [expr {$ydiode - 0.6}]
-    rect m2 [expr {$x - 0.1}] $ydiode [expr {$x + 0.1}] [expr {$yline + 0.145}]
-    via via2 $x $yline
+    set yline [gate_line [expr {11 - $k}]]
+    pair $x 0.6 0
+    left_down $x 0.6 [lindex $vssrail 1]
+    rect m1 [expr {$x - 0.995}] [lindex $vssrail 1] [expr {$x - 0.735}] [expr {$ymid + 0.13}]
+    right_strip $x [expr {$ntop - 0.6}] $ntop
+    via via1 [expr {$x + 0.255}] [expr {$ntop - 0.3}] 0.29 0.5
+    rect m2 [expr {$x + 0.155}] [expr {$yline - 0.145}] [expr {$x + 0.355}] [expr {$ntop - 0.3}]
+    via via2 [expr {$x + 0.255}] $yline
 }
+set mirror 0
 
 via via3 $xlaunch $ymid 0.29 0.5
 rect m4 [expr {$xlaunch - 0.15}] [expr {$ymid - 0.25}] [expr {$xlaunch + 0.15}] $ytop

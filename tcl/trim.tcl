@@ -6,26 +6,48 @@ namespace eval trim {
     namespace export search measured logline firing chainoffset nodeset
 }
 
-# Binary search of the trim code against the target span. The span must fall
-# as the code rises. spanCommand is called with a code and returns the span
+# Search of the trim code against the target span. The span must fall as
+# the code rises. spanCommand is called with a code and returns the span
 # there; each code is evaluated at most once. The result is a dict: code
 # span error (span - target) pre_code pre_span clamp (none, low or high)
-# and spans (every code evaluated).
+# and spans (every code evaluated). Without -start the search is a binary
+# one. With -start it takes the middle code, then walks from the code given
+# to the last code whose span is still above the target, which is the code
+# that the binary search finds, in fewer steps when the start is close.
 proc trim::search {spanCommand target args} {
     set options [dict merge {-bits 5} $args]
     set bits [dict get $options -bits]
     set top [expr {(1 << $bits) - 1}]
+    set middle [expr {1 << ($bits - 1)}]
     set spans [dict create]
 
-    # successive approximation
-    set code 0
-    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        if {[Span $spanCommand $trial spans] > $target} {
-            set code $trial
+    if {[dict exists $options -start]} {
+        # walk from the start
+        set start [dict get $options -start]
+        if {![string is integer -strict $start]} {
+            error "trim: start code '$start' is not a whole number"
+        }
+        Span $spanCommand $middle spans
+        set code [expr {min(max($start, 0), $top)}]
+        if {[Span $spanCommand $code spans] > $target} {
+            while {$code < $top && [Span $spanCommand [expr {$code + 1}] spans] > $target} {
+                incr code
+            }
+        } else {
+            while {$code > 0 && [Span $spanCommand $code spans] <= $target} {
+                incr code -1
+            }
+        }
+    } else {
+        # successive approximation
+        set code 0
+        for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+            set trial [expr {$code | (1 << $bit)}]
+            if {[Span $spanCommand $trial spans] > $target} {
+                set code $trial
+            }
         }
     }
-    set middle [expr {1 << ($bits - 1)}]
 
     # closer of the bracketing codes
     # The search never tries code 0, so it is evaluated here, and a target

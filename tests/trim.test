@@ -112,6 +112,54 @@ test trim-2.3 {clamp at code 31 with the mirror table} -body {
 } -result {31 1 high}
 
 # ----------------------------------------------------------------------------
+# Search from a start code
+# ----------------------------------------------------------------------------
+proc walk {command target start} {
+    global calls
+    set calls {}
+    trim::search $command $target -start $start
+}
+
+test trim-4.1 {from any start the code is the binary search's} -body {
+    set wrong {}
+    foreach table {{linearTable 12.0} {mirrorTable 11.0} {mirrorTable 9.3}} {
+        foreach target {9.6875 9.63 9.9} {
+            set binary [dict get [run $table $target] code]
+            foreach start {0 5 17 22 31} {
+                set walked [walk $table $target $start]
+                if {[dict get $walked code] != $binary
+                        || [dict get $walked clamp] ne [dict get [run $table $target] clamp]} {
+                    lappend wrong [list $table $target $start]
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test trim-4.2 {a start at the answer takes the middle code and two more} -body {
+    # 72 * 11 / 9.6875 - 56 = 25.75, so the answer is 26
+    set result [walk {mirrorTable 11.0} 9.6875 25]
+    list [dict get $result code] $calls [dict get $result pre_code]
+} -result {26 {16 25 26} 16}
+
+test trim-4.3 {a start above the answer walks down} -body {
+    # 12.0 - 0.1 c: 23 is the last code above 9.6875
+    set result [walk {linearTable 12.0} 9.6875 26]
+    list [dict get $result code] $calls
+} -result {23 {16 26 25 24 23}}
+
+test trim-4.4 {a start outside the codes is brought inside, clamps stay} -body {
+    set high [walk {linearTable 15.0} 9.6875 40]
+    set low [walk {linearTable 9.0} 9.6875 -3]
+    list [dict get $high code] [dict get $high clamp] [dict get $low code] [dict get $low clamp]
+} -result {31 high 0 low}
+
+test trim-4.5 {a start that is no whole number fails} -body {
+    walk {linearTable 12.0} 9.6875 17.5
+} -returnCodes error -result {trim: start code '17.5' is not a whole number}
+
+# ----------------------------------------------------------------------------
 # Log line and failures
 # ----------------------------------------------------------------------------
 test trim-3.1 {log line gives the error before and after} -body {
