@@ -9,7 +9,7 @@
 * vdda. A disengaged plate is held at vdda by the keeper instead of
 * floating, so it joins x with no charge step when its bit is set, and the
 * operating point has no floating node (it failed at ss and 0 C without).
-* The MIM is 2.19 um square (7.5 fF), which with the unit's 1.9 fF of
+* The MIM is 2.19 um square (7.5 fF), which with the unit's 2.1 fF of
 * static wire and its junctions puts the span at trim 16 at 9.69 ns at tt
 * on the drawn core, so the trim sits mid-range. Its switched plate is the
 * Metal5 bottom plate, and the top plate (first pin) sits on vss TopMetal1.

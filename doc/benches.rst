@@ -335,12 +335,19 @@ within 3 fs at the same step. Every transient pauses just past its edge,
 and the operating point skips the first Newton attempt, which never
 converged here.
 
-The binary search of the trim runs on the dout span, in the dout deck at
-20 ps. The firing span is the dout span plus the chain delay of code 31
-less that of code 0, which the whole deck gives at trim 16 and at the
-chosen trim (-0.35 to +0.33 ps in the runs below). The bench fails if
-either exceeds 1 ps, so no trim is chosen over one whose firing span lies
-more than about 1 ps closer to the target. The spans before and after trim
+The search of the trim runs on the dout span, in the dout deck at 20 ps.
+It starts from the code that the bias law predicts from the span at trim
+16 (istv goes as 56 + trim units) and walks to the last code whose span
+is still above the target, which is the code that a binary search finds
+(``tests/trim.test`` holds the two to the same answer from every start).
+That takes two dout spans a die where a binary search took four. The
+firing span is the dout span plus the chain delay of code 31 less that of
+code 0, which the whole deck gives at trim 16 and at the chosen trim. On
+the drawn core of 32 units this lay within 1 ps on all but one die of
+the clean-clone run below: on fast sample 8 it was -1.268 ps at trim 12.
+A die on which either exceeds 1 ps is searched again on its firing span
+from the whole deck, so no trim is chosen over one whose firing span lies
+closer to the target by more than about 1 ps. The spans before and after trim
 are measured launch to out in the whole deck. In the sweep, codes 0 and 31
 run to out and all 32 codes run to dout at 30 ps, and every code fires
 after its dout delay plus the chain delay on the line through codes 0 and

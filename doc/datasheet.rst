@@ -813,9 +813,9 @@ channel. The switched node is on the bottom plates and every top plate
 sits on vss. With the other bits switched on, a unit carries 2.069 to
 2.076 fF of wire, and the four units at the row ends 0.03 fF more
 (``doc/layout.rst``). A fill block and Activ and GatPoly no-fill marks
-keep a chip's fill off the MIM array (``make fill``), a kit antenna diode
-sits on each code line, and every pin reaches the cell edge (``make
-pins``). Both cells show zero DRC errors in the kit's deck and match their
+keep a chip's fill off the MIM array (``make fill``), the drain of an NMOS
+held off protects each code line against antenna charge, and every pin
+reaches the cell edge (``make pins``). Both cells show zero DRC errors in the kit's deck and match their
 schematics in LVS (``signoff run signoff/core.toml``), and the kit's
 antenna deck finds no violation in either (``make antenna``). The floor
 plans, densities and open layout items are described in
@@ -836,7 +836,7 @@ plans, densities and open layout items are described in
    * - ``wtv_vdelay``
      - 118.5 x 36.9
      - 4374.4
-     - 128, 108 MIM units (76 dummies) and 6 antenna diodes
+     - 134, and 108 MIM units (76 dummies)
 
 .. image:: core_layout.png
 

@@ -20,10 +20,10 @@ and 16 to the model, and 17 to the reset, with the reset's window as case
 five-firing run added cases 19 to 25. A review of the delay element that
 hands its current back, of the history and latency benches, of the
 mismatch budget and of a clean-clone run added cases 26 to 29. Every
-finding below changed the plan. Each of cases 1 to 19, 21, 24, 27 and 29
-is covered by a bench, a test or a recorded run of this project, and cases
-20, 22, 23, 25, 26 and 28 are covered in part, as their rows say, and stay
-open in ``signoff/pending``.
+finding below changed the plan. Each of cases 1 to 19, 21 to 25, 27 and
+29 is covered by a bench, a test or a recorded run of this project, and
+cases 20, 26 and 28 are covered in part, as their rows say, and stay open
+in ``signoff/pending``.
 
 2. Findings
 ===========
@@ -242,19 +242,20 @@ or run that covers it.
        bridges, vss between units) in two mirrored rows of 16, with a
        32nd unit on its own pin c5.
      - ``tcl/capacitance.tcl -on x`` on the extraction, in
-       ``doc/layout.rst``: 1.896 to 1.901 fF a unit with the other bits on,
-       the four row-end units 1.923 to 1.928 fF; ``vernier`` bench DNL
-       0.020 LSB at tt
+       ``doc/layout.rst``: 2.069 to 2.076 fF a unit with the other bits on,
+       the four row-end units 2.098 to 2.103 fF; ``vernier`` bench DNL
+       0.019 LSB at tt
    * - 23
      - Antennas were never checked. The c0 line carries about 45 um2 of
        Metal3 over 0.29 um2 of gate and no diffusion, 175:1 against the
        kit's 200:1, so a top-level route on Metal2 or Metal3 can tip it.
      - Gate damage at the LSB switch
      - The kit's antenna deck runs on both cells as the project's own
-       check, and a missing or unread report fails. A kit antenna diode
-       (p+ in an N well) sits where each code line enters.
-     - ``make antenna`` in CI (0 violations in both cells); LVS with the
-       six diodes; failure note 34 (none on launch)
+       check, and a missing or unread report fails. Each code line ends
+       where it enters on the drain of an NMOS held off.
+     - ``make antenna`` in CI (0 violations in both cells); on a copy with
+       52 um2 of Metal3 added to c0 the deck finds none, and 20 with the
+       drain cut off (``doc/layout.rst``); failure note 34
    * - 24
      - The rppd body of the bias resistor extracts as a floating node
        with 3.75 fF.

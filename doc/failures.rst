@@ -382,8 +382,8 @@ spread is a row of the specification and the trimmed gain was not
 resolved at every code and corner. Two-finger stop devices with a quarter
 of the offset are the next step, with the redrawn core.
 
-34. The kit's N+ antenna diode on switching nodes
-=================================================
+34. The kit's antenna diodes on switching nodes
+==============================================
 
 The redrawn delay element first had a kit antenna diode (dantenna, N+ in
 the substrate, 0.48 um square) on launch as well as on the six code lines.
@@ -396,7 +396,12 @@ the run. The launch diode was taken out. launch carries about four times
 its gate area in metal inside the cell, and at the top level the launch
 flop's drain protects it once connected. The code lines are static in the
 ``vernier`` deck, but they switch in every whole-channel run when a code is
-loaded, and one ``latency`` sample had not finished after 13 minutes. The
-code-line diodes are now the kit's p+ diode in an N well (dpantenna, whose
-area diode has a 1 ps transit time): that sample takes 27.0 CPU s, against
-25.9 CPU s with no diode at all.
+loaded, and one ``latency`` sample had not finished after 13 minutes.
+The kit's p+ diode in an N well (dpantenna, whose area diode has a 1 ps
+transit time) ran that sample in 27.0 CPU s against 25.9 CPU s with no
+diode, but it stopped the power-up crossing
+with a 100 us ramp at slow devices and fast passives ("timestep too
+small" at the launch edge, ``make crossings``), which ran without it. Each
+code line now ends on the drain of an NMOS held off, whose junction
+protects it as a diode would, and that crossing passes (out peak 7.0 mV,
+the first launch fires).

@@ -42,9 +42,9 @@ drc,lvs`` and from ``make extracted`` on the drawn cells.
    * - ``wtv_vdelay``
      - 118.5 x 36.9
      - 4374.4
-     - 128 (none)
-     - 128, 32 MIM units and 6 diodes
-     - 507.2
+     - 134 (none)
+     - 134, and 32 MIM units
+     - 507.6
 
 Both cells show zero DRC errors in the kit's KLayout deck and match their
 schematics in LVS (Netgen compares 27 and 177 devices, pins included, once
@@ -90,9 +90,8 @@ stack between them. No wire joins two units. A vss Metal5 line runs between
 every two islands, and the dummy rows above and below each row and the
 dummy column at each end form one vss Metal5 frame, so every island sees
 vss 0.455 um away at its sides and 2.11 um away above and below. Each MIM
-is 2.19 um square. Every top
-plate sits on vss through one TopMetal1 strip a column, so no switched wire
-runs on TopMetal1.
+is 2.19 um square. Every top plate sits on vss through one TopMetal1 strip
+a column, so no switched wire runs on TopMetal1.
 
 The twelve code lines (c0 to c5, then their complements) run on Metal3
 between the two rows, and the lower row is the upper row mirrored about
@@ -106,8 +105,8 @@ the array.
 The bits are placed as a common centroid. Every unit of the lower row is
 the partner of the upper row's unit rotated by half a turn about the array
 centre, so every bit of two or more units has its centroid exactly on the
-centre. Bit 0 and the spare unit on c5 share the middle pair, each half a
-column and half a row off the centre. The columns of each bit are listed
+centre. Bit 0 and the spare unit on c5 share the middle pair, each 2.25 um
+across and 9.39 um up or down from the centre. The columns of each bit are listed
 below.
 
 .. list-table::
@@ -148,14 +147,20 @@ the longer one's drain edge so that both drains meet on one strip. y2 runs
 on Metal2 above the PMOS row to the NAND, and y4 on a second Metal2 line
 just below it back to the stop device.
 
-Each of the six code lines has an antenna diode (the kit's dpantenna,
-0.48 um square p+ in the lower row's N well under the logic) where it
-enters, with its guard ring on that row's vdda rail. The line's Metal3 is
-about a hundred times the gate area that c0 drives, so a top-level route
-can no longer tip its ratio. launch has no diode. Its wire inside the cell
-is about four times its gate area, and the kit's diodes slow every
-transient in which their node switches (failure note 34). The kit's
-antenna deck finds no violation in either cell.
+Each of the six code lines ends, where it enters, on the drain of an
+NMOS (0.6/0.13 um) whose gate and source sit on vss, in the lower row's N
+row under the logic. The drain's junction discharges the line while its
+metal is etched, as a diode would. The line's Metal3 is about a hundred
+times the gate area that c0 drives, so a top-level route can no longer
+tip its ratio. The kit's deck counts any source or drain area over
+0.16 um2 as protection: with 52 um2 of Metal3 added to c0 on a copy of
+the cell, it finds no violation, and 20 once the via from c0 to that drain
+is cut (``run_drc.py --antenna_only`` on both copies). The kit's own
+antenna diodes were tried first and upset ngspice on any node that moves
+(failure note 34). launch has no protection device. Its wire inside the
+cell is about four times its gate area, and at the top level the launch
+flop's drain protects it. The kit's antenna deck finds no violation in
+either cell.
 
 The frame is tied to the vss rail of each row by one stack of single cuts,
 Metal1 to Metal5, in every column, 36 in all. Every pin reaches the cell
@@ -301,15 +306,17 @@ bench uses it. Every figure from it is marked "extracted core, parallel
 units merged".
 
 In ``wtv_vdelay`` no two devices are parallel, because every unit has a
-plate of its own, so its netlist is simulated unit by unit: 128 MOS, 32
-MIM units (the 76 dummies sit on vss) and six antenna diodes. Every unit
+plate of its own, so its netlist is simulated unit by unit: 134 MOS (the
+six antenna NMOS among them) and 32 MIM units (the 76 dummies sit on
+vss). Every unit
 switch and MIM unit keeps its own mismatch draw. Joining the 32 plates into
 one node a bit would be exact for equal units and would let the switches
 merge again, but signoff holds the merged netlist to the schematic's
 parallel groups, which keep the plates apart, and refuses it. A code-31
 transient of the ``vernier`` deck takes 3.7 s against 2.9 s for the
-single-row core, and one sample of the ``latency`` deck 27.0 CPU s against
-18.0 CPU s (25.9 CPU s with the antenna diodes taken out).
+single-row core, and one sample of the ``latency`` deck about 30 CPU s
+against 17.7 CPU s, the antenna NMOS taken out or not (ngspice alone on
+the machine).
 
 The estimated wire capacitors left the schematic of ``wtv_vdelay`` when it
 was drawn. ``wtv_bias`` never had any. The wire estimates at the top level
