@@ -64,10 +64,14 @@ MERGED := build/merged
 
 extracted: $(MERGED)/wtv_bias.spice $(MERGED)/wtv_vdelay.spice
 
+# A merged device carries one width error drawn for all its units, so the
+# groups are split into devices of at most MERGE_GROUP units.
+MERGE_GROUP := 16
+
 $(MERGED)/%.spice: $(LAYOUT)/%.gds analog/%.sp tcl/merge.tcl
 	@mkdir -p $(MERGED)
 	$(SIGNOFF) extract signoff/core.toml $* -D merged=
-	tclsh tcl/merge.tcl build/extracted/$*.spice $@
+	tclsh tcl/merge.tcl -group $(MERGE_GROUP) build/extracted/$*.spice $@
 
 # Channel fired at loads of the user's own (count,code each), with the firing
 # times against the ideal scale. The arguments are checked before anything

@@ -37,7 +37,7 @@ drc,lvs`` and from ``make extracted`` on the drawn cells.
      - 63.3 x 55.6
      - 3519.5
      - 388 (126)
-     - 16, and the rppd
+     - 25, and the rppd
      - 613.1
    * - ``wtv_vdelay``
      - 118.5 x 36.9
@@ -296,11 +296,17 @@ Signoff simulates each drawn cell from the project's own extraction,
 ``build/merged/CELL.spice``, which ``make extracted`` writes in two steps.
 ``signoff extract`` runs Magic and the match against the schematic and
 writes Magic's flat netlist, one device a drawn unit. ``tcl/merge.tcl`` then
-merges MOS units of one model, size and terminals into one device with m,
-drops MOS dummies whose terminals all sit on one net, and keeps every wire
-capacitor and every MIM unit as drawn. Each MIM unit therefore keeps a
-mismatch draw of its own, while a merged MOS group shares one draw scaled
-for its whole area, as in the schematic. Signoff holds the merged netlist
+merges MOS units of one model, size and terminals into devices of at most
+16 units with m, drops MOS dummies whose terminals all sit on one net, and
+keeps every wire capacitor and every MIM unit as drawn. Each MIM unit
+therefore keeps a mismatch draw of its own, while a merged MOS device
+shares one draw scaled for its whole area. The kit draws its width and
+length error once for the device, so the split keeps that error from
+running over a whole group: the reference group of ``wtv_bias`` (30 units)
+becomes devices of 16 and 14, the base group (56) four devices, and the
+width part of istv's mismatch falls from 1.13 % with one device a group to
+0.70 %, against 0.18 % with every unit drawn alone. ``wtv_bias`` simulates
+with 25 MOS devices and its rppd. Signoff holds the merged netlist
 to the schematic and to at least half of Magic's capacitance before any
 bench uses it. Every figure from it is marked "extracted core, parallel
 units merged".

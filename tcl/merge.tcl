@@ -1,13 +1,16 @@
 # ----------------------------------------------------------------------------
 # merge.tcl   parallel MOS units of an extracted netlist merged
 # ----------------------------------------------------------------------------
-# Usage: tclsh tcl/merge.tcl EXTRACTED MERGED
+# Usage: tclsh tcl/merge.tcl [-group N] EXTRACTED MERGED
 #
 # Units of the same model, size and terminals become one device with m, so
 # that a drawn core simulates at about the cost of its schematic. Copies made
 # with m share one mismatch draw scaled for their whole area, as the
-# schematic's groups do. Capacitors and MIM units are kept as drawn, so every
-# MIM unit keeps a mismatch draw of its own.
+# schematic's groups do, but the kit draws a width and length error once per
+# instance, so -group N splits every group into devices of at most N units,
+# whose errors then average as drawn units' would over a few draws.
+# Capacitors and MIM units are kept as drawn, so every MIM unit keeps a
+# mismatch draw of its own.
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
@@ -93,7 +96,7 @@ proc merge::Oriented {element} {
 }
 
 # Text of a netlist with its MOS units merged and its dummies dropped
-proc merge::netlist {text} {
+proc merge::netlist {text {largest 0}} {
     variable mosModel
 
     # continuation lines joined
@@ -128,7 +131,9 @@ proc merge::netlist {text} {
                 set inside 0
                 # every group of this subcircuit goes out before its .ends
                 foreach key $order {
-                    lappend output [list element [dict get $groups $key]]
+                    foreach chunk [dict get $groups $key] {
+                        lappend output [list element $chunk]
+                    }
                 }
                 set groups [dict create]
                 set order {}
@@ -170,16 +175,20 @@ proc merge::netlist {text} {
         }
         set key [list [dict get $element model] [dict get $element nodes] \
             [lsort -stride 2 -index 0 [dict get $element values]]]
-        if {[dict exists $groups $key]} {
-            set group [dict get $groups $key]
-            dict set group values m [expr {[dict get $group values m] + $count}]
-            dict set groups $key $group
+        set chunks [expr {[dict exists $groups $key] ? [dict get $groups $key] : {}}]
+        set last [lindex $chunks end]
+        if {$last ne "" && ($largest == 0 || [dict get $last values m] + $count <= $largest)} {
+            dict set last values m [expr {[dict get $last values m] + $count}]
+            lset chunks end $last
             incr merged
         } else {
             dict set element values m $count
-            dict set groups $key $element
-            lappend order $key
+            lappend chunks $element
+            if {[llength $chunks] == 1} {
+                lappend order $key
+            }
         }
+        dict set groups $key $chunks
     }
     if {$inside} {
         error "merge: the netlist ends inside a .subckt"
@@ -197,11 +206,21 @@ proc merge::netlist {text} {
 # Command
 # ----------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh merge.tcl EXTRACTED MERGED"
+    set arguments $argv
+    set largest 0
+    if {[lindex $arguments 0] eq "-group"} {
+        set largest [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+        if {![string is integer -strict $largest] || $largest < 1} {
+            puts stderr "merge.tcl: -group needs a whole number of units, not '$largest'"
+            exit 2
+        }
+    }
+    if {[llength $arguments] != 2} {
+        puts stderr "usage: tclsh merge.tcl \[-group N\] EXTRACTED MERGED"
         exit 2
     }
-    lassign $argv source target
+    lassign $arguments source target
     if {[catch {
         set channel [open $source r]
         set text [read $channel]
@@ -209,7 +228,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {![regexp {^\* \S+, extracted by Magic\n} $text]} {
             error "$source was not written by signoff extract"
         }
-        lassign [merge::netlist $text] merged units dummies
+        lassign [merge::netlist $text $largest] merged units dummies
         set channel [open $target w]
         puts -nonewline $channel "* [file tail $target]: parallel units merged by tcl/merge.tcl from [file tail $source]\n"
         puts -nonewline $channel $merged

@@ -59,6 +59,36 @@ test merge-1.6 {a flipped unit takes its junctions along, unequal ones stay apar
     elements [lindex [merge::netlist $text] 0]
 } -result {{X0 a b s 0 sg13_lv_nmos w=1u l=1u ad=0.2p as=0.1p m=2} {X2 a b s 0 sg13_lv_nmos w=1u l=1u ad=0.1p as=0.2p m=1}}
 
+proc fiveUnits {} {
+    set lines [list "* t, extracted by Magic" ".subckt t a b"]
+    for {set unit 0} {$unit < 5} {incr unit} {
+        lappend lines "X$unit a b 0 0 sg13_lv_nmos w=0.5u l=6u"
+    }
+    lappend lines "X5 a b 0 0 sg13_lv_nmos w=0.5u l=6u m=3" ".ends t"
+    join $lines \n
+}
+
+test merge-1.7 {-group splits a group into devices of at most N units} -body {
+    elements [lindex [merge::netlist [fiveUnits] 2] 0]
+} -result {{X0 0 b a 0 sg13_lv_nmos w=0.5u l=6u m=2} {X2 0 b a 0 sg13_lv_nmos w=0.5u l=6u m=2} {X4 0 b a 0 sg13_lv_nmos w=0.5u l=6u m=1} {X5 0 b a 0 sg13_lv_nmos w=0.5u l=6u m=3}}
+
+test merge-1.8 {-group keeps every unit, whatever the order} -body {
+    set lines [split [fiveUnits] \n]
+    set reversed [concat [lrange $lines 0 1] [lreverse [lrange $lines 2 end-1]] [lrange $lines end end]]
+    set total 0
+    set sizes {}
+    foreach line [elements [lindex [merge::netlist [join $reversed \n] 4] 0]] {
+        regexp {m=([0-9]+)} $line -> m
+        incr total $m
+        lappend sizes $m
+    }
+    list $total [lsort -integer $sizes]
+} -result {8 {4 4}}
+
+test merge-1.9 {a group smaller than -group stays one device} -body {
+    elements [lindex [merge::netlist [fiveUnits] 16] 0]
+} -result {{X0 0 b a 0 sg13_lv_nmos w=0.5u l=6u m=8}}
+
 # ----------------------------------------------------------------------------
 # Kept as drawn
 # ----------------------------------------------------------------------------
@@ -118,5 +148,11 @@ test merge-3.7 {the command writes the merged netlist} -body {
 test merge-3.8 {a wire value that is no number is refused} -body {
     merge::netlist "* t, extracted by Magic\n.subckt t a b\nCw0 a b 1.5q\n.ends t\n"
 } -returnCodes error -match glob -result {*'1.5q' is not a number*}
+
+test merge-3.9 {the command refuses a group of no whole units} -body {
+    set path [makeFile [fiveUnits] merge_five.spice]
+    list [catch {exec [info nameofexecutable] [file join $root tcl merge.tcl] -group 0 $path [file join [temporaryDirectory] merged_five.spice]}] \
+        [catch {exec [info nameofexecutable] [file join $root tcl merge.tcl] -group x $path [file join [temporaryDirectory] merged_five.spice]}]
+} -result {1 1}
 
 cleanupTests
