@@ -4,7 +4,7 @@
 
 * switched unit: plate switch, keeper and MIM under one island
 * x trips below mid-rail, where the NMOS carries the switch, so the gate is
-* NMOS-heavy. A plate lags x by Ron Cu, 72 ps at slow at the 0.49 V trip
+* NMOS-heavy. A plate lags x by Ron Cu, 76 ps at slow at the 0.49 V trip
 * on the drawn core. The 0.3 um PMOS only has to pass the precharge near
 * vdda. A disengaged plate is held at vdda by the keeper instead of
 * floating, so it joins x with no charge step when its bit is set, and the

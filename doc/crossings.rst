@@ -82,8 +82,8 @@ The results below come from one run of ``make crossings``, with the drawn
 core from its extraction with parallel units merged and the other blocks
 from their schematics (transistors with junction areas and estimated wire
 loads, the logic as RTL through d_cosim), on the circuits of commit
-410c84f, whose delay element hands its current back to the dummy before
-the steering branch lets go. A limit is the specification's unless the row
+f50a2fe, whose delay element holds 32 units of its own in two mirrored
+rows. A limit is the specification's unless the row
 is marked as the project's own. Every row was met.
 
 .. list-table::
@@ -177,69 +177,69 @@ is marked as the project's own. Every row was met.
      - met
    * - trim
      - slow_cold
-     - span error 0.054 LSB (0.77 before trim, code 18), DNL 0.041 LSB, monotonic, drift -5.1 %
+     - span error 0.040 LSB (1.70 before trim, code 20), DNL 0.037 LSB, monotonic, drift -5.1 %
      - 0.5 LSB, 0.5 LSB, monotonic, 10 %
      - met
    * - trim
      - fast_hot_low
-     - span error 0.213 LSB (2.27 before trim, code 11), DNL 0.051 LSB, monotonic, drift -5.1 %
+     - span error 0.145 LSB (1.80 before trim, code 12), DNL 0.022 LSB, monotonic, drift -5.1 %
      - as above
      - met
    * - trim
      - slow_fast_passives
-     - span error 0.087 LSB (2.76 before trim, code 9), DNL 0.050 LSB, monotonic, drift -4.4 %
+     - span error 0.146 LSB (2.30 before trim, code 10), DNL 0.025 LSB, monotonic, drift -4.3 %
      - as above
      - met
    * - trim
      - fast_slow_passives
-     - span error 0.092 LSB (1.34 before trim, code 19), DNL 0.045 LSB, monotonic, drift 4.8 %
+     - span error 0.193 LSB (2.28 before trim, code 22), DNL 0.019 LSB, monotonic, drift 4.8 %
      - as above
      - met
    * - latency
      - slow_cold
-     - 6.70 ns
+     - 6.90 ns
      - 12 ns (own, the channel bench's T0 bound)
      - met
    * - latency
      - fast_hot_low
-     - 6.73 ns
+     - 6.93 ns
      - 12 ns
      - met
    * - latency
      - slow_fast_passives
-     - 7.72 ns
+     - 7.92 ns
      - 12 ns
      - met
    * - latency
      - fast_slow_passives
-     - 6.12 ns
+     - 6.33 ns
      - 12 ns
      - met
    * - history
      - slow_cold
-     - 0.0167 LSB at 100 ns, vbn swing 2.2 mV
+     - 0.0145 LSB at 100 ns, vbn swing 2.2 mV
      - 0.05 LSB (own)
      - met
    * - history
      - fast_hot_low
-     - 0.0159 LSB, vbn swing 3.7 mV
+     - 0.0092 LSB, vbn swing 3.7 mV
      - 0.05 LSB
      - met
    * - history
      - slow_fast_passives
-     - 0.0129 LSB, vbn swing 3.4 mV
+     - 0.0153 LSB, vbn swing 3.3 mV
      - 0.05 LSB
      - met
    * - history
      - fast_slow_passives
-     - 0.0177 LSB, vbn swing 3.1 mV
+     - 0.0200 LSB, vbn swing 3.0 mV
      - 0.05 LSB
      - met
 
 The trim drift at the crossings is taken at the crossing's own temperature
 and supplies with the trim held from 27 C, 1.2 V and 3.3 V of the same
-process and passives. The untrimmed span stays within 3.1 LSB of 9.6875 ns
-at every crossing, so the trim code (9 to 19) never comes near a clamp. The release
+process and passives. The untrimmed span stays within 2.3 LSB of 9.6875 ns
+at every crossing, so the trim code (10 to 22) never comes near a clamp. The release
 of the power-on reset is highest with slow devices and fast passives, where
 rhigh is smallest (0.918 V, 122 mV under its bound). Slow devices at 0 C
 with fast passives, which is neither a corner nor a crossing, released at
@@ -251,8 +251,8 @@ sized, 68 mV under the bound.
 
 The CPU time of each run, from ``build/crossings/cpu.txt`` of the same run
 (GNU time of each ``signoff sim``), is listed below. The whole target took
-1,145 CPU s and 20 min on two cores a bench, beside a ``.ci/run`` of
-commit b393ada on eight.
+1,623 CPU s and 32 min on two cores a bench, beside a ``.ci/run`` of
+commit f50a2fe on eight.
 
 .. list-table::
    :header-rows: 1
@@ -261,16 +261,16 @@ commit b393ada on eight.
    * - Bench
      - CPU time a run (s)
    * - edge
-     - 3.5 to 4.7
+     - 3.9 to 4.1
    * - powerup
-     - 17.3 to 21.2
+     - 32.1 to 36.1
    * - por (20 samples)
-     - 73.4 to 90.1
+     - 74.5 to 81.5
    * - iq
-     - 33.7 to 39.6
+     - 54.8 to 68.9
    * - trim (32-code sweep)
-     - 78.0 to 86.9
+     - 126.4 to 145.0
    * - latency
-     - 24.3 to 33.7
+     - 33.6 to 40.5
    * - history (100 ns)
-     - 32.1 to 39.3
+     - 49.1 to 58.0

@@ -137,19 +137,17 @@ the loaded count fires with the new code.
 =============================
 
 The figures below come from one ``.ci/run`` of a clean clone at commit
-410c84f, which ran ``signoff run signoff/core.toml`` (SIGNOFF PASS) and
+f50a2fe, which ran ``signoff run signoff/core.toml`` (SIGNOFF PASS) and
 ``signoff run signoff/channel.toml`` (SIGNOFF OPEN, with the trimmed
-spread at code 31 missed and listed in ``signoff/pending``). The corners are tt
-(27 C, vdda 1.2 V, vddh 3.3 V), slow (ss, 85 C, 1.14 V, 3.0 V, wcs
-passives) and fast (ff, 0 C, 1.26 V, 3.6 V, bcs passives). Trim, DNL and
-span figures cover 20 mismatch samples a corner, drift four runs a corner
-at 0 and 85 C with vdda at 1.14 and 1.26 V, and the reset 20 samples at 0
-and 85 C. The limits are the specification's unless the row says "own".
+spread at code 31 missed at tt and fast and listed in
+``signoff/pending``). The corners are tt (27 C, vdda 1.2 V, vddh 3.3 V),
+slow (ss, 85 C, 1.14 V, 3.0 V, wcs passives) and fast (ff, 0 C, 1.26 V,
+3.6 V, bcs passives). Trim, DNL and span figures cover 20 mismatch samples
+a corner, drift four runs a corner at 0 and 85 C with vdda at 1.14 and
+1.26 V, and the reset 20 samples at 0 and 85 C. The limits are the specification's unless the row says "own".
 The plots of this datasheet are drawn by ``make plots`` (``doc/plots.tcl``
-and ``doc/plots.gp``, with gnuplot) from the run folders of the
-clean-clone ``.ci/run`` of commit b393ada, which has the same circuits and
-gave the same ``spec/values.csv``, and the core's picture by ``make
-plot``.
+and ``doc/plots.gp``, with gnuplot) from the run folders of the same run,
+and the core's picture by ``make plot``.
 
 .. list-table::
    :header-rows: 1
@@ -169,15 +167,15 @@ plot``.
      - extracted core
    * - Span error after trim, LSB (trim)
      - 0.5
-     - 0.27
-     - 0.19
      - 0.20
+     - 0.19
+     - 0.22
      - extracted core
    * - Vernier DNL with trim, LSB (trim)
      - 0.5, stretch 0.25
-     - 0.106
-     - 0.092
-     - 0.119
+     - 0.060
+     - 0.061
+     - 0.058
      - extracted core
    * - Monotonic with trim (trim)
      - yes
@@ -187,7 +185,7 @@ plot``.
      - extracted core
    * - Span drift with the trim held, % (trim)
      - -10 to 10
-     - -4.9 to 4.5
+     - -4.8 to 4.6
      - -5.1 to 4.6
      - -5.1 to 4.8
      - extracted core
@@ -211,9 +209,9 @@ plot``.
      - extracted core
    * - Model against the whole channel, LSB (model)
      - 0.25
-     - 0.123
-     - 0.145
-     - 0.113
+     - 0.134
+     - 0.148
+     - 0.121
      - model against extracted core
    * - Array channels that misfire, of 256 (model)
      - 0, own
@@ -223,8 +221,8 @@ plot``.
      - model
    * - Firing memory at 100 ns, LSB (history)
      - 0.05, own
-     - 0.016
-     - 0.008
+     - 0.014
+     - 0.018
      - 0.017
      - extracted core
    * - Output peak while the supplies ramp, V (powerup)
@@ -253,34 +251,34 @@ plot``.
      - schematic
    * - Core DNL at trim 16, LSB (vernier, core.toml)
      - 0.5
-     - 0.046
-     - 0.047
-     - 0.049
+     - 0.019
+     - 0.019
+     - 0.019
      - extracted core, no mismatch
    * - Code-0 latency sigma over 20 samples, ps, 95 % interval (latency)
      - stretch 50
-     - 41.1 (31.3 to 60.1)
+     - 42.8 (32.5 to 62.4)
      - 
      - 
      - extracted core
    * - Trimmed firing time sigma at code 0 over 20 samples, ps, 95 %
        interval (trim)
      - 50, own
-     - 26.9 (20.4 to 39.3)
-     - 24.7 (18.8 to 36.1)
-     - 24.0 (18.3 to 35.1)
+     - 20.4 (15.5 to 29.8)
+     - 20.2 (15.4 to 29.5)
+     - 20.2 (15.4 to 29.5)
      - extracted core
    * - The same at code 16
      - 50, own
-     - 43.0 (32.7 to 62.8)
-     - 36.0 (27.4 to 52.6)
-     - 39.5 (30.0 to 57.7)
+     - 37.0 (28.1 to 54.0)
+     - 28.3 (21.5 to 41.3)
+     - 40.5 (30.8 to 59.1)
      - extracted core
-   * - The same at code 31 (missed, ``signoff/pending``)
+   * - The same at code 31 (missed at tt and fast, ``signoff/pending``)
      - 50, own
-     - 61.7 (46.9 to 90.1)
-     - 52.2 (39.7 to 76.2)
-     - 58.2 (44.2 to 85.0)
+     - 57.4 (43.7 to 83.8)
+     - 41.5 (31.5 to 60.6)
+     - 63.4 (48.2 to 92.6)
      - extracted core
    * - Logic testbench failures and unknown bits after reset (rtl)
      - 0 and 0
@@ -307,59 +305,59 @@ The same run gave the following figures, which no row holds.
      - fast
      - From
    * - T0, clock edge to out at code 0, trim 16, ns (channel)
-     - 6.58
-     - 7.70
-     - 6.12
+     - 6.79
+     - 7.90
+     - 6.33
      - extracted core
    * - Code-0 latency over 20 samples, ns (latency)
-     - 6.53 to 6.69
+     - 6.73 to 6.90
      - 
      - 
      - extracted core
    * - Span error at trim 16 before the trim, LSB (trim)
-     - 0.06 to 1.34
-     - 0.04 to 1.67
-     - 1.61 to 2.79
+     - 0.05 to 0.65
+     - 0.91 to 2.23
+     - 1.36 to 2.33
      - extracted core
    * - Trim code (trim)
-     - 13 to 16
-     - 16 to 20
-     - 9 to 12
+     - 14 to 17
+     - 18 to 21
+     - 10 to 13
      - extracted core
    * - Wrap step with the trim from 27 C, LSB (trim)
-     - 0.73 to 1.21
-     - 2.14 to 2.54
-     - -0.71 to -0.31
+     - 0.80 to 1.20
+     - 2.15 to 2.48
+     - -0.72 to -0.22
      - extracted core
    * - Restoring edge at code 31, 10-90 %, ns (trim, sample 1)
-     - 0.054
-     - 0.068
-     - 0.044
+     - 0.057
+     - 0.073
+     - 0.046
      - extracted core
    * - Launch high after the trip at code 31, trim 16, ns (trim, sample 1)
-     - 16.5
-     - 16.5
-     - 16.3
+     - 16.2
+     - 16.2
+     - 16.2
      - extracted core
    * - Core span at trim 16, ns (vernier)
-     - 9.470
-     - 9.495
-     - 9.405
+     - 9.689
+     - 9.769
+     - 9.562
      - extracted core, no mismatch
    * - Lag of a plate behind the timing node at the trip (Ron x Cu), ps (vernier)
-     - 38
-     - 73
+     - 39
+     - 76
      - 21
      - extracted core, no mismatch
    * - Launch flop clock to Q, ns (model)
-     - 0.185
-     - 0.254
-     - 0.136
+     - 0.187
+     - 0.257
+     - 0.138
      - kit cell netlist
    * - dout to out, ns (model)
-     - 2.457
-     - 3.540
-     - 1.859
+     - 2.458
+     - 3.541
+     - 1.860
      - schematic
    * - One-shot width at width 0 and 7, ns (model)
      - 50.8 and 393.4
@@ -367,9 +365,9 @@ The same run gave the following figures, which no row holds.
      - 47.8 and 371.1
      - schematic
    * - Largest swing of the mirror gate during a firing, mV (history)
-     - 2.92
-     - 2.90
-     - 3.39
+     - 2.88
+     - 2.85
+     - 3.35
      - extracted core
 
 The one-shot width no longer moves with the code. The history bench, 100 ns
@@ -405,37 +403,42 @@ from the clock edge, is given beside them. Each sigma is a sample sigma
      - code 31
      - whole channel, code 0, trim 16
    * - tt
-     - 26.9 (20.4 to 39.3)
-     - 43.0 (32.7 to 62.8)
-     - 61.7 (46.9 to 90.1)
-     - 41.1 (31.3 to 60.1)
+     - 20.4 (15.5 to 29.8)
+     - 37.0 (28.1 to 54.0)
+     - 57.4 (43.7 to 83.8)
+     - 42.8 (32.5 to 62.4)
    * - slow
-     - 24.7 (18.8 to 36.1)
-     - 36.0 (27.4 to 52.6)
-     - 52.2 (39.7 to 76.2)
+     - 20.2 (15.4 to 29.5)
+     - 28.3 (21.5 to 41.3)
+     - 41.5 (31.5 to 60.6)
      -
    * - fast
-     - 24.0 (18.3 to 35.1)
-     - 39.5 (30.0 to 57.7)
-     - 58.2 (44.2 to 85.0)
+     - 20.2 (15.4 to 29.5)
+     - 40.5 (30.8 to 59.1)
+     - 63.4 (48.2 to 92.6)
      -
 
 The spread grows with the code. At code 31 the trim's quantisation is the
 largest part: the specification's 5-bit trim over +-20 % steps the span by
 0.36 to 0.55 LSB, about 36 to 50 ps of sigma at code 31 alone, so that row
-is missed at every corner and listed in ``signoff/pending``. On the same 20
-seeds the delay element of commit e3bb165, whose hand-back broke before it
-made, gave 31.3, 49.1 and 68.6 ps at tt.
+is missed at tt and fast and listed in ``signoff/pending``. These figures
+come from the redrawn core of 32 units with ``wtv_bias`` in devices of at
+most 16 units. The run before it, of commit cdb228c, with one device a
+group and so other dies, gave 57.3 ps for the whole channel and 50.8 ps at
+code 16 at fast, and the single-row core of commit 410c84f gave 26.9,
+43.0 and 61.7 ps at tt at codes 0, 16 and 31. A sigma over 20 samples
+moves by that much from one set of dies to another.
 
 Every figure of this section comes from samples in which the kit draws a
 device's width and length error once per instance and does not scale it
-by m. In the extracted core each MIM unit is an instance of its own (99 of
-m = 1), while the bank switches of one bit are merged into one instance
-(m = 2 to 16) and share one draw, as do the merged groups of ``wtv_bias``
-(reference 30, base 56 and the trim legs) in the sign-off runs. In the
-one-shot, level shifter and driver an m copy shares one draw. Where a
-figure runs ``wtv_bias`` unmerged, from Magic's extraction, each of its 388
-drawn units draws its own, which is the faithful statistic.
+by m. In the extracted delay element every unit is drawn alone, so each
+MIM unit, bank switch and keeper is an instance of its own. The merged
+groups of ``wtv_bias`` are split into devices of at most 16 units in the
+sign-off runs, which share one draw each (the reference group of 30 units
+is two devices, the base group of 56 four). In the one-shot, level shifter
+and driver an m copy shares one draw. Where a figure runs ``wtv_bias``
+unmerged, from Magic's extraction, each of its 388 drawn units draws its
+own, which is the faithful statistic.
 
 The budget of the spread by block comes from ``make matching``
 (``bench/matching.toml``, ``tcl/matching.tcl``): the latency bench with the
@@ -451,7 +454,11 @@ statistics compare.
 The table gives the sigma of the latency by block from ``make matching``
 on the netlists of commit 410c84f (``build/matching/table.txt``, 27,267
 CPU s, 66 min on eight cores), with its sample count and 95 % interval,
-and the run of commit 9f9bab3 beside it for the code-0 runs at tt.
+and the run of commit 9f9bab3 beside it for the code-0 runs at tt. Those
+netlists hold the single-row delay element and ``wtv_bias`` merged into
+one device a group. The budget was not run again on the redrawn core of 32
+units, whose netlists simulate about 1.7 times as slowly, so the whole
+budget would take about 46,000 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -580,7 +587,7 @@ of the span at every corner with ``wtv_bias`` unmerged (0.59 to 1.14 %,
 That is the range that a narrower trim for the matching alone would have
 to cover. The code-31 firing of that deck comes 100 ns after the code-0
 firing and carries the firing memory of the history bench, at most
-0.017 LSB.
+0.018 LSB.
 5. Timing
 =========
 
@@ -611,25 +618,25 @@ the counter period is exact.
      - slow
      - fast
    * - Trim of the law
-     - 14
+     - 16
+     - 17
      - 15
-     - 14
    * - T0, ns
-     - 6.683
-     - 7.752
-     - 6.231
+     - 6.791
+     - 7.861
+     - 6.394
    * - Span, code 0 to 31, ns
-     - 9.731
-     - 9.624
-     - 9.664
+     - 9.691
+     - 9.645
+     - 9.692
    * - Wrap step, LSB
-     - 0.861
-     - 1.203
-     - 1.075
+     - 0.989
+     - 1.136
+     - 0.986
    * - Deviation from T0 + N x 10 ns + code x 312.5 ps, LSB
-     - 0.000 to 0.214
-     - -0.203 to 0.048
-     - -0.075 to 0.070
+     - 0.000 to 0.114
+     - -0.136 to 0.064
+     - 0.000 to 0.098
 
 .. image:: delay_law.png
 
@@ -656,19 +663,27 @@ span is the time from code 0 to code 31 of one count, taken from the output
 at half of vddh. The procedure (``tcl/trim.tcl``) runs a 5-bit successive
 approximation against 9.6875 ns, in which a trial code stays set when its
 span is still longer than the target, and then takes the closer of the two
-codes that bracket the target. Codes 0 and 31 are evaluated too, so a
+codes that bracket the target. Given a start code, it instead takes code
+16 and then walks from the start to the last code whose span is still
+longer than the target, which is the code that the successive
+approximation finds, in fewer trials when the start is close. Codes 0 and 31 are evaluated too, so a
 target outside the trim's reach lands on the end code and its error is
 reported. The log gives the code and span error before the trim (code 16)
 and after it. The istv current is 10 uA x (56 + trim) / 30, so one trim
 step moves the span by about 1.4 % (0.36 to 0.55 LSB), and the trim reaches
 -22 % to +21 % about code 16.
 
-The trim bench runs the same procedure on the transistors. Its trial codes
-other than 16 take the span at dout, in a deck that ends at the one-shot,
-because the chain after dout adds the same delay to codes 0 and 31 within
-1 ps, which the bench checks at trim 16 and at the chosen trim of every
-sample (0.35 ps at most in the runs of ``doc/benches.rst``). The spans
-before and after the trim are taken at the output, as a tester would.
+The trim bench runs the same procedure on the transistors, from the start
+code that the span at code 16 predicts through the istv law. Its trial
+codes other than 16 take the span at dout, in a deck that ends at the
+one-shot, because the chain after dout adds nearly the same delay to codes
+0 and 31. The bench checks that difference at trim 16 and at the chosen
+trim of every sample, and a die on which it exceeds 1 ps is searched again
+on the span at the output. In the CI run of commit f50a2fe the difference
+lay between -0.57 and +0.89 ps, and in that of commit cdb228c, whose dies
+were drawn otherwise, one die in 60 was searched again (-1.268 ps). The
+spans before and after the trim are taken at the output, as a tester
+would.
 
 The trim is held over supply and temperature. The drift of the span with
 the trim held is given in section 4.
@@ -856,11 +871,14 @@ The open items are listed in ``signoff/pending``, which CI prints. Every
 row of the specification is met, the stretch rows included. The items
 still open are the project's own:
 
-* The trimmed spread at code 31 (own row, 50 ps) is missed at every
-  corner: 61.7, 52.2 and 58.2 ps at tt, slow and fast. The specification's
+* The trimmed spread at code 31 (own row, 50 ps) is missed at tt and
+  fast: 57.4, 41.5 and 63.4 ps at tt, slow and fast. The specification's
   5-bit trim over +-20 % quantises the span in steps of 0.36 to 0.55 LSB,
   about 36 to 50 ps of sigma at code 31 alone, so a finer trim is the
   lever.
+* The code-0 spread aimed at 30 ps: 38.5 ps over 100 samples with
+  ``wtv_bias`` unmerged on the single-row core, not run again on the
+  redrawn core, where the latency bench gives 42.8 ps over 20 samples.
 * The mirror gate swings by 2.9 to 3.4 mV during a firing, against the
   0.5 mV aimed at (section 4). A copy of the stop device under the dummy
   halved it, but the offset between the two widened the code-0 spread
@@ -873,7 +891,7 @@ still open are the project's own:
   is a chip rule over 800 um windows (``doc/layout.rst``).
 
 The crossings of the specification's ranges (``make crossings``, outside
-CI) were run on the circuits of commit 410c84f, and every row was met there
+CI) were run on the circuits of commit f50a2fe, and every row was met there
 (``doc/crossings.rst``). The following are not covered by a row:
 
 * The firing memory at 1 us spacing runs in ``make history``, at every

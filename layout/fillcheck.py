@@ -15,18 +15,13 @@ import sys
 
 import klayout.db as db
 
+from nofill import region
+
 EDGE_SEAL = (39, 0)
 FILL_BLOCK = (160, 0)
 FILLERS = [("Activ", (1, 22)), ("GatPoly", (5, 22)), ("Metal1", (8, 22)),
            ("Metal2", (10, 22)), ("Metal3", (30, 22)), ("Metal4", (50, 22)),
            ("Metal5", (67, 22)), ("TopMetal1", (126, 22))]
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def main(arguments):

@@ -50,13 +50,9 @@ proc capacitance::wires {text} {
     return $result
 }
 
-# Total wire capacitance of one net and its largest coupling to another
-# net (the supplies and ground aside), in farads: {total to_ground other coupling}
-proc capacitance::net {wires name {grounds {vss vdda 0}}} {
-    set total 0.0
-    set toGround 0.0
+# Wire capacitance of one net to each other net, in farads, as a dict
+proc capacitance::Couplings {wires name} {
     set others [dict create]
-    set found 0
     foreach wire $wires {
         lassign $wire a b farads
         if {$a eq $b} continue
@@ -67,22 +63,27 @@ proc capacitance::net {wires name {grounds {vss vdda 0}}} {
         } else {
             continue
         }
-        set found 1
+        set before [expr {[dict exists $others $other] ? [dict get $others $other] : 0.0}]
+        dict set others $other [expr {$before + $farads}]
+    }
+    if {[dict size $others] == 0} {
+        error "capacitance: net $name has no wire capacitor"
+    }
+    return $others
+}
+
+# Total wire capacitance of one net and its largest coupling to another
+# net (the supplies and ground aside), in farads: {total to_ground other coupling}
+proc capacitance::net {wires name {grounds {vss vdda 0}}} {
+    set total 0.0
+    set toGround 0.0
+    set largest {}
+    set coupling 0.0
+    dict for {other farads} [Couplings $wires $name] {
         set total [expr {$total + $farads}]
         if {$other in $grounds} {
             set toGround [expr {$toGround + $farads}]
-        } else {
-            set before [expr {[dict exists $others $other] ? [dict get $others $other] : 0.0}]
-            dict set others $other [expr {$before + $farads}]
-        }
-    }
-    if {!$found} {
-        error "capacitance: net $name has no wire capacitor"
-    }
-    set largest {}
-    set coupling 0.0
-    dict for {other farads} $others {
-        if {$farads > $coupling} {
+        } elseif {$farads > $coupling} {
             set largest $other
             set coupling $farads
         }
@@ -95,24 +96,10 @@ proc capacitance::net {wires name {grounds {vss vdda 0}}} {
 # a unit carries while every other unit is switched on.
 proc capacitance::static {wires name moving} {
     set total 0.0
-    set found 0
-    foreach wire $wires {
-        lassign $wire a b farads
-        if {$a eq $b} continue
-        if {$a eq $name} {
-            set other $b
-        } elseif {$b eq $name} {
-            set other $a
-        } else {
-            continue
-        }
-        set found 1
+    dict for {other farads} [Couplings $wires $name] {
         if {$other ni $moving} {
             set total [expr {$total + $farads}]
         }
-    }
-    if {!$found} {
-        error "capacitance: net $name has no wire capacitor"
     }
     return $total
 }

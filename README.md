@@ -42,13 +42,14 @@ the capacitors, so the trim leaves the vernier linearity alone.
 ## 2. Results
 
 Every figure below comes from one `.ci/run` of a clean clone at commit
-410c84f (1,072 s on 8 cores, 7,580 CPU s), which ran `signoff run
-signoff/core.toml`, ending SIGNOFF PASS, and `signoff run
-signoff/channel.toml`, ending SIGNOFF OPEN with one failed row, the
-trimmed spread at code 31, which `signoff/pending` lists. The text names
-any other run. The column "from" says what was simulated.
-"Extracted core" means `wtv_bias` and `wtv_vdelay` from Magic's extraction
-with parallel units merged (`build/merged/`), with the one-shot, level
+f50a2fe (1,869 s on 8 cores and 12,056 CPU s, with `make crossings`
+beside it on two), which ran `signoff run signoff/core.toml`, ending
+SIGNOFF PASS, and `signoff run signoff/channel.toml`, ending SIGNOFF OPEN
+with one failed row, the trimmed spread at code 31, which
+`signoff/pending` lists. The text names any other run. The column "from"
+says what was simulated. "Extracted core" means `wtv_bias` and
+`wtv_vdelay` from Magic's extraction with parallel units merged into
+devices of at most 16 units (`build/merged/`), with the one-shot, level
 shifter and driver from their schematics (transistors with junction areas
 and estimated wire loads) and the logic as RTL through d_cosim. "Model"
 means the real-number model `model/wtv_channel_model.sv` on the parameters
@@ -58,71 +59,73 @@ that the model bench made at the same corner. The corners are tt (27 C,
 corner, and drift spans four runs a corner at 0 and 85 C with 1.14 and
 1.26 V. A matching figure is a sample sigma (n - 1) with its 95 %
 interval, over samples in which the kit draws a device's width and length
-error once per instance: a merged group of units, or an m copy, carries
-one unit's error over the whole group (section 4 of the datasheet). The
+error once per instance: a merged device of up to 16 units, or an m copy,
+carries one unit's error over all its units (section 4 of the datasheet). The
 datasheet, `doc/datasheet.rst`, gives these and the timing, trim,
 matching, model and layout in full, with its plots.
 
 | figure (bench) | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
 | misfires (channel) | 0 | 0 | 0 | 0 | extracted core, parallel units merged | met |
-| span error after trim, LSB (trim) | 0.5 | 0.27 | 0.19 | 0.20 | extracted core, parallel units merged | met |
-| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.106 | 0.092 | 0.119 | extracted core, parallel units merged | met |
+| span error after trim, LSB (trim) | 0.5 | 0.20 | 0.19 | 0.22 | extracted core, parallel units merged | met |
+| DNL with trim, LSB (trim) | 0.5, stretch 0.25 | 0.060 | 0.061 | 0.058 | extracted core, parallel units merged | met |
 | monotonic (trim) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
-| span drift, % (trim) | -10 to 10 | -4.9 to 4.5 | -5.1 to 4.6 | -5.1 to 4.8 | extracted core, parallel units merged | met |
-| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 1.34 | 1.67 | 2.79 | extracted core, parallel units merged | met |
-| trim code (trim) | below 31 | 13 to 16 | 16 to 20 | 9 to 12 | extracted core, parallel units merged | met |
-| core DNL at trim 16, LSB (vernier, `core.toml`) | 0.5 | 0.046 | 0.047 | 0.049 | extracted core, parallel units merged, no mismatch | met |
+| span drift, % (trim) | -10 to 10 | -4.8 to 4.6 | -5.1 to 4.6 | -5.1 to 4.8 | extracted core, parallel units merged | met |
+| untrimmed span error at trim 16, LSB (trim) | 2.48 at tt, 3.72 at slow and fast | 0.65 | 2.23 | 2.33 | extracted core, parallel units merged | met |
+| trim code (trim) | below 31 | 14 to 17 | 18 to 21 | 10 to 13 | extracted core, parallel units merged | met |
+| core DNL at trim 16, LSB (vernier, `core.toml`) | 0.5 | 0.019 | 0.019 | 0.019 | extracted core, parallel units merged, no mismatch | met |
 | core DRC errors, LVS (`core.toml`) | 0, match | 0, match | | | drawn core | met |
 | antenna violations, both cells (`make antenna`) | 0, own check | 0 | | | drawn core | met |
+| pins off the cell edge, both cells (`make pins`) | 0, own check | 0 | | | drawn core | met |
+| fill tiles under the delay element's fill block (`make fill`) | 0, own check | 0 | | | drawn core | met |
 | output rise 10-90 %, ns (edge) | 3 | 1.14 | 1.67 | 0.84 | schematic | met |
 | output fall 90-10 %, ns (edge) | 3 | 0.89 | 1.19 | 0.73 | schematic | met |
 | analog core idle current at code 31, uA (iq) | 150 | 47.7 | | | extracted core, parallel units merged | met |
-| model against the whole channel, LSB (model) | 0.25 | 0.123 | 0.145 | 0.113 | model against the extracted core, parallel units merged | met |
+| model against the whole channel, LSB (model) | 0.25 | 0.134 | 0.148 | 0.121 | model against the extracted core, parallel units merged | met |
 | 256-channel focal law, misfiring channels (model) | 0, own row | 0 | 0 | 0 | model | met |
-| firing memory at 100 ns, LSB (history) | 0.05, own row | 0.016 | 0.008 | 0.017 | extracted core, parallel units merged | met |
+| firing memory at 100 ns, LSB (history) | 0.05, own row | 0.014 | 0.018 | 0.017 | extracted core, parallel units merged | met |
 | output peak during power-up, V (powerup) | 0.3 | 0.0075 | 0.0081 | 0.0068 | extracted core, parallel units merged | met |
 | first launch after power-up fires (powerup) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
 | power-on reset release, V (por, 20 samples at 0 and 85 C) | 1.04, own row | 0.684 to 0.799 | 0.779 to 0.887 | 0.595 to 0.720 | schematic | met |
 | power-on reset reassert, V (por, 20 samples at 0 and 85 C) | above 0.4, own row | 0.612 to 0.735 | 0.705 to 0.824 | 0.529 to 0.655 | schematic | met |
-| code-0 latency sigma, ps (latency, 20 samples, 95 % interval) | stretch 50 | 41.1 (31.3 to 60.1) | | | extracted core, parallel units merged | met (stretch) |
-| firing time after trim, sigma at code 0, ps (trim, 20 samples) | 50, own row | 26.9 (20.4 to 39.3) | 24.7 (18.8 to 36.1) | 24.0 (18.3 to 35.1) | extracted core, parallel units merged | met |
-| firing time after trim, sigma at code 16, ps (trim, 20 samples) | 50, own row | 43.0 (32.7 to 62.8) | 36.0 (27.4 to 52.6) | 39.5 (30.0 to 57.7) | extracted core, parallel units merged | met |
-| firing time after trim, sigma at code 31, ps (trim, 20 samples) | 50, own row | 61.7 (46.9 to 90.1) | 52.2 (39.7 to 76.2) | 58.2 (44.2 to 85.0) | extracted core, parallel units merged | missed, listed in `signoff/pending` |
+| code-0 latency sigma, ps (latency, 20 samples, 95 % interval) | stretch 50 | 42.8 (32.5 to 62.4) | | | extracted core, parallel units merged | met (stretch) |
+| firing time after trim, sigma at code 0, ps (trim, 20 samples) | 50, own row | 20.4 (15.5 to 29.8) | 20.2 (15.4 to 29.5) | 20.2 (15.4 to 29.5) | extracted core, parallel units merged | met |
+| firing time after trim, sigma at code 16, ps (trim, 20 samples) | 50, own row | 37.0 (28.1 to 54.0) | 28.3 (21.5 to 41.3) | 40.5 (30.8 to 59.1) | extracted core, parallel units merged | met |
+| firing time after trim, sigma at code 31, ps (trim, 20 samples) | 50, own row | 57.4 (43.7 to 83.8) | 41.5 (31.5 to 60.6) | 63.4 (48.2 to 92.6) | extracted core, parallel units merged | missed at tt and fast, listed in `signoff/pending` |
 | logic testbench failures, reset unknown bits (rtl) | 0, 0 | 0, 0 | | | RTL inside the model | met |
 | router markers (flow) | 0 | 0 | | | routed logic | met |
 | worst setup and hold slack at slow and fast, 5 % derate, ns (flow) | 0, 0 | 5.001, 0.109 | | | routed logic | met |
 
-The trimmed spread at code 31 is missed at every corner. The
+The trimmed spread at code 31 is missed at tt and fast. The
 specification's 5-bit trim over +-20 % steps the span by 0.36 to 0.55 LSB,
 whose quantisation alone gives about 36 to 50 ps of sigma at code 31, so
-only a finer trim brings that code under 50 ps. At e3bb165 the trimmed
-spread was 31, 49 and 69 ps at tt at codes 0, 16 and 31. Its fall to 27, 43
-and 62 ps, on the same 20 seeds, came with the hand-back that now makes
-before it breaks (failure note 32). With the drawn units of
-`wtv_bias` kept as units, the faithful statistic, the code-0 latency
-sigma over 100 samples at tt is 38.5 ps (95 % interval 33.8 to 44.7 ps,
-`make matching` on the netlists of commit 410c84f, datasheet section 4),
-against the 30 ps aimed at. Its first 20 samples give 29.2 ps, close to the
-29.1 ps that the 20-sample budget of commit 9f9bab3 read as meeting that
-goal.
+only a finer trim brings that code under 50 ps at every corner. The
+code-0 latency sigma over the latency bench's 20 samples is 42.8 ps, under
+the 50 ps stretch, but its 95 % interval reaches 62.4 ps. The run before,
+of commit cdb228c, drew every group of `wtv_bias` as one device and other
+dies, and gave 57.3 ps there and 50.8 ps for the trimmed spread at code 16
+at fast. With the drawn units of `wtv_bias` kept as units, the faithful
+statistic, the code-0 latency sigma over 100 samples at tt was 38.5 ps
+(95 % interval 33.8 to 44.7 ps, `make matching` on the netlists of commit
+410c84f, the single-row core, datasheet section 4), against the 30 ps
+aimed at. That budget was not run again on the redrawn core.
 
 The same runs gave these datasheet figures, with no row of their own.
 
 | figure | tt | slow | fast | from |
 |---|---|---|---|---|
-| T0, clock edge to output at code 0, ns (channel) | 6.58 | 7.70 | 6.12 | extracted core, parallel units merged |
-| code-0 latency over 20 samples, ns (latency) | 6.53 to 6.69 | | | extracted core, parallel units merged |
-| restoring edge at code 31, 10-90 %, ns (trim, sample 1) | 0.054 | 0.068 | 0.044 | extracted core, parallel units merged |
-| launch high after the trip at code 31, trim 16, ns (trim, sample 1) | 16.5 | 16.5 | 16.3 | extracted core, parallel units merged |
-| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.73 to 1.21 | 2.14 to 2.54 | -0.71 to -0.31 | extracted core, parallel units merged |
-| core span at trim 16, ns (vernier) | 9.470 | 9.495 | 9.405 | extracted core, parallel units merged |
-| Ron x Cu, lag of a plate behind the timing node at the trip, ps (vernier) | 38 | 73 | 21 | extracted core, parallel units merged |
-| model clock to launch and dout to out, ns (model) | 0.185, 2.457 | 0.254, 3.540 | 0.136, 1.859 | kit cell netlist, schematic |
-| delay-element span at trim 16, block run, ns (model) | 9.472 | 9.498 | 9.406 | extracted core, parallel units merged, no mismatch |
-| wrap step of the model at the trim closest to 31 LSB, LSB (model) | 0.861 | 1.203 | 1.075 | model |
+| T0, clock edge to output at code 0, ns (channel) | 6.79 | 7.90 | 6.33 | extracted core, parallel units merged |
+| code-0 latency over 20 samples, ns (latency) | 6.73 to 6.90 | | | extracted core, parallel units merged |
+| restoring edge at code 31, 10-90 %, ns (trim, sample 1) | 0.057 | 0.073 | 0.046 | extracted core, parallel units merged |
+| launch high after the trip at code 31, trim 16, ns (trim, sample 1) | 16.2 | 16.2 | 16.2 | extracted core, parallel units merged |
+| wrap step, code 31 of N to code 0 of N+1, LSB (trim) | 0.80 to 1.20 | 2.15 to 2.48 | -0.72 to -0.22 | extracted core, parallel units merged |
+| core span at trim 16, ns (vernier) | 9.689 | 9.769 | 9.562 | extracted core, parallel units merged |
+| Ron x Cu, lag of a plate behind the timing node at the trip, ps (vernier) | 39 | 76 | 21 | extracted core, parallel units merged |
+| model clock to launch and dout to out, ns (model) | 0.187, 2.458 | 0.257, 3.541 | 0.138, 1.860 | kit cell netlist, schematic |
+| delay-element span at trim 16, block run, ns (model) | 9.691 | 9.772 | 9.562 | extracted core, parallel units merged, no mismatch |
+| wrap step of the model at the trim closest to 31 LSB, LSB (model) | 0.989 | 1.136 | 0.986 | model |
 | one-shot width at width 0 and 7, ns (model) | 50.8, 393.4 | 54.0, 417.3 | 47.8, 371.1 | schematic |
-| largest swing of the mirror gate during a firing, mV (history) | 2.92 | 2.90 | 3.39 | extracted core, parallel units merged |
+| largest swing of the mirror gate during a firing, mV (history) | 2.88 | 2.85 | 3.35 | extracted core, parallel units merged |
 | one-shot width at code 31 against code 0, % (history, 100 ns) | -0.10 | -0.15 | -0.07 | extracted core, parallel units merged |
 | core area, um2 (`core.toml`) | `wtv_bias` 3519.5, `wtv_vdelay` 4374.4 | | | drawn core |
 
@@ -135,7 +138,7 @@ restoring stage trips (0.51, 0.49 and 0.54 V), and is the larger of bits 0
 and 4. The layout, its switched capacitance a unit by bit and its
 extraction are described in `doc/layout.rst`, and the crossings of the
 specification's ranges in `doc/crossings.rst`, run on the circuits of
-commit 410c84f with every row met.
+commit f50a2fe with every row met.
 
 The open items are listed in `signoff/pending` and printed by CI. Run times
 against the budgets are in `doc/benches.rst`.
@@ -257,7 +260,7 @@ committed bench.
 | `wtv_bias` | the cascode gates sit one 15 kOhm rppd drop (about 0.15 V) above the mirror gate, in the iref path | the high-swing cascode then needs no bias branch of its own and two devices fewer; istv holds within 1 % down to 0.25 V on the steering node |
 | `wtv_vdelay` | the switched node is on the MIM bottom plates (Metal5 islands), every top plate on vss, each unit drawn alone with its switch and keeper under its own island and vss between units, in two mirrored rows of 16 as a common centroid | with the other bits on, every unit carries 2.069 to 2.076 fF of wire and the four row-end units 0.03 fF more (`doc/layout.rst`); no switched wire runs on TopMetal1 |
 | `wtv_vdelay` | MIM unit 2.19 um square | with its switch, keeper and wire the unit gives a span of 9.689 ns at trim 16 at tt on the extracted core (`vernier` bench), so the trim sits mid-range; with 2.06 um it gave 8.80 ns, and the trim's lower current stretched every delay and widened the trimmed spread |
-| `wtv_vdelay` | NMOS-heavy bank switch (1.3 um against 0.3 um) | Ron x Cu, taken as the lag of a plate behind the timing node where the first restoring stage trips, is 72 ps at slow (0.49 V) on the extracted core; above the trip the lag no longer moves the edge |
+| `wtv_vdelay` | NMOS-heavy bank switch (1.3 um against 0.3 um) | Ron x Cu, taken as the lag of a plate behind the timing node where the first restoring stage trips, is 76 ps at slow (0.49 V) on the extracted core; above the trip the lag no longer moves the edge |
 | `wtv_vdelay` | five restoring stages, the first tripping near 0.45 vdda | three stages gave a 0.17 ns edge at code 31 at slow; five give 0.07 ns, so the one-shot delay does not move with the code |
 | `wtv_vdelay` | the first restoring stage is 0.7/0.5 um NMOS and 1.8/0.5 um PMOS | its trip sets part of the code-0 spread: about 3.5 mV of trip sigma for about 12 fF on the timing node, against about 9 mV for the first cut's 0.6/0.13 and 0.3/0.13 um, with the trip kept at 0.54 V at tt |
 | `wtv_vdelay` | the steering device and its dummy are 2.0/0.4 um | a Vth offset between them moves the common source at the hand-over, and that charge comes off the timing node; at 1.2/0.13 um they held 30 ps of the code-0 spread with the NAND and precharge (`make matching` split, failure note 31) |
