@@ -410,18 +410,25 @@ of the shared folder beside it was run on the redrawn core as follows
      - ``make crossings`` beside it on two cores; ``wtv_bias`` in
        devices of at most 16 units; the figures of the README and the
        datasheet
+   * - bd3e724
+     - 1,833
+     - 12,722
+     - alone; the same circuits as f50a2fe, with documents changed, and
+       the same ``spec/values.csv``
 
 The run of commit f50a2fe ended SIGNOFF PASS for ``signoff/core.toml`` and
 SIGNOFF OPEN for ``signoff/channel.toml``, whose one failed row, the
 trimmed spread at code 31, is listed in ``signoff/pending``. The trim bench
 took about 7,300 s of it and the model bench about 1,230 s at its three
-corners. It ran beside ``make crossings``, which loads the machine, and
-the run of commit cdb228c, alone and with nine devices fewer in the
-netlist of ``wtv_bias``, took 11,397 CPU s. Both lie inside the budget of
-12,000 CPU s and 35 min and inside the 13,500 CPU s in which a two-core
-machine finishes within CI's 120 min (12,056 CPU s over two cores is about
-100 min at this machine's speed, an estimate that was not run), with
-little margin. On the single-row core, at commit
+corners. The run of commit bd3e724, alone on the machine, took 12,722 CPU
+s and 30.5 min. That is inside the 35 min but over the 12,000 CPU s aimed
+at, and inside the 13,500 CPU s in which a two-core machine finishes
+within CI's 120 min (12,722 CPU s over two cores is about 106 min at this
+machine's speed, an estimate that was not run), with little margin. The
+CPU budget is listed as open in ``signoff/pending``. The run of commit
+cdb228c, alone and with nine devices fewer in the netlist of
+``wtv_bias``, took 11,397 CPU s, so run-to-run variation on this machine
+is as large as that difference. On the single-row core, at commit
 410c84f, the same run took 1,072 s and 7,580 CPU s alone, the trim bench
 3,915 s of it. On this machine a run's CPU time moves by 5 to 10 % with
 the load beside it.
