@@ -293,6 +293,16 @@ and the core's picture by ``make plot``.
      - 
      - routed logic
 
+The power-up rows hold when each supply rises from 0 V in 10 us or longer,
+in either order or together; the powerup bench ramps each in 1 us, one
+after the other, and its crossings in 100 us. Faster ramps can put a pulse
+on out before the first launch. They did with both supplies rising
+together in 0.1 to 3 us, with vddh rising in 0.1 us while vdda was off, and
+with vdda rising in 0.1 us while vddh was up. The 10 us bound and these
+failing ramps come from runs of the whole chain started from 0 V (extracted
+core, the other analog blocks from their schematics, 2.5 pF on out, trim
+16, code 0) at tt, slow and fast, which no bench of the project repeats.
+
 The same run gave the following figures, which no row holds.
 
 .. list-table::

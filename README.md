@@ -84,8 +84,8 @@ matching, model and layout in full, with its plots.
 | model against the whole channel, LSB (model) | 0.25 | 0.134 | 0.148 | 0.121 | model against the extracted core, parallel units merged | met |
 | 256-channel focal law, misfiring channels (model) | 0, own row | 0 | 0 | 0 | model | met |
 | firing memory at 100 ns, LSB (history) | 0.05, own row | 0.014 | 0.018 | 0.017 | extracted core, parallel units merged | met |
-| output peak during power-up, V (powerup) | 0.3 | 0.0075 | 0.0081 | 0.0068 | extracted core, parallel units merged | met |
-| first launch after power-up fires (powerup) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
+| output peak during power-up (supplies rising in 10 us or longer), V (powerup) | 0.3 | 0.0075 | 0.0081 | 0.0068 | extracted core, parallel units merged | met |
+| first launch after power-up (supplies rising in 10 us or longer) fires (powerup) | 1 | 1 | 1 | 1 | extracted core, parallel units merged | met |
 | power-on reset release, V (por, 20 samples at 0 and 85 C) | 1.04, own row | 0.684 to 0.799 | 0.779 to 0.887 | 0.595 to 0.720 | schematic | met |
 | power-on reset reassert, V (por, 20 samples at 0 and 85 C) | above 0.4, own row | 0.612 to 0.735 | 0.705 to 0.824 | 0.529 to 0.655 | schematic | met |
 | code-0 latency sigma, ps (latency, 20 samples, 95 % interval) | stretch 50 | 42.8 (32.5 to 62.4) | | | extracted core, parallel units merged | met (stretch) |
