@@ -415,6 +415,13 @@ of the shared folder beside it was run on the redrawn core as follows
      - 12,722
      - alone; the same circuits as f50a2fe, with documents changed, and
        the same ``spec/values.csv``
+   * - ff0e7c2
+     - 895
+     - 6,173
+     - alone, with no copy of the shared folder beside it (the lock
+       check not applicable); the same circuits as f50a2fe, with
+       documents changed; the rows of the README's table read the same
+       in its ``spec/values.csv``
 
 The run of commit f50a2fe ended SIGNOFF PASS for ``signoff/core.toml`` and
 SIGNOFF OPEN for ``signoff/channel.toml``, whose one failed row, the
@@ -428,9 +435,20 @@ machine's speed, an estimate that was not run), with little margin. The
 CPU budget is listed as open in ``signoff/pending``. The run of commit
 cdb228c, alone and with nine devices fewer in the netlist of
 ``wtv_bias``, took 11,397 CPU s, so run-to-run variation on this machine
-is as large as that difference. On the single-row core, at commit
+is as large as that difference. The run of commit
+ff0e7c2 took 895 s and 6,173 CPU s on an AMD EPYC machine of eight
+cores, where each bench took about half as long as in the run of commit
+f50a2fe. The CPU budget stays open, since it was over on the earlier
+machine with the same circuits. Its run folders gave these times a run
+(wall time, as in the bench table): channel 113 to 144 s; latency 20 to
+35 s a sample, 514 s in all; trim 39 to 57 s a sample, 49 to 71 s on
+sample 1 with the bench's checks, 13 to 25 s a drift run, 3,286 s in all;
+history 24 to 25 s; edge 1 s; iq 35 s; powerup 15 to 16 s; por 2 to 5 s,
+399 s in all; model 202 to 205 s; vernier 70 to 71 s; rtl and the flow
+bench under 1 s each. The planted faults took 74 s on the core and 33 s
+on the channel. On the single-row core, at commit
 410c84f, the same run took 1,072 s and 7,580 CPU s alone, the trim bench
-3,915 s of it. On this machine a run's CPU time moves by 5 to 10 % with
+3,915 s of it. On the earlier machine a run's CPU time moves by 5 to 10 % with
 the load beside it.
 
 Before, the clean-clone run of commit 9f9bab3 took 2,302 s (38 min 22 s)

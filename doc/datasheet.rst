@@ -299,11 +299,13 @@ after the other, and its crossings in 100 us. Faster ramps can put a pulse
 on out before the first launch. They did with both supplies rising
 together in 0.1 to 3 us, with vddh rising in 0.1 us while vdda was off, and
 with vdda rising in 0.1 us while vddh was up. The 10 us bound and these
-failing ramps come from runs of the whole chain started from 0 V (extracted
-core, the other analog blocks from their schematics, 2.5 pF on out, trim
-16, code 0) at tt, slow and fast, which no bench of the project repeats.
+failing ramps come from one-off ngspice runs of the whole chain started
+from 0 V on the circuits of commit 8691a12, which have not changed since
+(extracted core, the other analog blocks from their schematics, 2.5 pF on
+out, trim 16, code 0), at tt, slow and fast. They were kept in no run
+folder, and no bench of the project repeats them.
 
-The same run gave the following figures, which no row holds.
+The run of commit f50a2fe gave the following figures, which no row holds.
 
 .. list-table::
    :header-rows: 1
